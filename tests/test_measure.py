@@ -1,0 +1,117 @@
+import math
+
+import pytest
+
+from tiscode import measure
+
+
+def test_read_values_takes_the_last_and_skips_text():
+    text = "held0 = 1.5e-01\nnot a value\nheld0 = 2.0e-01 at= 1e-9\nalpha = 9.98e-01\nsize = 12 bytes.\n"
+    values = measure.read_values(text)
+    assert values["held0"] == pytest.approx(0.2)
+    assert values["alpha"] == pytest.approx(0.998)
+
+
+def test_require_fails_on_a_missing_or_garbled_value():
+    with pytest.raises(measure.MeasureError):
+        measure.require({"held0": 0.1}, "held0", "held1")
+    with pytest.raises(measure.MeasureError):
+        measure.require({"held0": math.nan}, "held0")
+
+
+def test_gain_sign_follows_the_data_bit():
+    assert measure.gain(0.16, 0.01, 1) == pytest.approx(16)
+    assert measure.gain(-0.16, 0.01, -1) == pytest.approx(16)
+    assert measure.gain(0.16, 0.01, -1) == pytest.approx(-16)
+    with pytest.raises(measure.MeasureError):
+        measure.gain(0.16, 0, 1)
+
+
+def test_farther_picks_the_worst_in_either_order():
+    assert measure.farther([15.9, 16.2], 16) == 16.2
+    assert measure.farther([16.2, 15.9], 16) == 16.2
+    assert measure.farther([15.7, 16.1], 16) == 15.7
+    assert measure.farther([16.1, 15.7], 16) == 15.7
+    with pytest.raises(measure.MeasureError):
+        measure.farther([], 16)
+
+
+def test_trim_estimate_direction_and_size():
+    # 3.8% low needs one code up; 2 x low would need 18.6 codes, not 9
+    assert measure.trim_estimate(7, 16 / 1.038, 16, 1.038) == pytest.approx(8)
+    assert measure.trim_estimate(7, 8, 16, 1.038) == pytest.approx(7 + math.log(2) / math.log(1.038))
+    assert measure.trim_estimate(7, 16 * 1.038, 16, 1.038) == pytest.approx(6)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_estimate(7, -1, 16, 1.038)
+
+
+def test_nearest_code_in_either_order():
+    assert measure.nearest({7: 15.5, 8: 16.1}, 16) == 8
+    assert measure.nearest({8: 16.1, 7: 15.5}, 16) == 8
+    assert measure.nearest({9: 16.6, 8: 15.8}, 16) == 8
+    with pytest.raises(measure.MeasureError):
+        measure.nearest({}, 16)
+
+
+def test_retention_known_answer():
+    assert measure.retention(0.16, 0.16 * 0.995 ** 32, 32) == pytest.approx(0.995)
+    assert measure.retention(-0.16, -0.16 * 0.99 ** 32, 32) == pytest.approx(0.99)
+    with pytest.raises(measure.MeasureError):
+        measure.retention(0.16, -0.1, 32)
+    with pytest.raises(measure.MeasureError):
+        measure.retention(0.16, 0.1, 31)
+
+
+def test_crossings_tell_rising_from_falling():
+    times = [0, 1, 2, 3, 4]
+    values = [0, 2, 2, 0, 0]
+    rising, falling = measure.crossings(times, values, 1)
+    assert rising == [pytest.approx(0.5)]
+    assert falling == [pytest.approx(2.5)]
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0], 1)
+
+
+def pulses(bits):
+    """valid pulses of 5 ns every 20 ns, data changing at the pulse's start."""
+    times, valid, data = [], [], []
+    for index, bit in enumerate(bits):
+        for step in range(20):
+            time = index * 20 + step
+            times.append(time)
+            valid.append(1.8 if 5 <= step < 10 else 0)
+            data.append(1.8 * bit if step >= 5 else (1.8 * bits[index - 1] if index else 0))
+    return times, valid, data
+
+
+def test_decisions_sample_data_inside_each_valid_pulse():
+    times, valid, data = pulses([1, 0, 1, 1])
+    assert measure.decisions(times, valid, data, 0.9) == [1, 0, 1, 1]
+
+
+def test_errors_count_wrong_and_missing():
+    assert measure.errors([1, 0, 1, 1], [1, 0, 1, 1]) == 0
+    assert measure.errors([1, 0, 1, 1], [0, 0, 1, 1]) == 1
+    assert measure.errors([1, 0, 1, 1], [1, 0, 1]) == 1
+    assert measure.errors([1, 0], [1, 0, 1]) == 1
+
+
+def test_settle_time_is_the_last_exit_from_the_band():
+    times = [0, 1, 2, 3, 4, 5]
+    values = [1.8, 0.7, 0.61, 0.65, 0.605, 0.6]
+    assert measure.settle_time(times, values, 0.6, 0.02) == 4
+    assert measure.settle_time(times, [0.6] * 6, 0.6, 0.02) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, [0.6, 0.6, 0.6, 0.6, 0.6, 0.7], 0.6, 0.02)
+
+
+def test_window_noise_of_white_resistor_noise():
+    # two 72 kOhm resistors at 300 K over 957.5 ns: sqrt(4kT 144k / (2 T)) = 35.3 uV
+    density = math.sqrt(4 * 1.380649e-23 * 300 * 144e3)
+    frequencies = [10 ** (k / 200) for k in range(0, 2201)]
+    noise = measure.window_noise(frequencies, [density] * len(frequencies), 957.5e-9)
+    assert noise == pytest.approx(35.3e-6, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.window_noise([1], [density], 957.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_noise([2, 1], [density, density], 957.5e-9)

@@ -1,0 +1,136 @@
+"""Figures from simulation results: held charge, gain, trim choice, decisions, settling and noise."""
+
+import math
+import re
+
+
+class MeasureError(ValueError):
+    """The input can't give the figure."""
+
+
+def read_values(text):
+    """{name: value} of the lines 'name = number' in an ngspice log; a name measured twice keeps its last value."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return values
+
+
+def require(values, *names):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError("not measured: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+def gain(held, amplitude, bit):
+    """Correlation gain from the held output of a period whose wanted data was bit (+1 or -1)."""
+    if amplitude <= 0 or bit not in (1, -1):
+        raise MeasureError("gain needs a positive amplitude and a data bit of +1 or -1")
+    return held * bit / amplitude
+
+
+def farther(values, target):
+    """The value farthest from target; on a tie the first."""
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def trim_estimate(code, measured, target, step):
+    """The code that brings a measured gain to target, with codes raising the gain by the ratio step each."""
+    if measured <= 0 or step <= 1:
+        raise MeasureError("trim estimate needs a positive gain and a step above 1")
+    return code + math.log(target / measured) / math.log(step)
+
+
+def nearest(gains, target):
+    """The code whose gain is nearest target, from {code: gain}; on a tie the lower code."""
+    if not gains:
+        raise MeasureError("no trim code was measured")
+    return min(sorted(gains), key=lambda code: abs(gains[code] - target))
+
+
+def retention(before, after, swaps):
+    """Alpha per swap from the held value before and after an even number of swaps."""
+    if swaps <= 0 or swaps % 2 or before == 0 or after / before <= 0:
+        raise MeasureError("retention needs an even swap count and held values of one sign")
+    return (after / before) ** (1 / swaps)
+
+
+def crossings(times, values, threshold):
+    """Times where values pass threshold upward and downward, by linear interpolation."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("a waveform needs matching times and values, two points at least")
+    rising, falling = [], []
+    for index in range(1, len(times)):
+        first, second = values[index - 1] - threshold, values[index] - threshold
+        if first < 0 <= second or first >= 0 > second:
+            time = times[index - 1] + (times[index] - times[index - 1]) * first / (first - second)
+            (rising if second >= 0 else falling).append(time)
+    return rising, falling
+
+
+def decisions(times, valid, data, threshold):
+    """Data sampled at the middle of each valid pulse."""
+    rising, falling = crossings(times, valid, threshold)
+    samples = []
+    for start in rising:
+        end = next((time for time in falling if time > start), None)
+        if end is None:
+            break
+        middle = (start + end) / 2
+        index = min(range(len(times)), key=lambda i: abs(times[i] - middle))
+        samples.append(1 if data[index] > threshold else 0)
+    return samples
+
+
+def errors(expected, got):
+    """Wrong decisions plus missing ones; extra pulses count as errors too."""
+    wrong = sum(1 for want, have in zip(expected, got) if want != have)
+    return wrong + abs(len(expected) - len(got))
+
+
+def settle_time(times, values, target, band):
+    """The last time at which values leave or enter the band around target; 0 if always inside."""
+    if len(times) != len(values) or not times:
+        raise MeasureError("a waveform needs matching times and values")
+    outside = [abs(value - target) > band for value in values]
+    if outside[-1]:
+        raise MeasureError("the waveform ends outside the band")
+    last = max((index for index, out in enumerate(outside) if out), default=None)
+    return 0.0 if last is None else times[last + 1]
+
+
+def window_noise(frequencies, density, period):
+    """Rms of an input noise density (V/rtHz) seen through an integrate-and-dump window of length period.
+
+    The window's power response is sinc^2(f period), and a white density S gives S / (2 period). Past the first
+    null the response is taken as its average over each lobe, 1 / (2 x^2), because the frequency points are too sparse
+    to follow the lobes.
+    """
+    if len(frequencies) != len(density) or len(frequencies) < 2 or period <= 0:
+        raise MeasureError("noise needs a density on two frequencies at least and a positive period")
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        low, high = frequencies[index - 1], frequencies[index]
+        if high <= low:
+            raise MeasureError("noise frequencies must rise")
+        weights = []
+        for frequency, value in ((low, density[index - 1]), (high, density[index])):
+            argument = math.pi * frequency * period
+            if argument == 0:
+                shape = 1.0
+            elif argument <= math.pi:
+                shape = (math.sin(argument) / argument) ** 2
+            else:
+                shape = 1 / (2 * argument * argument)
+            weights.append(value * value * shape)
+        total += (high - low) * (weights[0] + weights[1]) / 2
+    return math.sqrt(total)

@@ -1,0 +1,150 @@
+"""Seeded line and control stimuli for the benches, written as ngspice piecewise-linear sources."""
+
+import argparse
+import random
+import sys
+
+from . import code
+
+CLOCK_NS = 5.0
+CHIP_NS = 4 * CLOCK_NS
+PERIOD_NS = code.CHIPS * CHIP_NS
+EDGE_NS = 1.0
+LOGIC_EDGE_NS = 0.1
+VCM = 0.6
+
+
+def line_chips(periods, amplitude, wanted=None):
+    """Differential line value of each chip, one list per period.
+
+    periods holds one entry per period: a list of eight data bits (+1, -1 or 0).
+    """
+    values = []
+    for bits in periods:
+        for n in range(code.CHIPS):
+            values.append(amplitude * sum(bit * code.signs(channel)[n] for channel, bit in enumerate(bits)))
+    return values
+
+
+def steps(start, values, width, edge, before=0.0):
+    """Points of a staircase that holds each value for width, ramping over edge at each change."""
+    points = [(0.0, before)]
+    level = before
+    for index, value in enumerate(values):
+        time = start + index * width
+        if value != level:
+            points += [(time, level), (time + edge, value)]
+            level = value
+    return points
+
+
+def line_points(periods, amplitude, clock0, delay=0.5):
+    """(time in ns, differential volts) of the line; chip edges at rising clock edges plus the transmitters' delay."""
+    return steps(clock0 + delay, line_chips(periods, amplitude), CHIP_NS, EDGE_NS)
+
+
+def control_points(channel_codes, clock0, skew=0.0):
+    """Sequencer outputs (code, blank, reset, strobe, clear) as 0/1 points, one code list per period.
+
+    Code and blank are launched at falling edges; the reset, the strobe's fall and the end of chip 0's blank at
+    rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may.
+    """
+    half = CLOCK_NS / 2
+    wave = {name: [(0.0, 1 if name in ("blank", "reset", "clear") else 0)] for name in ("code", "blank", "reset", "strobe", "clear")}
+
+    def set_level(name, time, level):
+        last_time, last_level = wave[name][-1]
+        if level != last_level:
+            wave[name] += [(time, last_level), (time + LOGIC_EDGE_NS, level)]
+
+    set_level("clear", clock0 - CLOCK_NS - half, 0)
+    for index, chips in enumerate(channel_codes + [None]):
+        start = clock0 + index * PERIOD_NS
+        if index > 0:
+            set_level("blank", start - half, 1)
+            set_level("strobe", start - half, 1)
+            set_level("strobe", start, 0)
+            set_level("reset", start, 1)
+        if chips is None:
+            set_level("reset", start + CLOCK_NS, 0)
+            set_level("blank", start + CLOCK_NS, 0)
+            break
+        set_level("code", start + half - skew, chips[0])
+        set_level("reset", start + CLOCK_NS, 0)
+        set_level("blank", start + CLOCK_NS, 0)
+        for n in range(1, code.CHIPS):
+            edge = start + n * CHIP_NS
+            set_level("blank", edge - half, 1)
+            set_level("code", edge - half - skew, chips[n])
+            set_level("blank", edge + half, 0)
+    return wave
+
+
+def channel_code(channel):
+    return [code.channel_chip(channel, n) for n in range(code.CHIPS)]
+
+
+def pwl(name, plus, minus, points, scale="1", offset="0"):
+    """A voltage source line; values are written as expressions of scale and offset so that {vdd} can follow the corner."""
+    body = " ".join(f"{time:.4f}n {{{offset}+({value:.6g})*{scale}}}" for time, value in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+def decode_periods(channel, count, seed):
+    """The worst interference pattern for each data polarity, then seeded random data on every channel."""
+    generator = random.Random(seed)
+    periods = [code.worst_pattern(channel, 1), code.worst_pattern(channel, -1)]
+    while len(periods) < count:
+        periods.append([generator.choice((1, -1)) for _ in range(code.CHANNELS)])
+    return periods
+
+
+def write_line(out, periods, amplitude, clock0, wanted):
+    write_differential(out, line_points(periods, amplitude, clock0))
+    out.write("* expected " + " ".join("1" if bits[wanted] > 0 else "0" for bits in periods) + "\n")
+
+
+def alpha_case(amplitude):
+    """Chips 0 to 31 integrate a steady input with no swap; chips 32 to 63 swap at every chip with no input."""
+    codes = [1] * 32 + [n % 2 for n in range(32, code.CHIPS)]
+    line = [amplitude] * 32 + [0.0] * 32
+    return codes, line
+
+
+def write_differential(out, points):
+    out.write(pwl("vlinep", "linep", "0", points, "0.5", str(VCM)) + "\n")
+    out.write(pwl("vlinen", "linen", "0", points, "-0.5", str(VCM)) + "\n")
+
+
+def write_controls(out, codes, clock0, skew):
+    for name, points in control_points(codes, clock0, skew).items():
+        out.write(pwl(f"v{name}", f"{name}_in", "0", points, "vdd") + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("case", choices=("decode", "alpha", "offset", "controls"))
+    parser.add_argument("--channel", type=int, default=0)
+    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--amplitude", type=float, default=5e-3)
+    parser.add_argument("--clock0", type=float, required=True, help="rising edge of clock 0 of the first period, ns")
+    parser.add_argument("--skew", type=float, default=0.0, help="code ahead of blank, ns")
+    parser.add_argument("--out", type=argparse.FileType("w"), default=sys.stdout)
+    args = parser.parse_args(argv)
+    command = "python3 -m tiscode.stimulus " + " ".join(argv if argv is not None else sys.argv[1:])
+    out = args.out
+    out.write(f"* generated by {command}\n")
+    if args.case == "decode":
+        periods = decode_periods(args.channel, args.periods, args.seed)
+        write_line(out, periods, args.amplitude, args.clock0, args.channel)
+    elif args.case == "alpha":
+        codes, line = alpha_case(args.amplitude)
+        write_differential(out, steps(args.clock0 + 0.5, line, CHIP_NS, EDGE_NS))
+        write_controls(out, [codes], args.clock0, args.skew)
+    else:
+        write_controls(out, [channel_code(args.channel)] * args.periods, args.clock0, args.skew)
+
+
+if __name__ == "__main__":
+    main()
