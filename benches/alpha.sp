@@ -1,6 +1,6 @@
 alpha: retention per code transition at zero input, from 160 mV
-* chips 0 to 31 integrate 20.5 mV with no swap, then 32 swaps at zero input; the code leads the blank by 0.25 ns,
-* the largest skew that the sequencer is allowed
+* chips 0 to 15 integrate 40 mV with no swap (160 mV held), then 32 swaps at zero input, once from each sign; the
+* code leads the blank by 0.25 ns, the largest skew that the sequencer is allowed
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
 .include ../spice/swap.spice
@@ -42,9 +42,11 @@ xbias ibias ib_ota ib_cmfb vdda 0 bias
 xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 
-.tran 0.05n 1330n
+.tran 0.5n 2290n
 .save v(xa) v(ya) v(xb) v(yb)
-.meas tran held_before find par('v(ya)-v(xa)-v(yb)+v(xb)') at=687.4n
-.meas tran held_after find par('v(ya)-v(xa)-v(yb)+v(xb)') at=1327.4n
-.meas tran alpha param='(held_after/held_before)^(1/32)'
+.meas tran positive_before find par('v(yb)-v(xb)-v(ya)+v(xa)') at=367.4n
+.meas tran positive_after find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1007.4n
+.meas tran negative_before find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1647.4n
+.meas tran negative_after find par('v(yb)-v(xb)-v(ya)+v(xa)') at=2287.4n
+.meas tran alpha param='((positive_after-negative_after)/(positive_before-negative_before))^(1/32)'
 .end

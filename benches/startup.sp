@@ -1,6 +1,6 @@
 startup: output common mode after the supply ramp and after the outputs are forced to vdda
 * 1 us supply ramp, ibias 100 ns after it, the sequencer held in reset (blank, reset and clear high) until the
-* first period at 2.5 us; from 1.5 us to 1.6 us the ota outputs and the summing nodes are pulled to vdda
+* first period at 2.5 us; from 1.5 us to 1.6 us the ota outputs and the summing nodes are tied to vdda
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
 .include ../spice/swap.spice
@@ -42,11 +42,13 @@ xbias ibias ib_ota ib_cmfb vdda 0 bias
 xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 
-* forcing the locked state: 2 mA into each output and summing node for 100 ns
-iforceop vdda xcore.outp pwl(0 0 1.5u 0 1.501u 2m 1.6u 2m 1.601u 0)
-iforceon vdda xcore.outn pwl(0 0 1.5u 0 1.501u 2m 1.6u 2m 1.601u 0)
-iforcesa vdda xcore.suma pwl(0 0 1.5u 0 1.501u 2m 1.6u 2m 1.601u 0)
-iforcesb vdda xcore.sumb pwl(0 0 1.5u 0 1.501u 2m 1.6u 2m 1.601u 0)
+* forcing the locked state: bench switches of 10 ohm tie the outputs and the summing nodes to vdda for 100 ns
+vforce force 0 pwl(0 0 1.5u 0 1.501u 1 1.6u 1 1.601u 0)
+.model forcing sw vt=0.5 vh=0.1 ron=10 roff=1e12
+sforceop vdda xcore.outp force 0 forcing
+sforceon vdda xcore.outn force 0 forcing
+sforcesa vdda xcore.suma force 0 forcing
+sforcesb vdda xcore.sumb force 0 forcing
 
 .tran 0.2n 2600n
 .save v(xcore.outp) v(xcore.outn)

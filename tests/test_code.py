@@ -2,12 +2,12 @@ from tiscode import code
 
 
 def test_sequence_matches_its_recurrence():
-    assert code.chips() == code.recurrence()
+    assert list(code.chips()) == code.recurrence()
     assert sum(code.chips()) == 32
 
 
 def test_chip_zero_is_the_most_significant_bit():
-    assert code.chips()[:8] == [1, 1, 1, 1, 1, 1, 0, 1]
+    assert code.chips()[:8] == (1, 1, 1, 1, 1, 1, 0, 1)
     assert code.chips()[-1] == 0
 
 

@@ -115,3 +115,17 @@ def test_window_noise_of_white_resistor_noise():
         measure.window_noise([1], [density], 957.5e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_noise([2, 1], [density, density], 957.5e-9)
+
+
+def test_window_noise_stops_at_its_upper_frequency():
+    density = 1e-7
+    frequencies = [10 ** (k / 200) for k in range(0, 2201)]
+    whole = measure.window_noise(frequencies, [density] * len(frequencies), 1e-6)
+    assert whole == pytest.approx(density / math.sqrt(2e-6), rel=0.02)
+    low = measure.window_noise(frequencies, [density] * len(frequencies), 1e-6, upto=1e5)
+    assert low < 0.5 * whole
+
+
+def test_band_noise_of_a_flat_density():
+    frequencies = [0, 1e6, 2e6, 3e6]
+    assert measure.band_noise(frequencies, [1e-8] * 4, 1e6) == pytest.approx(1e-8 * math.sqrt(2e6))

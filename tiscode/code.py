@@ -1,14 +1,17 @@
 """The extended m-sequence and the channel shifts."""
 
+import functools
+
 SEQUENCE = 0xFD59BB49C5E51840
 CHIPS = 64
 CHANNELS = 8
 SHIFT = 8
 
 
+@functools.cache
 def chips():
     """Chip 0 first; 1 is a high chip."""
-    return [(SEQUENCE >> (CHIPS - 1 - n)) & 1 for n in range(CHIPS)]
+    return tuple((SEQUENCE >> (CHIPS - 1 - n)) & 1 for n in range(CHIPS))
 
 
 def recurrence():
@@ -23,9 +26,10 @@ def channel_chip(channel, n):
     return chips()[(n + SHIFT * channel) % CHIPS]
 
 
+@functools.cache
 def signs(channel):
     """Chip values of a channel as +1 and -1."""
-    return [2 * channel_chip(channel, n) - 1 for n in range(CHIPS)]
+    return tuple(2 * channel_chip(channel, n) - 1 for n in range(CHIPS))
 
 
 def correlation(first, second):

@@ -108,29 +108,46 @@ def settle_time(times, values, target, band):
     return 0.0 if last is None else times[last + 1]
 
 
-def window_noise(frequencies, density, period):
-    """Rms of an input noise density (V/rtHz) seen through an integrate-and-dump window of length period.
+def _trapezoid(frequencies, weights, low, high):
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        first, second = frequencies[index - 1], frequencies[index]
+        if second <= first:
+            raise MeasureError("noise frequencies must rise")
+        if first >= low and second <= high:
+            total += (second - first) * (weights[index - 1] + weights[index]) / 2
+    return total
+
+
+def _check(frequencies, density):
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise MeasureError("noise needs a density on two frequencies at least")
+
+
+def window_noise(frequencies, density, period, upto=math.inf):
+    """Rms of an input noise density (V/rtHz) through an integrate-and-dump window of length period, up to a frequency.
 
     The window's power response is sinc^2(f period), and a white density S gives S / (2 period). Past the first
     null the response is taken as its average over each lobe, 1 / (2 x^2), because the frequency points are too sparse
     to follow the lobes.
     """
-    if len(frequencies) != len(density) or len(frequencies) < 2 or period <= 0:
-        raise MeasureError("noise needs a density on two frequencies at least and a positive period")
-    total = 0.0
-    for index in range(1, len(frequencies)):
-        low, high = frequencies[index - 1], frequencies[index]
-        if high <= low:
-            raise MeasureError("noise frequencies must rise")
-        weights = []
-        for frequency, value in ((low, density[index - 1]), (high, density[index])):
-            argument = math.pi * frequency * period
-            if argument == 0:
-                shape = 1.0
-            elif argument <= math.pi:
-                shape = (math.sin(argument) / argument) ** 2
-            else:
-                shape = 1 / (2 * argument * argument)
-            weights.append(value * value * shape)
-        total += (high - low) * (weights[0] + weights[1]) / 2
-    return math.sqrt(total)
+    _check(frequencies, density)
+    if period <= 0:
+        raise MeasureError("the window needs a positive period")
+    weights = []
+    for frequency, value in zip(frequencies, density):
+        argument = math.pi * frequency * period
+        if argument == 0:
+            shape = 1.0
+        elif argument <= math.pi:
+            shape = (math.sin(argument) / argument) ** 2
+        else:
+            shape = 1 / (2 * argument * argument)
+        weights.append(value * value * shape)
+    return math.sqrt(_trapezoid(frequencies, weights, 0, upto))
+
+
+def band_noise(frequencies, density, low):
+    """Rms of a density above the frequency low."""
+    _check(frequencies, density)
+    return math.sqrt(_trapezoid(frequencies, [value * value for value in density], low, math.inf))

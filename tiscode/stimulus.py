@@ -105,10 +105,12 @@ def write_line(out, periods, amplitude, clock0, wanted):
 
 
 def alpha_case(amplitude):
-    """Chips 0 to 31 integrate a steady input with no swap; chips 32 to 63 swap at every chip with no input."""
-    codes = [1] * 32 + [n % 2 for n in range(32, code.CHIPS)]
-    line = [amplitude] * 32 + [0.0] * 32
-    return codes, line
+    """Two periods: chips 0 to 15 integrate a steady input with no swap, chips 16 to 47 swap at every chip with no
+    input. The second period repeats the first with the input inverted, so that what every swap adds whatever the
+    held charge drops out of the difference."""
+    codes = [1] * 16 + [n % 2 for n in range(16, 48)] + [1] * 16
+    line = [amplitude] * 16 + [0.0] * 48
+    return [codes, codes], line + [-value for value in line]
 
 
 def write_differential(out, points):
@@ -125,6 +127,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("case", choices=("decode", "alpha", "offset", "controls"))
     parser.add_argument("--channel", type=int, default=0)
+    parser.add_argument("--channels", type=int, nargs="+", help="offset: a zero-input period for each, then a gain period")
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--amplitude", type=float, default=5e-3)
@@ -138,10 +141,15 @@ def main(argv=None):
     if args.case == "decode":
         periods = decode_periods(args.channel, args.periods, args.seed)
         write_line(out, periods, args.amplitude, args.clock0, args.channel)
+    elif args.case == "offset":
+        channels = args.channels or [args.channel]
+        periods = [[0] * code.CHANNELS for _ in channels] + [[1 if c == channels[-1] else 0 for c in range(code.CHANNELS)]]
+        write_differential(out, line_points(periods, args.amplitude, args.clock0))
+        write_controls(out, [channel_code(c) for c in channels + channels[-1:]], args.clock0, args.skew)
     elif args.case == "alpha":
         codes, line = alpha_case(args.amplitude)
         write_differential(out, steps(args.clock0 + 0.5, line, CHIP_NS, EDGE_NS))
-        write_controls(out, [codes], args.clock0, args.skew)
+        write_controls(out, codes, args.clock0, args.skew)
     else:
         write_controls(out, [channel_code(args.channel)] * args.periods, args.clock0, args.skew)
 

@@ -1,0 +1,127 @@
+loop: phase margin of the differential and the common-mode loops, integrating and reset configurations
+* The loop is the core's own wiring with the swap straight and the latch precharged (strobe low), as it is while
+* integrating and through the reset. Both loops are cut at the ota outputs by a voltage and a current injection
+* (Middlebrook's double injection, combined as in Tian's formula), differential for pm_dm and common for pm_cm.
+* A 1 GH choke across each capacitor gives the integrator its operating point. A source in series with each
+* choke and each reset switch holds the outputs at rest or at +/-80 mV per side.
+.include ../spice/rtrim.spice
+.include ../spice/swap.spice
+.include ../spice/ota.spice
+.include ../spice/cmfb.spice
+.include ../spice/bias.spice
+.include ../spice/latch.spice
+.param vdd=1.8
+.param reset_on=0
+.param offset=0
+.param vp=0
+.param vn=0
+.param ip=0
+.param in=0
+
+* supplies and references
+vdda vdda 0 {vdd}
+vcmsource vcm_source 0 0.6
+rvcm vcm_source vcm 100
+cvcm vcm 0 10p
+iibias vdda ibias 10u
+ribias vdda ibias 10meg
+xbias ibias ib_ota ib_cmfb vdda 0 bias
+
+* quiet line through 1 kOhm per side, trim code 7, resistors connected
+vlinep linep 0 0.6
+vlinen linen 0 0.6
+rlinep linep inp 1k
+rlinen linen inn 1k
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+vconn conn 0 {vdd}
+vconnb conn_b 0 0
+vtovcm tovcm 0 0
+vtovcmb tovcm_b 0 {vdd}
+xrtrima inp suma vcm conn conn_b tovcm tovcm_b trim0 trim1 trim2 trim3 vdda 0 rtrim
+xrtrimb inn sumb vcm conn conn_b tovcm tovcm_b trim0 trim1 trim2 trim3 vdda 0 rtrim
+
+* swap straight
+vstraight straight 0 {vdd}
+vstraightb straight_b 0 0
+vcross cross 0 0
+vcrossb cross_b 0 {vdd}
+xswapx xa xb suma sumb straight straight_b cross cross_b vdda 0 swap
+xswapy ya yb probep proben straight straight_b cross cross_b vdda 0 swap
+xcfa xa ya sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcfb xb yb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+lcfa ya holdla 1g
+lcfb yb holdlb 1g
+vholdla holdla xa {-offset}
+vholdlb holdlb xb {offset}
+
+* plate-to-plate reset, copied from the core
+vrst rst 0 {vdd*reset_on}
+vrstb rst_b 0 {vdd*(1-reset_on)}
+xmrstan holdra rst ya 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrstap holdra rst_b ya vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrstbn holdrb rst yb 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrstbp holdrb rst_b yb vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+vholdra holdra xa {-offset*reset_on}
+vholdrb holdrb xb {offset*reset_on}
+cw_xa xa 0 20f
+cw_xb xb 0 20f
+cw_ya ya 0 20f
+cw_yb yb 0 20f
+
+* double injection between the ota outputs and the network
+vinjectp probep outp dc 0 ac {vp}
+iinjectp 0 probep dc 0 ac {ip}
+vinjectn proben outn dc 0 ac {vn}
+iinjectn 0 proben dc 0 ac {in}
+
+xota sumb suma outp outn cmc ib_ota vdda 0 ota
+xcmfb probep proben vcm cmc ib_cmfb vdda 0 cmfb
+vstrobe strobe 0 0
+vclear clear 0 0
+xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
+cw_outp outp 0 15f
+cw_outn outn 0 15f
+
+.control
+foreach reset 0 1
+  foreach shift 0 0.08 -0.08
+    alterparam reset_on = $reset
+    alterparam offset = $shift
+    foreach mode 1 -1
+      alterparam vp = 1
+      alterparam vn = $mode
+      alterparam ip = 0
+      alterparam in = 0
+      reset
+      ac dec 40 1k 10g
+      let tv = -(v(outp)+$mode*v(outn))/(v(probep)+$mode*v(proben))
+      set voltageplot = $curplot
+      alterparam vp = 0
+      alterparam vn = 0
+      alterparam ip = 1
+      alterparam in = $mode
+      reset
+      ac dec 40 1k 10g
+      let injected = -(i(vinjectp)+$mode*i(vinjectn))/2
+      let ti = -injected/(injected+1)
+      let tv = {$voltageplot}.tv
+      let loop = (tv*ti-1)/(tv+ti+2)
+      let loopdb = db(loop)
+      let loopphase = 180/pi*cph(loop)
+      meas ac ugf when loopdb=0 fall=1
+      meas ac phase find loopphase at=ugf
+      if $mode > 0
+        let pm_cm_deg = 180 + phase
+        print pm_cm_deg
+      else
+        let pm_dm_deg = 180 + phase
+        print pm_dm_deg
+      end
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+* differential-difference pair comparing the output common mode with vcm; cmc is a diode
+* node that rises when the outputs fall
+
+.subckt cmfb outp outn vcm cmc ibp vdda vssa
+
+xbp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 ua diode, wide for tail headroom, l=2 so the tails track it over their vsd range
+xtailsp sensp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 ua per device, vsd 0.2 v left at 1.62 v cold
+xtailrp refp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xtailsp
+xtailsn sensn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xtailsp
+xtailrn refn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xtailsp
+
+* The output-side devices are pmos, so outputs stuck at vdda cut them off and cmc falls
+* to zero, which releases the fold nodes of the ota whatever its input pair does.
+* Each pair is degenerated to about half its gm, which keeps the common-mode loop
+* near 100 mhz and clear of the cmc pole.
+xsensp cmc outp sensp sensp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ l=1 for linearity over +/-0.1 v, wide for headroom at 1.62 v cold
+xrefp q vcm refp refp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsensp
+xsensn cmc outn sensn sensn sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsensp
+xrefn q vcm refn refn sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsensp
+xdegp sensp refp vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
+xdegn sensn refn vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ matched to xdegp
+
+* Any ratio error between this diode and the ota fold sinks shifts the output common mode
+* by about 5 mv per percent, so its l matches the sinks and w is exactly 2/7 of theirs.
+xdiode cmc cmc vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua, 2/7 of the ota fold sink
+xdump q q vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the drain voltage of xdiode
+
+cw_cmc cmc vssa 5f $ wire load estimate
+
+.ends cmfb

@@ -1,0 +1,71 @@
+* fully differential two-stage miller op-amp with a folded-cascode first stage and a
+* class-ab output stage; raising cmc raises the fold sink current and pulls both outputs up
+
+.subckt ota inp inn outp outn cmc ibp vdda vssa
+
+* bias
+* Ratioed mirrors keep one channel length per type (pmos l=2, nmos l=0.5) because the fold
+* current balance sets the output common mode through the cmfb diode. Matched sinks and loads
+* are single wide devices, since m copies would carry the mismatch of one finger.
+xbp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 ua reference, l=2 for ratio accuracy over the tail vsd range
+xbpn bn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 ua into the nmos reference
+xbn bn bn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua nmos reference
+xbpc vbnc ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 ua for the nmos cascode bias
+xbnc vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts the fold nodes about 0.23 v up
+xbcn vbcp bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua for the pmos cascode bias
+xbcp vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode gives the loads about 0.5 v of vsd
+xbon bo bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua for the output reference
+xbop bo bo vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.14 l=0.5 ad=0.62 as=0.62 pd=4.86 ps=4.86 $ 1/14 of the output pmos, same l
+
+* input pair
+xtail tail ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 ua, wide for vsd headroom at 1.62 v cold
+* Both input devices share one nwell tied to the tail, which lowers vth by the body effect and
+* keeps the tail out of triode at 0.6 v input common mode.
+xinp foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 15 um2 for offset, gm/id about 10 to 15
+xinn foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xinp
+
+* fold sinks
+* The fixed part stays below the load current, so with cmc at zero the loads lift the first-stage
+* outputs and the output nmos pulls both outputs down even while the input pair is cut off.
+xfixp foldp bn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua fixed, half the load
+xfixn foldn bn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xfixp
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua, 3.5 times the cmfb diode
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matched to xsinkp
+
+* cascodes and loads
+xncp ap vbnc foldp vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low fold impedance from 40 to 90 ua
+xncn an vbnc foldn vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xncp
+xloadp lp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 40 ua load sets the rising slew of the first stage
+xloadn ln ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matched to xloadp
+xpcp ap vbcp lp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode for first-stage gain
+xpcn an vbcp ln vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xpcp
+
+* class-ab output, nmos driven directly, pmos through cb
+xnoutp outp ap vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm about 1 ma/v at 70 ua
+xnoutn outn an vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xnoutp
+xpoutp outp gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 70 ua at rest set by xbop, several ma peak
+xpoutn outn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xpoutp
+xcbp ap gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, about four times the pmos gate
+xcbn an gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to xcbp
+
+* The pmos gates are held at the bias through 0.3 to 2 megohm over the corners, so the
+* coupling corner sits below 1 mhz and the quiescent current recovers within a few us.
+xrbp gp vssa bo bo sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode pseudo-resistor
+xrbn gn vssa bo bo sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xrbp
+
+* miller compensation
+xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf, 200 mhz loop bandwidth at ff hot with rz
+xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched to xccp
+xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=5 $ about 2.4 kohm, left-half-plane zero near the output pole
+xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=5 $ matched to xrzp
+
+* wire loads
+cw_outp outp vssa 10f $ wire load estimate
+cw_outn outn vssa 10f $ wire load estimate
+cw_ap ap vssa 5f $ wire load estimate
+cw_an an vssa 5f $ wire load estimate
+cw_foldp foldp vssa 3f $ wire load estimate
+cw_foldn foldn vssa 3f $ wire load estimate
+cw_cmc cmc vssa 5f $ wire load estimate
+
+.ends ota
