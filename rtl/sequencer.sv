@@ -1,0 +1,144 @@
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] chan,
+    input  logic       decision,
+    output logic       code,
+    output logic       blank,
+    output logic       reset,
+    output logic       strobe,
+    output logic       clear,
+    output logic       data,
+    output logic       valid
+);
+
+    // a[n + 6] = a[n] ^ a[n + 5] from six ones, then one low chip
+    // chip 0 is the leftmost bit
+    localparam logic [0:63] CHIPS = 64'hFD59BB49C5E51840;
+
+    logic [1:0] release_sync;
+    logic       ready;
+    logic [7:0] count;
+    logic [7:0] ahead;
+    logic [7:0] following;
+    logic       last_clock;
+    logic [2:0] chan_meta;
+    logic [2:0] chan_sync;
+    logic [2:0] channel;
+    logic [2:0] next_channel;
+    logic       started;
+    logic       moved;
+    logic       whole;
+    logic [5:0] shown_chip;
+    logic       code_next;
+    logic       blank_edge;
+    logic       strobe_rise;
+
+    // reset synchroniser
+    // rst_n rising a setup time before rising edge E1, and a hold time after the edge before
+    // it, is sampled at E1 and raises ready after E1 + 1. count is still held at 255 at
+    // E1 + 1, so E1 + 2 is the first clock 0.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+
+    assign ready = release_sync[1];
+    assign clear = !ready;
+
+    // period counter
+    assign ahead = count + 8'd1;
+
+    always_ff @(posedge clk or negedge ready)
+        if (!ready) begin
+            count      <= 8'd255;
+            last_clock <= 1'b1;
+        end else begin
+            count      <= ahead;
+            last_clock <= ahead == 8'd255;
+        end
+
+    // channel synchroniser
+    always_ff @(posedge clk) begin
+        chan_meta <= chan;
+        chan_sync <= chan_meta;
+    end
+
+    // channel and period qualification
+    assign next_channel = last_clock ? chan_sync : channel;
+
+    always_ff @(posedge clk or negedge ready)
+        if (!ready) begin
+            channel <= 3'd0;
+            started <= 1'b0;
+            moved   <= 1'b0;
+            whole   <= 1'b0;
+        end else if (last_clock) begin
+            channel <= chan_sync;
+            whole   <= started && !moved && chan_sync == channel;
+            started <= 1'b1;
+            moved   <= 1'b0;
+        end else if (chan_sync != channel) begin
+            moved <= 1'b1;
+        end
+
+    // reset pulse in clock 0
+    // timing exception: launched from the rising edge in the middle of chip 0's blank,
+    // so the strobe falls and the capacitors are shorted only after the latch has decided.
+    always_ff @(posedge clk or negedge ready)
+        if (!ready)
+            reset <= 1'b1;
+        else
+            reset <= last_clock;
+
+    // code for the coming falling edge
+    // after the falling edge in clock c the code belongs to the chip that holds clock c + 1.
+    // clock 255 keeps chip 63 until chip 0 is loaded inside the reset. the look-up is
+    // registered on the rising edge so that no logic sits in the half-clock path.
+    assign following  = count + 8'd2;
+    assign shown_chip = ahead == 8'd255 ? 6'd63 : following[7:2];
+
+    always_ff @(posedge clk or negedge ready)
+        if (!ready)
+            code_next <= 1'b0;
+        else
+            code_next <= CHIPS[shown_chip + {next_channel, 3'b000}];
+
+    // code, blank and strobe rise
+    // timing exception: launched from the falling edge half a clock before each line edge,
+    // so the blank is centred on the line edge and the code moves at its start.
+    always_ff @(negedge clk or negedge ready)
+        if (!ready) begin
+            blank_edge  <= 1'b1;
+            strobe_rise <= 1'b0;
+            code        <= 1'b0;
+        end else begin
+            blank_edge  <= count[1:0] == 2'd3;
+            strobe_rise <= last_clock;
+            code        <= code_next;
+        end
+
+    // blank_edge is set in reset, so blank cannot glitch low while both flops are
+    // being forced. the reset flop stretches chip 0's blank to the rising edge of clock 1.
+    assign blank = blank_edge || reset;
+
+    // strobe falls with the reset at the rising edge of clock 0
+    assign strobe = strobe_rise && !reset;
+
+    // decision register
+    // timing exception: the latch output moves after the strobe rise at the falling edge in
+    // clock 255 and is sampled at clock 2, 7.5 ns later, so the path needs a multicycle constraint.
+    always_ff @(posedge clk or negedge ready)
+        if (!ready) begin
+            data  <= 1'b0;
+            valid <= 1'b0;
+        end else begin
+            valid <= count == 8'd1 && whole;
+            if (count == 8'd1 && whole)
+                data <= decision;
+        end
+
+endmodule
