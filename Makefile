@@ -9,7 +9,7 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test-logic clean
+.PHONY: all test-logic test stimuli signoff check clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice
 
@@ -35,6 +35,29 @@ $(BUILD)/sequencer_tb.vvp: tests/logic/sequencer_tb.sv rtl/sequencer.sv | $(BUIL
 test-logic: $(BUILD)/sequencer_tb.vvp
 	$(VVP) -n $< | tee $(BUILD)/test-logic.log
 	tail -n 1 $(BUILD)/test-logic.log | grep -q '^[0-9]* passed, 0 failed$$'
+
+# stimuli in tests/cases, written by the seeded generator
+stimuli:
+	$(PYTHON) -m tiscode.stimulus alpha --clock0 50 --amplitude 0.04 --skew 0.25 --out tests/cases/alpha_stimulus.spice
+	$(PYTHON) -m tiscode.stimulus offset --channel 0 --amplitude 0.01 --clock0 50 --out tests/cases/offset_stimulus.spice
+	$(PYTHON) -m tiscode.stimulus controls --clock0 2500 --periods 1 --out tests/cases/startup_controls.spice
+	$(PYTHON) -m tiscode.stimulus decode --channel 0 --periods 4 --seed 1 --amplitude 0.005 --clock0 115 --out tests/cases/decode_stimulus.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# sign-off of every configuration in signoff/
+# a name with a dot is an included limits file, not a configuration
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	status=0; for configuration in $(CONFIGURATIONS); do \
+	  signoff run $$configuration | tee $(BUILD)/$$(basename $$configuration .toml).signoff.log || status=1; \
+	  tail -n 1 $(BUILD)/$$(basename $$configuration .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: all test-logic test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,6 @@
 offset: residual input-referred offset, a zero-input period over the gain of a second period
-* channel 0, with 10 mV chips in the second period; the trim stays at code 7
+* channel 0 with the trim at code 7; the gain comes from the first 16 chips of the second period (237.5 ns of
+* integration with 10 mV chips), scaled to the 957.5 ns of a whole period
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
 .include ../spice/swap.spice
@@ -41,10 +42,10 @@ xbias ibias ib_ota ib_cmfb vdda 0 bias
 xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 
-.tran 0.5n 2610n
+.tran 0.5n 1652n
 .save v(xa) v(ya) v(xb) v(yb)
 .meas tran held_zero find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1327.4n
-.meas tran held_signal find par('v(yb)-v(xb)-v(ya)+v(xa)') at=2607.4n
-.meas tran gain param='(held_signal-held_zero)/10m'
+.meas tran held_signal find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1647.4n
+.meas tran gain param='held_signal/10m*957.5/237.5'
 .meas tran offset_mv param='1000*held_zero/gain'
 .end

@@ -19,8 +19,6 @@ STEP = 1.038
 DEFAULT_CODE = 7
 CLOCK0 = 50.0
 SKEW = 0.25
-# data of the wanted channel in each period: the second repeats the first, the third alternates
-DATA = [1, 1, -1]
 
 TESTBENCH = """
 .param vdd={vdd}
@@ -33,7 +31,6 @@ iibias vdda ibias 10u
 ribias vdda ibias 10meg
 rlinep linep inp 1k
 rlinen linen inn 1k
-{trims}
 xbufcode code_in 0 0 vccd vccd code sky130_fd_sc_hd__buf_4
 xbufblank blank_in 0 0 vccd vccd blank sky130_fd_sc_hd__buf_4
 xbufreset reset_in 0 0 vccd vccd reset sky130_fd_sc_hd__buf_4
@@ -49,26 +46,38 @@ xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 """
 
 
-def held_times():
+def held_times(count):
     """Just before each period's strobe, when the integration has stopped."""
-    return [CLOCK0 + (index + 1) * stimulus.PERIOD_NS - stimulus.CLOCK_NS / 2 - 0.1 for index in range(len(DATA))]
+    return [CLOCK0 + (index + 1) * stimulus.PERIOD_NS - stimulus.CLOCK_NS / 2 - 0.1 for index in range(count)]
 
 
-def deck(header, netlist, trim, vdd, temp):
-    """The text of one run: header with the given temperature, cells, core and testbench."""
+def trim_points(trims, bit):
+    """0/1 points of one trim pin; a new code is applied in the middle of the reset that starts its period."""
+    points = [(0.0, (trims[0] >> bit) & 1)]
+    for index, trim in enumerate(trims[1:], start=1):
+        level = (trim >> bit) & 1
+        if level != points[-1][1]:
+            time = CLOCK0 + index * stimulus.PERIOD_NS + 1.0
+            points += [(time, points[-1][1]), (time + stimulus.LOGIC_EDGE_NS, level)]
+    return points
+
+
+def deck(header, netlist, data, trims, vdd, temp):
+    """One run of len(data) periods, the wanted channel's data and the trim code given for each."""
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
-    periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in DATA]
-    lines = [f"* gain at trim {trim}, {vdd} V, {temp} C", header, f'.include "{netlist}"', f'.include "{ROOT}/spice/core.spice"']
+    periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in data]
+    lines = [f"* gain at trims {trims}, {vdd} V, {temp} C", header, f'.include "{netlist}"', f'.include "{ROOT}/spice/core.spice"']
     with_sources = []
     out = _Collect()
     stimulus.write_differential(out, stimulus.line_points(periods, AMPLITUDE, CLOCK0))
-    stimulus.write_controls(out, [stimulus.channel_code(0)] * len(DATA), CLOCK0, SKEW)
+    stimulus.write_controls(out, [stimulus.channel_code(0)] * len(data), CLOCK0, SKEW)
+    for bit in range(4):
+        out.write(stimulus.pwl(f"vtrim{bit}", f"trim{bit}", "0", trim_points(trims, bit), "vdd") + "\n")
     with_sources.append(out.text)
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {{vdd*{(trim >> bit) & 1}}}" for bit in range(4))
     measures = "\n".join(f".meas tran held{index} find par('v(yb)-v(xb)-v(ya)+v(xa)') at={time:.2f}n"
-                         for index, time in enumerate(held_times()))
-    stop = held_times()[-1] + 1
-    return "\n".join(lines + with_sources) + TESTBENCH.format(vdd=vdd, trims=trims, stop=stop, measures=measures)
+                         for index, time in enumerate(held_times(len(data))))
+    stop = held_times(len(data))[-1] + 1
+    return "\n".join(lines + with_sources) + TESTBENCH.format(vdd=vdd, stop=stop, measures=measures)
 
 
 class _Collect:
@@ -79,8 +88,8 @@ class _Collect:
         self.text += part
 
 
-def simulate(folder, name, text):
-    """Run one deck; returns the gains of the repeated and the alternating period."""
+def simulate(folder, name, text, data):
+    """Run one deck; returns the gain of every period."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -88,10 +97,8 @@ def simulate(folder, name, text):
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {name}, exit {done.returncode}")
     values = measure.read_values(done.stdout)
-    held = measure.require(values, *(f"held{index}" for index in range(len(DATA))))
-    repeated = measure.gain(held[1], AMPLITUDE, DATA[1])
-    alternating = measure.gain(held[2], AMPLITUDE, DATA[2])
-    return repeated, alternating
+    held = measure.require(values, *(f"held{index}" for index in range(len(data))))
+    return [measure.gain(value, AMPLITUDE, bit) for value, bit in zip(held, data)]
 
 
 def main():
@@ -100,31 +107,26 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
-    # trim search at 27 C and 1.8 V
-    searched = {}
-
-    def at_trim_search(trim):
-        if trim not in searched:
-            searched[trim] = simulate(folder, f"search{trim}", deck(header, netlist, trim, 1.8, 27))[0]
-        return searched[trim]
-
-    estimate = measure.trim_estimate(DEFAULT_CODE, at_trim_search(DEFAULT_CODE), TARGET, STEP)
-    trim = min(15, max(0, round(estimate)))
-    at_trim_search(trim)
-    neighbour = trim + (1 if searched[trim] < TARGET else -1)
-    if 0 <= neighbour <= 15:
-        at_trim_search(neighbour)
+    # trim search at 27 C and 1.8 V: the default code, then the estimated code and its neighbour toward 16
+    gains = simulate(folder, "search_default", deck(header, netlist, [1, 1], [DEFAULT_CODE] * 2, 1.8, 27), [1, 1])
+    searched = {DEFAULT_CODE: gains[1]}
+    exact = measure.trim_estimate(DEFAULT_CODE, gains[1], TARGET, STEP)
+    estimate = min(15, max(0, round(exact)))
+    neighbour = min(15, max(0, estimate + (1 if exact > estimate else -1)))
+    trims = [estimate, estimate, neighbour]
+    gains = simulate(folder, "search_estimate", deck(header, netlist, [1, 1, 1], trims, 1.8, 27), [1, 1, 1])
+    searched.setdefault(estimate, gains[1])
+    searched.setdefault(neighbour, gains[2])
     trim = measure.nearest(searched, TARGET)
     print(f"trim_code = {trim}")
 
-    # gain at the run's own supply and temperature
-    own = abs(vdd - 1.8) < 1e-6 and abs(temp - 27) < 1e-6
-    repeated, alternating = simulate(folder, "trimmed", deck(header, netlist, trim, vdd, temp))
-    print(f"gain_repeated = {repeated:.5g}")
-    print(f"gain_alternating = {alternating:.5g}")
-    print(f"gain = {measure.farther([repeated, alternating], TARGET):.5g}")
-    untrimmed = searched[DEFAULT_CODE] if own else simulate(folder, "untrimmed", deck(header, netlist, DEFAULT_CODE, vdd, temp))[0]
-    print(f"gain_untrimmed = {untrimmed:.5g}")
+    # the run's own supply and temperature: repeated, alternating, then untrimmed data
+    data, trims = [1, 1, -1, -1], [trim, trim, trim, DEFAULT_CODE]
+    gains = simulate(folder, "own", deck(header, netlist, data, trims, vdd, temp), data)
+    print(f"gain_repeated = {gains[1]:.5g}")
+    print(f"gain_alternating = {gains[2]:.5g}")
+    print(f"gain = {measure.farther(gains[1:3], TARGET):.5g}")
+    print(f"gain_untrimmed = {gains[3]:.5g}")
     return 0
 
 

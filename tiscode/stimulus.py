@@ -152,6 +152,8 @@ def main(argv=None):
         write_controls(out, codes, args.clock0, args.skew)
     else:
         write_controls(out, [channel_code(args.channel)] * args.periods, args.clock0, args.skew)
+    if out is not sys.stdout:
+        out.close()
 
 
 if __name__ == "__main__":
