@@ -42,6 +42,7 @@ xbias ibias ib_ota ib_cmfb vdda 0 bias
 xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 
+.option klu
 .tran 0.5n 2290n
 .save v(xa) v(ya) v(xb) v(yb)
 .meas tran positive_before find par('v(yb)-v(xb)-v(ya)+v(xa)') at=367.4n

@@ -50,6 +50,7 @@ aoutputs [code_d blank_d reset_d strobe_d clear_d data_d valid_d] [code_l blank_
 
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_l blank_l reset_l strobe_l clear_l decision correlator_analog
 
+.option klu
 .control
 save data valid
 tran 0.5n 5251n

@@ -1,6 +1,7 @@
 offset: residual input-referred offset, a zero-input period over the gain of a second period
-* channel 0 with the trim at code 7; the gain comes from the first 16 chips of the second period (237.5 ns of
-* integration with 10 mV chips), scaled to the 957.5 ns of a whole period
+* channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7; the gain comes
+* from the first 16 chips of the second period (237.5 ns of integration with 10 mV chips), scaled to the
+* 957.5 ns of a whole period
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
 .include ../spice/swap.spice
@@ -42,6 +43,7 @@ xbias ibias ib_ota ib_cmfb vdda 0 bias
 xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 
+.option klu
 .tran 0.5n 1652n
 .save v(xa) v(ya) v(xb) v(yb)
 .meas tran held_zero find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1327.4n

@@ -50,6 +50,7 @@ sforceon vdda xcore.outn force 0 forcing
 sforcesa vdda xcore.suma force 0 forcing
 sforcesb vdda xcore.sumb force 0 forcing
 
+.option klu
 .tran 0.2n 2600n
 .save v(xcore.outp) v(xcore.outn)
 .meas tran forced_level max par('(v(xcore.outp)+v(xcore.outn))/2') from=1.55u to=1.6u

@@ -39,7 +39,8 @@ xbufclear clear_in 0 0 vccd vccd clear sky130_fd_sc_hd__buf_4
 xbias ibias ib_ota ib_cmfb vdda 0 bias
 xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
-.tran 0.1n {stop}n
+.option klu
+.tran 0.5n {stop}n
 .save v(xa) v(ya) v(xb) v(yb)
 {measures}
 .end
