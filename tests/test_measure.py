@@ -45,14 +45,6 @@ def test_trim_estimate_direction_and_size():
         measure.trim_estimate(7, -1, 16, 1.038)
 
 
-def test_nearest_code_in_either_order():
-    assert measure.nearest({7: 15.5, 8: 16.1}, 16) == 8
-    assert measure.nearest({8: 16.1, 7: 15.5}, 16) == 8
-    assert measure.nearest({9: 16.6, 8: 15.8}, 16) == 8
-    with pytest.raises(measure.MeasureError):
-        measure.nearest({}, 16)
-
-
 def test_retention_known_answer():
     assert measure.retention(0.16, 0.16 * 0.995 ** 32, 32) == pytest.approx(0.995)
     assert measure.retention(-0.16, -0.16 * 0.99 ** 32, 32) == pytest.approx(0.99)

@@ -1,5 +1,7 @@
 """Gain bench: the trim search at 27 C and 1.8 V by measured gain, then the gain at the run's own supply and temperature.
 
+The search measures the gain at the default code and takes the code that the geometric trim table gives for 16.
+
 Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP,
 and prints gain, gain_untrimmed and trim_code.
 """
@@ -108,17 +110,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
-    # trim search at 27 C and 1.8 V: the default code, then the estimated code and its neighbour toward 16
-    gains = simulate(folder, "search_default", deck(header, netlist, [1, 1], [DEFAULT_CODE] * 2, 1.8, 27), [1, 1])
-    searched = {DEFAULT_CODE: gains[1]}
-    exact = measure.trim_estimate(DEFAULT_CODE, gains[1], TARGET, STEP)
-    estimate = min(15, max(0, round(exact)))
-    neighbour = min(15, max(0, estimate + (1 if exact > estimate else -1)))
-    trims = [estimate, estimate, neighbour]
-    gains = simulate(folder, "search_estimate", deck(header, netlist, [1, 1, 1], trims, 1.8, 27), [1, 1, 1])
-    searched.setdefault(estimate, gains[1])
-    searched.setdefault(neighbour, gains[2])
-    trim = measure.nearest(searched, TARGET)
+    # trim search at 27 C and 1.8 V: the default code's measured gain and the table's 3.8% steps give the code
+    gains = simulate(folder, "search", deck(header, netlist, [1, 1], [DEFAULT_CODE] * 2, 1.8, 27), [1, 1])
+    trim = min(15, max(0, round(measure.trim_estimate(DEFAULT_CODE, gains[1], TARGET, STEP))))
+    print(f"gain_search = {gains[1]:.5g}")
     print(f"trim_code = {trim}")
 
     # the run's own supply and temperature: repeated, alternating, then untrimmed data

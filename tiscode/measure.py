@@ -50,13 +50,6 @@ def trim_estimate(code, measured, target, step):
     return code + math.log(target / measured) / math.log(step)
 
 
-def nearest(gains, target):
-    """The code whose gain is nearest target, from {code: gain}; on a tie the lower code."""
-    if not gains:
-        raise MeasureError("no trim code was measured")
-    return min(sorted(gains), key=lambda code: abs(gains[code] - target))
-
-
 def retention(before, after, swaps):
     """Alpha per swap from the held value before and after an even number of swaps."""
     if swaps <= 0 or swaps % 2 or before == 0 or after / before <= 0:
