@@ -1,27 +1,30 @@
 .subckt rtrim in out vcm conn conn_b tovcm tovcm_b trim0 trim1 trim2 trim3 vdda vssa
 
-* tapped res_high_po string, w = 1.41 um for matching; with the 1 kOhm source and about 0.6 kOhm of switches
+* tapped res_high_po string; with the 1 kOhm source and about 0.6 kOhm of switches
 * tap c gives 95.5 kOhm / 1.038^c in all, 16 geometric steps of 3.8% spanning 1.75 : 1
-* 230.3 ohm/um of body plus 278 ohm of head per piece, read from the kit model at tt
-xrbase0 in s0 vssa sky130_fd_pr__res_high_po w=1.41 l=56.30 $ a quarter of the 53 kOhm to tap 15
-xrbase1 s0 s1 vssa sky130_fd_pr__res_high_po w=1.41 l=56.30 $ a quarter of the 53 kOhm to tap 15
-xrbase2 s1 s2 vssa sky130_fd_pr__res_high_po w=1.41 l=56.30 $ a quarter of the 53 kOhm to tap 15
-xrbase3 s2 t15 vssa sky130_fd_pr__res_high_po w=1.41 l=56.30 $ a quarter of the 53 kOhm to tap 15
-xrstep14 t15 t14 vssa sky130_fd_pr__res_high_po w=1.41 l=7.80 $ 2.07 kOhm, tap 15 to tap 14
-xrstep13 t14 t13 vssa sky130_fd_pr__res_high_po w=1.41 l=8.14 $ 2.15 kOhm, tap 14 to tap 13
-xrstep12 t13 t12 vssa sky130_fd_pr__res_high_po w=1.41 l=8.50 $ 2.23 kOhm, tap 13 to tap 12
-xrstep11 t12 t11 vssa sky130_fd_pr__res_high_po w=1.41 l=8.87 $ 2.32 kOhm, tap 12 to tap 11
-xrstep10 t11 t10 vssa sky130_fd_pr__res_high_po w=1.41 l=9.25 $ 2.41 kOhm, tap 11 to tap 10
-xrstep9 t10 t9 vssa sky130_fd_pr__res_high_po w=1.41 l=9.65 $ 2.50 kOhm, tap 10 to tap 9
-xrstep8 t9 t8 vssa sky130_fd_pr__res_high_po w=1.41 l=10.06 $ 2.59 kOhm, tap 9 to tap 8
-xrstep7 t8 t7 vssa sky130_fd_pr__res_high_po w=1.41 l=10.49 $ 2.69 kOhm, tap 8 to tap 7
-xrstep6 t7 t6 vssa sky130_fd_pr__res_high_po w=1.41 l=10.93 $ 2.80 kOhm, tap 7 to tap 6
-xrstep5 t6 t5 vssa sky130_fd_pr__res_high_po w=1.41 l=11.39 $ 2.90 kOhm, tap 6 to tap 5
-xrstep4 t5 t4 vssa sky130_fd_pr__res_high_po w=1.41 l=11.87 $ 3.01 kOhm, tap 5 to tap 4
-xrstep3 t4 t3 vssa sky130_fd_pr__res_high_po w=1.41 l=12.37 $ 3.13 kOhm, tap 4 to tap 3
-xrstep2 t3 t2 vssa sky130_fd_pr__res_high_po w=1.41 l=12.88 $ 3.24 kOhm, tap 3 to tap 2
-xrstep1 t2 t1 vssa sky130_fd_pr__res_high_po w=1.41 l=13.42 $ 3.37 kOhm, tap 2 to tap 1
-xrstep0 t1 t0 vssa sky130_fd_pr__res_high_po w=1.41 l=13.97 $ 3.50 kOhm, tap 1 to tap 0
+* 471.0 ohm/um of body plus 526 ohm of head per piece, read from the kit model at tt
+* w = 0.69 um keeps the string's capacitance to substrate a quarter of what 1.41 um gives for the same
+* resistance: a slower string carries part of each chip's current into the next one, which costs gain on every
+* sign change of the line and stretches the trim steps
+xrbase0 in s0 vssa sky130_fd_pr__res_high_po w=0.69 l=27.01 $ a quarter of the 53 kOhm to tap 15
+xrbase1 s0 s1 vssa sky130_fd_pr__res_high_po w=0.69 l=27.01 $ a quarter of the 53 kOhm to tap 15
+xrbase2 s1 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=27.01 $ a quarter of the 53 kOhm to tap 15
+xrbase3 s2 t15 vssa sky130_fd_pr__res_high_po w=0.69 l=27.01 $ a quarter of the 53 kOhm to tap 15
+xrstep14 t15 t14 vssa sky130_fd_pr__res_high_po w=0.69 l=3.29 $ 2.07 kOhm, tap 15 to tap 14
+xrstep13 t14 t13 vssa sky130_fd_pr__res_high_po w=0.69 l=3.45 $ 2.15 kOhm, tap 14 to tap 13
+xrstep12 t13 t12 vssa sky130_fd_pr__res_high_po w=0.69 l=3.63 $ 2.23 kOhm, tap 13 to tap 12
+xrstep11 t12 t11 vssa sky130_fd_pr__res_high_po w=0.69 l=3.81 $ 2.32 kOhm, tap 12 to tap 11
+xrstep10 t11 t10 vssa sky130_fd_pr__res_high_po w=0.69 l=4.00 $ 2.41 kOhm, tap 11 to tap 10
+xrstep9 t10 t9 vssa sky130_fd_pr__res_high_po w=0.69 l=4.19 $ 2.50 kOhm, tap 10 to tap 9
+xrstep8 t9 t8 vssa sky130_fd_pr__res_high_po w=0.69 l=4.39 $ 2.59 kOhm, tap 9 to tap 8
+xrstep7 t8 t7 vssa sky130_fd_pr__res_high_po w=0.69 l=4.60 $ 2.69 kOhm, tap 8 to tap 7
+xrstep6 t7 t6 vssa sky130_fd_pr__res_high_po w=0.69 l=4.82 $ 2.80 kOhm, tap 7 to tap 6
+xrstep5 t6 t5 vssa sky130_fd_pr__res_high_po w=0.69 l=5.04 $ 2.90 kOhm, tap 6 to tap 5
+xrstep4 t5 t4 vssa sky130_fd_pr__res_high_po w=0.69 l=5.28 $ 3.01 kOhm, tap 5 to tap 4
+xrstep3 t4 t3 vssa sky130_fd_pr__res_high_po w=0.69 l=5.52 $ 3.13 kOhm, tap 4 to tap 3
+xrstep2 t3 t2 vssa sky130_fd_pr__res_high_po w=0.69 l=5.77 $ 3.24 kOhm, tap 3 to tap 2
+xrstep1 t2 t1 vssa sky130_fd_pr__res_high_po w=0.69 l=6.04 $ 3.37 kOhm, tap 2 to tap 1
+xrstep0 t1 t0 vssa sky130_fd_pr__res_high_po w=0.69 l=6.31 $ 3.50 kOhm, tap 1 to tap 0
 
 * static trim complements
 xmtn0 trim0_b trim0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static

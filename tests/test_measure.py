@@ -121,3 +121,10 @@ def test_window_noise_stops_at_its_upper_frequency():
 def test_band_noise_of_a_flat_density():
     frequencies = [0, 1e6, 2e6, 3e6]
     assert measure.band_noise(frequencies, [1e-8] * 4, 1e6) == pytest.approx(1e-8 * math.sqrt(2e6))
+
+
+def test_step_ratio_known_answer_and_direction():
+    assert measure.step_ratio(16, 16 * 1.038 ** 4, 4) == pytest.approx(1.038)
+    assert measure.step_ratio(16 * 1.038 ** 4, 16, 4) == pytest.approx(1 / 1.038)
+    with pytest.raises(measure.MeasureError):
+        measure.step_ratio(0, 16, 4)

@@ -1,6 +1,7 @@
 """Gain bench: the trim search at 27 C and 1.8 V by measured gain, then the gain at the run's own supply and temperature.
 
-The search measures the gain at the default code and takes the code that the geometric trim table gives for 16.
+The search measures the gain at the default code and four codes up, and takes the code that the geometric table,
+with the step that it measured, gives for 16.
 
 Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP,
 and prints gain, gain_untrimmed and trim_code.
@@ -17,7 +18,7 @@ from . import code, measure, stimulus
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 AMPLITUDE = 10e-3
 TARGET = 16.0
-STEP = 1.038
+PROBE = 4
 DEFAULT_CODE = 7
 CLOCK0 = 50.0
 SKEW = 0.25
@@ -110,10 +111,14 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
-    # trim search at 27 C and 1.8 V: the default code's measured gain and the table's 3.8% steps give the code
-    gains = simulate(folder, "search", deck(header, netlist, [1, 1], [DEFAULT_CODE] * 2, 1.8, 27), [1, 1])
-    trim = min(15, max(0, round(measure.trim_estimate(DEFAULT_CODE, gains[1], TARGET, STEP))))
+    # trim search at 27 C and 1.8 V: the gain at the default code and four codes up gives the step of the table
+    # as built, and from it the code for 16
+    trims = [DEFAULT_CODE, DEFAULT_CODE, DEFAULT_CODE + PROBE]
+    gains = simulate(folder, "search", deck(header, netlist, [1, 1, 1], trims, 1.8, 27), [1, 1, 1])
+    step = measure.step_ratio(gains[1], gains[2], PROBE)
+    trim = min(15, max(0, round(measure.trim_estimate(DEFAULT_CODE, gains[1], TARGET, step))))
     print(f"gain_search = {gains[1]:.5g}")
+    print(f"trim_step = {step:.5g}")
     print(f"trim_code = {trim}")
 
     # the run's own supply and temperature: repeated, alternating, then untrimmed data

@@ -50,6 +50,13 @@ def trim_estimate(code, measured, target, step):
     return code + math.log(target / measured) / math.log(step)
 
 
+def step_ratio(first, second, codes):
+    """Gain ratio of one trim step from gains measured codes apart."""
+    if first <= 0 or second <= 0 or codes <= 0:
+        raise MeasureError("a step ratio needs two positive gains and a positive code distance")
+    return (second / first) ** (1 / codes)
+
+
 def retention(before, after, swaps):
     """Alpha per swap from the held value before and after an even number of swaps."""
     if swaps <= 0 or swaps % 2 or before == 0 or after / before <= 0:
