@@ -1,0 +1,104 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figures
+   * - 1
+     - After each swap the class-AB output drags the summing nodes by nearly the held voltage, and the input resistors integrate the excursion: alpha about 0.96.
+     - serious
+     - Each resistor is steered to vcm for 5 ns around every chip edge (blank pair in rtrim, break-before-make in switchdrv), and the swap follows the blank.
+     - alpha bench: alpha 1.00048 at tt, 0.99924 at ss_cold, 1.00199 at ff_hot, code 0.25 ns ahead of the blank (make signoff, 2026-12-20). A value above one means every swap adds about 0.05% (tt) to 0.2% (ff_hot) of the held charge, from either sign; its cause is not found yet and is listed
+   * - 2
+     - The trim ladder misses the slow corner: the kit's 0.812 pF and the gain losses were left out of the table.
+     - serious
+     - Geometric table of 16 taps spanning 1.75 : 1 from kit values; the gain bench searches the code by measured gain at 27 C and 1.8 V.
+     - gain bench: trim search at 27 C, 1.8 V picked code 9 at tt (16.11), 14 at ss_cold (15.09, below 15.68) and 3 at ff_hot (14.93, below 15.68); untrimmed 14.13, 10.85 and 19.26 (make signoff, 2026-12-20). The measured trim step is 4.8 to 6.0%, not the 3.8% of the resistor table, so the row is open at ss_cold and ff_hot
+   * - 3
+     - The summing nodes differ by the op-amp offset, so a latch on ya - yb sees vos/16 input-referred.
+     - serious
+     - The latch has two input pairs and compares ya - xa with yb - xb, the voltage across each capacitor.
+     - offset bench on channel 7, 20 seeds a corner: |mean| + 3 sigma at most 0.31 mV (ff_hot) against 1 mV (make signoff, 2026-12-20); without mismatch the eight channels gave 0 to 0.34 uV input-referred at tt, channel 7 the worst (hand run)
+   * - 4
+     - The decode bench with the sequencer as kit transistors would take 33 to 43 minutes a corner.
+     - serious
+     - The decode bench runs the sequencer in d_cosim behind the kit output buffers; only the power bench uses the kit-cell netlist.
+     - decode bench 365 to 398 s a corner and power bench 277 s in make signoff (2026-12-20); a hand run of the decode bench at tt took 893 s before KLU was set. The decode stimulus holds four periods, the fewest allowed, and minutes = 40 leaves room for the slow corner
+   * - 5
+     - At ss, -40 C, 1.62 V a transmission gate near mid-rail barely conducts, and worse at the top of the swing.
+     - serious
+     - Common mode at 0.6 V with LVT nmos switches and pmos input pairs; switch sizes set at the worst node.
+     - loop bench: loop bench at ss_cold, outputs at rest and at +/-80 mV per side: pm_dm 66.9 to 81.5 degrees, pm_cm 73.0 to 73.9 degrees (make signoff, 2026-12-20)
+   * - 6
+     - The first period after rst_n could raise valid from an unsettled SR latch; a chan change mid-period still flags valid.
+     - minor
+     - clear holds the SR latch while in reset; valid only for a period integrated whole since reset; chan synchronised and taken at clock 0, with no valid for a period in which it changed.
+     - sequencer testbench (make test-logic): 30 passed, 0 failed, with the first-period, cut-period and channel-change cases
+   * - 7
+     - Interference over partial chips is 290/950 of the wanted output, not 16/64.
+     - minor
+     - Every chip integrates a 15 ns window centred on the flat part of its chip (12.5 ns for chip 0).
+     - decode bench with the worst pattern for each polarity: decode bench: 4 decisions, 0 errors at tt, ss_cold and ff_hot (make signoff, 2026-12-20)
+   * - 8
+     - The blank and swap start a logic delay after the line edge, so every window takes part of the next chip (gain -1% at tt, -4.4% slow and cold).
+     - serious
+     - Code and blank are launched from the falling clock edge; the core's controls come through the kit output buffers in the gain bench; d_cosim delay set to 0.3 ns.
+     - gain bench at ss_cold and ff_hot: trim search at 27 C, 1.8 V picked code 9 at tt (16.11), 14 at ss_cold (15.09, below 15.68) and 3 at ff_hot (14.93, below 15.68); untrimmed 14.13, 10.85 and 19.26 (make signoff, 2026-12-20). The measured trim step is 4.8 to 6.0%, not the 3.8% of the resistor table, so the row is open at ss_cold and ff_hot
+   * - 9
+     - An offset-storing reset at 55 degrees leaks 2 to 3% of each period into the next.
+     - serious
+     - Plate-to-plate reset through 0.3 kOhm switches, read across the capacitors.
+     - gain bench, repeated against alternating data: gain bench at tt, 27 C, 1.8 V: 16.087 repeated against 16.106 alternating, 0.12% apart; at 85 C, 1.62 V 15.07 against 15.63, 3.7% apart (make signoff, 2026-12-20). The 0.1% aim is missed away from 27 C and is listed
+   * - 10
+     - Held in unity gain while rst_n is low, the ota can lock with outputs and inputs at vdda.
+     - serious
+     - While rst_n is low both blank switches hold the summing nodes at vcm (switchdrv: conn and tovcm both on under clear); the cmfb pulls the outputs down with the input pair cut off.
+     - startup bench from outputs and summing nodes tied to vdda: settle_ns 306 at tt, 905 at ss_cold, 938 at ff_hot, the worse of the supply ramp and the release from vdda (make signoff, 2026-12-20)
+   * - 11
+     - An offset stored in the old channel's state gives a wrong first reading after a channel change.
+     - minor
+     - Offset-storing reset removed; no valid for the period in which chan changes.
+     - sequencer testbench channel-change cases
+   * - 12
+     - The summing nodes leave the reset at the ota's settling error, and their parasitics carry 0.25 to 5% of the previous period into the next.
+     - serious
+     - Latch precharged before the reset, a whole clock of reset, chip 0's blank ending half a clock later.
+     - gain bench, repeated against alternating data: gain bench at tt, 27 C, 1.8 V: 16.087 repeated against 16.106 alternating, 0.12% apart; at 85 C, 1.62 V 15.07 against 15.63, 3.7% apart (make signoff, 2026-12-20). The 0.1% aim is missed away from 27 C and is listed
+   * - 13
+     - The latch pairs on the plates, behind the swap and reset switches, cost 17 to 51 degrees at crossover.
+     - serious
+     - Swap 0.5 kOhm and reset 0.3 kOhm at the worst node; latch precharged in both configurations; the loop bench loads the plates with the latch.
+     - loop bench, reset configuration: loop bench, reset configuration with the latch precharged: pm_dm 63.8 degrees at tt, 66.9 at ss_cold, 59.0 at ff_hot; pm_cm 55.0 at ff_hot, below 55 by 0.003 degrees and listed (make signoff, 2026-12-20)
+   * - 14
+     - Every switch signal from a falling edge cannot place the reset and the strobe's fall in the middle of chip 0's blank.
+     - serious
+     - The reset, the strobe's fall and the end of chip 0's blank are launched from the rising edge in the middle of that blank.
+     - sequencer testbench edge checks: make test-logic, 30 passed, 0 failed: strobe -2.5/0 ns, chip 0 blank -2.5/+5 ns, reset 0/+5 ns, chip 0 code at +2.5 ns, valid +10/+15 ns from clock 0; chips 1 to 63 blank -2.5/+2.5 ns and code at -2.5 ns from the line edge; d_cosim with kit buffers put every buffered edge 0.50 ns after its clock edge
+   * - 15
+     - At ss, -40 C, 1.62 V the input pair slews the 160 mV flip and leaves 4.6 to 7.6% after the blank.
+     - minor
+     - Slew budgeted; the flip must settle within the blank after the real driver delay.
+     - op-amp first cut: 2.99 ns to 2% at ss, -40 C, 1.62 V against about 2.5 ns after the swap (unmet, listed); alpha at ss_cold is a configuration row
+   * - 16
+     - A hold through two 0.5 kOhm switches loses to a locked class-AB output with rst_n low.
+     - minor
+     - The cmfb's output-side pmos cut off with the outputs at vdda and release the ota's fold nodes, so the outputs fall whatever the input pair does.
+     - startup bench: settle_ns 306 at tt, 905 at ss_cold, 938 at ff_hot, the worse of the supply ramp and the release from vdda (make signoff, 2026-12-20)
+   * - R1
+     - Code may lead blank by more than the swap's non-overlap gap in the routed sequencer, so the resistor sees the flip excursion; 0.06 ns uses the whole budget.
+     - serious
+     - switchdrv delays the code by about 0.58 ns at tt behind a blank whose resistor switch opens 0.19 ns after its edge; the largest allowed blank-to-code skew is 0.25 ns, and the alpha and gain benches run with the code 0.25 ns ahead of the blank. The constraint in the sequencer flow comes with the flow.
+     - alpha and gain benches at 0.25 ns skew: alpha 1.00048 at tt, 0.99924 at ss_cold, 1.00199 at ff_hot, code 0.25 ns ahead of the blank (make signoff, 2026-12-20). A value above one means every swap adds about 0.05% (tt) to 0.2% (ff_hot) of the held charge, from either sign; its cause is not found yet and is listed; flow constraint listed in signoff/pending
+   * - R2
+     - The clock on which the first period starts after rst_n is undefined, so a user may misalign the line by a whole clock.
+     - serious
+     - Clock 0 of the first period is the second rising edge after E1, the first rising edge that samples rst_n high (rst_n must rise at least 1 ns before E1 and after the edge before it). The decode and power benches place the line by this rule alone.
+     - sequencer testbench release checks (1 ns and 4 ns of setup); decode bench with rst_n at 101 ns and clock 0 at 115 ns: decode bench: 4 decisions, 0 errors at tt, ss_cold and ff_hot (make signoff, 2026-12-20)

@@ -19,3 +19,15 @@ The first sequencer looked the code up between a rising and a falling edge, and 
 
 ## ota: m copies understate matching
 Fold sinks written as m copies of one finger gave an offset of 35 mV at 3 sigma in mismatch runs, because the kit's mismatch term divides by the area of one instance and m does not enter it. Matched devices are now single wide instances (18.7 mV at 3 sigma over ten seeds at tt).
+
+## rtrim: trim steps larger than the table
+With the string drawn at w = 1.41 um the gain bench measured 1.26 between codes 7 and 11 where the table gives 1.16, and the one-point trim search missed 16 by 8%. The string's capacitance to substrate slows it enough that part of each chip's current lands in the next chip, which costs gain at every sign change and more so on the longer strings of low codes. The string is now w = 0.69 um, and the search measures the step between codes 7 and 11 before it picks the code. The measured step is still 4.8 to 6.0%, so gain_27c stays open at ss_cold and ff_hot.
+
+## latch: input area above the budget
+Four input devices of 20 um2 gave 14.6 mV of latch offset at 3 sigma with the kit's lvt pmos mismatch, so each device is 100/0.5 um. The plates then carry about 80 fF in precharge and 0.4 pF while the strobe is high, and the loop bench runs with that load.
+
+## alpha above one (open)
+The alpha bench reads 1.0005 at tt and 1.002 at ff_hot with the held charge of either sign, so some mechanism adds a share of the held charge at every swap. It is not found yet. It inflates the gain by about alpha to the power 15.5 and is listed in signoff/pending.
+
+## common-mode loop at ff_hot (open)
+The common-mode loop has 54.997 degrees at ff_hot in one configuration of the loop bench, against 55. The op-amp's own bench, with a simpler network, gave 68 degrees there; the core's plate loads and the larger latch take the rest. It is listed in signoff/pending.
