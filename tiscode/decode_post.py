@@ -17,17 +17,8 @@ def expected_bits(path):
 
 
 def read_waves(path):
-    """Columns time, data, valid of an ngspice wrdata file of two vectors."""
-    times, data, valid = [], [], []
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise measure.MeasureError(f"unreadable line in {path}: {line!r}")
-        times.append(float(words[0]))
-        data.append(float(words[1]))
-        valid.append(float(words[3]))
+    """Time, data and valid from an ngspice wrdata file of v(data) and v(valid)."""
+    times, (data, valid) = measure.read_wrdata(path, 2)
     return times, data, valid
 
 

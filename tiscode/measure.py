@@ -1,6 +1,7 @@
 """Figures from simulation results: held charge, gain, trim choice, decisions, settling and noise."""
 
 import math
+import pathlib
 import re
 
 
@@ -20,6 +21,21 @@ def read_values(text):
         except ValueError:
             continue
     return values
+
+
+def read_wrdata(path, count):
+    """The scale and count vectors of an ngspice wrdata file, which repeats the scale before every vector."""
+    scale, vectors = [], [[] for _ in range(count)]
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"unreadable line in {path}: {line!r}")
+        scale.append(float(words[0]))
+        for index in range(count):
+            vectors[index].append(float(words[2 * index + 1]))
+    return scale, vectors
 
 
 def require(values, *names):

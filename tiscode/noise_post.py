@@ -18,17 +18,8 @@ GAIN = 16.0
 
 
 def read_density(path):
-    """Columns of an ngspice wrdata file of inoise_spectrum and onoise_spectrum."""
-    frequencies, inputs, outputs = [], [], []
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4:
-            raise measure.MeasureError(f"unreadable line in {path}: {line!r}")
-        frequencies.append(float(words[0]))
-        inputs.append(float(words[1]))
-        outputs.append(float(words[3]))
+    """Frequency, input-referred and output densities from an ngspice wrdata file of the two spectra."""
+    frequencies, (inputs, outputs) = measure.read_wrdata(path, 2)
     return frequencies, inputs, outputs
 
 
