@@ -34,6 +34,24 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 
 Every figure comes from one run of `make signoff` on 2026-12-20 at commit c85b0d9, on the schematics with junction areas and estimated wire loads; nothing is drawn or extracted yet, so rows that the specification holds to the extracted core are met on the schematic only. That run ended `SIGNOFF FAIL` on the three gain and phase-margin rows marked pending, which were not yet on the pending list; they are listed now with their best figures. In it the decode bench took 365 to 398 s a corner, the power bench 277 s, the gain bench about 530 s a point, and the whole spec check 34 minutes on 8 cores.
 
+## Ports and timing
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | Analog supply, 1.62 to 1.98 V |
+| vccd, vssd | supply | Sequencer supply, same voltage as vdda |
+| inp, inn | input | Shared line, common mode vcm, up to +/-40 mV differential, up to 1 kOhm per side |
+| vcm | input | Line and output common-mode reference, 0.6 V |
+| ibias | input | 10 uA into an nmos diode |
+| trim0 to trim3 | input | Static gain trim code; the gain rises by one step per code |
+| clk | input | 200 MHz, four clocks per chip |
+| rst_n | input | Reset, active low, asserted asynchronously |
+| chan0 to chan2 | input | Wanted channel, synchronised and taken at clock 0 of each period |
+| data | output | Decision of the last whole period, 1 for a positive correlation |
+| valid | output | High for clock 2 of the period after the one decided |
+
+A period is 256 clocks, and chip n of the line must occupy clocks 4n to 4n+3. Clock 0 of the first period after reset is the second rising edge after E1, where E1 is the first rising edge that samples rst_n high; rst_n must rise at least 1 ns before E1 and at least 1 ns after the edge before it. The first valid pulse carries the decision of that first period, in clock 2 of the next one. A period in which chan changes gives no valid pulse.
+
 ## Tools and commands
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice, Icarus Verilog and Yosys. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which the check prints.
