@@ -32,7 +32,7 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 | logic_bench, logic_reset | 0 | none | | pending, not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | pending, not built |
 
-Every figure comes from one run of `make signoff` on 2026-12-20 at commit c85b0d9, on the schematics with junction areas and estimated wire loads; nothing is drawn or extracted yet, so rows that the specification holds to the extracted core are met on the schematic only. That run ended `SIGNOFF FAIL` on the three gain and phase-margin rows marked pending, which were not yet on the pending list; they are listed now with their best figures. In it the decode bench took 365 to 398 s a corner, the power bench 277 s, the gain bench about 530 s a point, and the whole spec check 34 minutes on 8 cores.
+Every figure comes from one run of `make signoff` on 2026-12-20 at commit c85b0d9, on the schematics with junction areas and estimated wire loads; nothing is drawn or extracted yet, so rows that the specification holds to the extracted core are met on the schematic only. That run ended `SIGNOFF FAIL` on the three gain and phase-margin rows marked pending, which were not yet on the pending list; they are listed now with their best figures. The clean-clone run of .ci/run at commit 357c7fa gave the same figures and ended `SIGNOFF OPEN` in 24 minutes. In the first run the decode bench took 365 to 398 s a corner, the power bench 277 s, the gain bench about 530 s a point, and the whole spec check 34 minutes on 8 cores.
 
 ## Ports and timing
 
