@@ -7,6 +7,7 @@ Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SI
 and prints gain, gain_untrimmed and trim_code.
 """
 
+import io
 import os
 import pathlib
 import re
@@ -71,25 +72,15 @@ def deck(header, netlist, data, trims, vdd, temp):
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
     periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in data]
     lines = [f"* gain at trims {trims}, {vdd} V, {temp} C", header, f'.include "{netlist}"', f'.include "{ROOT}/spice/core.spice"']
-    with_sources = []
-    out = _Collect()
+    out = io.StringIO()
     stimulus.write_differential(out, stimulus.line_points(periods, AMPLITUDE, CLOCK0))
     stimulus.write_controls(out, [stimulus.channel_code(0)] * len(data), CLOCK0, SKEW)
     for bit in range(4):
         out.write(stimulus.pwl(f"vtrim{bit}", f"trim{bit}", "0", trim_points(trims, bit), "vdd") + "\n")
-    with_sources.append(out.text)
     measures = "\n".join(f".meas tran held{index} find par('v(yb)-v(xb)-v(ya)+v(xa)') at={time:.2f}n"
                          for index, time in enumerate(held_times(len(data))))
     stop = held_times(len(data))[-1] + 1
-    return "\n".join(lines + with_sources) + TESTBENCH.format(vdd=vdd, stop=stop, measures=measures)
-
-
-class _Collect:
-    def __init__(self):
-        self.text = ""
-
-    def write(self, part):
-        self.text += part
+    return "\n".join(lines + [out.getvalue()]) + TESTBENCH.format(vdd=vdd, stop=stop, measures=measures)
 
 
 def simulate(folder, name, text, data):
