@@ -1,9 +1,12 @@
 alpha: retention per code transition at zero input, from 160 mV
 * chips 0 to 15 integrate 40 mV with no swap (160 mV held), then 32 swaps at zero input, once from each sign; the
 * code leads the blank by 0.25 ns, the largest skew that the sequencer is allowed
+.include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
+.include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
@@ -11,19 +14,9 @@ alpha: retention per code transition at zero input, from 160 mV
 .include ../spice/latch.spice
 .include ../tests/cases/alpha_stimulus.spice
 .param vdd=1.8
-
-* supplies and references
-vdda vdda 0 {vdd}
-vccd vccd 0 {vdd}
-vcmsource vcm_source 0 0.6
-rvcm vcm_source vcm 100
-cvcm vcm 0 10p
-iibias vdda ibias 10u
-ribias vdda ibias 10meg
-
-* line through 1 kOhm per side
-rlinep linep inp 1k
-rlinen linen inn 1k
+.param ramp=0
+.param bias_delay=0
+.include ../benches/common.spice
 
 * trim code 7
 vtrim0 trim0 0 {vdd}
@@ -31,23 +24,15 @@ vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
 
-* switch controls through the kit output buffers
-xbufcode code_in 0 0 vccd vccd code sky130_fd_sc_hd__buf_4
-xbufblank blank_in 0 0 vccd vccd blank sky130_fd_sc_hd__buf_4
-xbufreset reset_in 0 0 vccd vccd reset sky130_fd_sc_hd__buf_4
-xbufstrobe strobe_in 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_4
-xbufclear clear_in 0 0 vccd vccd clear sky130_fd_sc_hd__buf_4
-
-xbias ibias ib_ota ib_cmfb vdda 0 bias
-xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
-xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
+* the analog part of the correlator, its switch controls from the stimulus
+xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 
 .option klu
 .tran 0.5n 2290n
-.save v(xa) v(ya) v(xb) v(yb)
-.meas tran positive_before find par('v(yb)-v(xb)-v(ya)+v(xa)') at=367.4n
-.meas tran positive_after find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1007.4n
-.meas tran negative_before find par('v(yb)-v(xb)-v(ya)+v(xa)') at=1647.4n
-.meas tran negative_after find par('v(yb)-v(xb)-v(ya)+v(xa)') at=2287.4n
+.save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
+.meas tran positive_before find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=367.4n
+.meas tran positive_after find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1007.4n
+.meas tran negative_before find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1647.4n
+.meas tran negative_after find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=2287.4n
 .meas tran alpha param='((positive_after-negative_after)/(positive_before-negative_before))^(1/32)'
 .end

@@ -4,7 +4,9 @@ decode: channel 0 at 5 mV among seven 5 mV interferers, whole circuit with the s
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
+.include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
@@ -12,21 +14,11 @@ decode: channel 0 at 5 mV among seven 5 mV interferers, whole circuit with the s
 .include ../spice/latch.spice
 .include ../tests/cases/decode_stimulus.spice
 .param vdd=1.8
+.param ramp=0
+.param bias_delay=0
+.include ../benches/common.spice
 
 * supplies and references
-vdda vdda 0 {vdd}
-vccd vccd 0 {vdd}
-vcmsource vcm_source 0 0.6
-rvcm vcm_source vcm 100
-cvcm vcm 0 10p
-iibias vdda ibias 10u
-ribias vdda ibias 10meg
-
-* line through 1 kOhm per side
-rlinep linep inp 1k
-rlinen linen inn 1k
-
-* trim code 7, channel 0
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}

@@ -5,7 +5,9 @@ loop: phase margin of the differential and the common-mode loops, integrating an
 * A 1 GH choke across each capacitor gives the integrator its operating point. A source in series with each
 * choke and each reset switch holds the outputs at rest or at +/-80 mV per side.
 .include ../spice/rtrim.spice
+.include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/reset_switch.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
 .include ../spice/bias.spice
@@ -17,31 +19,26 @@ loop: phase margin of the differential and the common-mode loops, integrating an
 .param vn=0
 .param ip=0
 .param in=0
+.param ramp=0
+.param bias_delay=0
+.include ../benches/common.spice
 
-* supplies and references
-vdda vdda 0 {vdd}
-vcmsource vcm_source 0 0.6
-rvcm vcm_source vcm 100
-cvcm vcm 0 10p
-iibias vdda ibias 10u
-ribias vdda ibias 10meg
 xbias ibias ib_ota ib_cmfb vdda 0 bias
 
 * quiet line through 1 kOhm per side, trim code 7, resistors connected
 vlinep linep 0 0.6
 vlinen linen 0 0.6
-rlinep linep inp 1k
-rlinen linen inn 1k
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
+xdecode trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda 0 trimdec
 vconn conn 0 {vdd}
 vconnb conn_b 0 0
 vtovcm tovcm 0 0
 vtovcmb tovcm_b 0 {vdd}
-xrtrima inp suma vcm conn conn_b tovcm tovcm_b trim0 trim1 trim2 trim3 vdda 0 rtrim
-xrtrimb inn sumb vcm conn conn_b tovcm tovcm_b trim0 trim1 trim2 trim3 vdda 0 rtrim
+xrtrima inp suma vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda 0 rtrim
+xrtrimb inn sumb vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda 0 rtrim
 
 * swap straight
 vstraight straight 0 {vdd}
@@ -50,20 +47,17 @@ vcross cross 0 0
 vcrossb cross_b 0 {vdd}
 xswapx xa xb suma sumb straight straight_b cross cross_b vdda 0 swap
 xswapy ya yb probep proben straight straight_b cross cross_b vdda 0 swap
-xcfa xa ya sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcfb xb yb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcfa xa ya sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+xcfb xb yb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
 lcfa ya holdla 1g
 lcfb yb holdlb 1g
 vholdla holdla xa {-offset}
 vholdlb holdlb xb {offset}
 
-* plate-to-plate reset, copied from the core
+* plate-to-plate reset, in series with the hold sources
 vrst rst 0 {vdd*reset_on}
 vrstb rst_b 0 {vdd*(1-reset_on)}
-xmrstan holdra rst ya 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrstap holdra rst_b ya vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrstbn holdrb rst yb 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrstbp holdrb rst_b yb vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreset holdra ya holdrb yb rst rst_b vdda 0 reset_switch
 vholdra holdra xa {-offset*reset_on}
 vholdrb holdrb xb {offset*reset_on}
 cw_xa xa 0 20f

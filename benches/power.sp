@@ -3,7 +3,9 @@ power: supply power of the whole circuit while decoding, the sequencer as kit-ce
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
+.include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
@@ -12,16 +14,9 @@ power: supply power of the whole circuit while decoding, the sequencer as kit-ce
 .include ../build/sequencer.spice
 .include ../tests/cases/decode_stimulus.spice
 .param vdd=1.8
-
-vdda vdda 0 {vdd}
-vccd vccd 0 {vdd}
-vcmsource vcm_source 0 0.6
-rvcm vcm_source vcm 100
-cvcm vcm 0 10p
-iibias vdda ibias 10u
-ribias vdda ibias 10meg
-rlinep linep inp 1k
-rlinen linen inn 1k
+.param ramp=0
+.param bias_delay=0
+.include ../benches/common.spice
 
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 {vdd}

@@ -13,7 +13,9 @@ xbufstrobe strobe_l vssd vssd vccd vccd strobe sky130_fd_sc_hd__buf_4
 xbufclear clear_l vssd vssd vccd vccd clear sky130_fd_sc_hd__buf_4
 
 xbias ibias ib_ota ib_cmfb vdda vssa bias
-xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda vssa core
+xdecode trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda vssa trimdec
+xdrive code blank reset clear straight straight_b cross cross_b conn conn_b tovcm tovcm_b rst rst_b vdda vssa switchdrv
+xcore inp inn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 straight straight_b cross cross_b conn conn_b tovcm tovcm_b rst rst_b ib_ota ib_cmfb xa ya xb yb vdda vssa core
 
 * the integrator inverts, so side b goes to the latch's first pair: decision is 1 for a positive correlation
 xlatch yb xb ya xa strobe clear decision decision_b vdda vssa latch

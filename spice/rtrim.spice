@@ -1,4 +1,4 @@
-.subckt rtrim in out vcm conn conn_b tovcm tovcm_b trim0 trim1 trim2 trim3 vdda vssa
+.subckt rtrim in out vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda vssa
 
 * tapped res_high_po string; with the 1 kOhm source and about 0.6 kOhm of switches
 * tap c gives 95.5 kOhm / 1.038^c in all, 16 geometric steps of 3.8% spanning 1.75 : 1
@@ -26,48 +26,24 @@ xrstep2 t3 t2 vssa sky130_fd_pr__res_high_po w=0.69 l=5.77 $ 3.24 kOhm, tap 3 to
 xrstep1 t2 t1 vssa sky130_fd_pr__res_high_po w=0.69 l=6.04 $ 3.37 kOhm, tap 2 to tap 1
 xrstep0 t1 t0 vssa sky130_fd_pr__res_high_po w=0.69 l=6.31 $ 3.50 kOhm, tap 1 to tap 0
 
-* static trim complements
-xmtn0 trim0_b trim0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
-xmtp0 trim0_b trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ minimum, static
-xmtn1 trim1_b trim1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
-xmtp1 trim1_b trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ minimum, static
-xmtn2 trim2_b trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
-xmtp2 trim2_b trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ minimum, static
-xmtn3 trim3_b trim3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static
-xmtp3 trim3_b trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42 $ minimum, static
-
-* binary tap tree, one level per trim bit
-* lvt nmos alone, since every tap sits within 40 mV of vcm; 8/0.15 is about 0.1 kOhm each at ss, -40 C, 1.62 V
-xmsel0_0 t0 trim0_b m0_0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_1 t1 trim0 m0_0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_2 t2 trim0_b m0_1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_3 t3 trim0 m0_1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_4 t4 trim0_b m0_2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_5 t5 trim0 m0_2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_6 t6 trim0_b m0_3 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_7 t7 trim0 m0_3 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_8 t8 trim0_b m0_4 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_9 t9 trim0 m0_4 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_10 t10 trim0_b m0_5 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_11 t11 trim0 m0_5 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_12 t12 trim0_b m0_6 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_13 t13 trim0 m0_6 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_14 t14 trim0_b m0_7 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel0_15 t15 trim0 m0_7 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_0 m0_0 trim1_b m1_0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_1 m0_1 trim1 m1_0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_2 m0_2 trim1_b m1_1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_3 m0_3 trim1 m1_1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_4 m0_4 trim1_b m1_2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_5 m0_5 trim1 m1_2 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_6 m0_6 trim1_b m1_3 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel1_7 m0_7 trim1 m1_3 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel2_0 m1_0 trim2_b m2_0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel2_1 m1_1 trim2 m2_0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel2_2 m1_2 trim2_b m2_1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel2_3 m1_3 trim2 m2_1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel3_0 m2_0 trim3_b r vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
-xmsel3_1 m2_1 trim3 r vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four in series stay under 0.5 kOhm
+* tap switches, one from each tap to r, gated by the static decode
+* lvt nmos alone, since every tap sits within 40 mV of vcm; the selected tap carries one switch and each other tap one off junction
+xmtap0 t0 sel0 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 kOhm at ss, -40 C, 1.62 V, 0.7% of the string
+xmtap1 t1 sel1 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap2 t2 sel2 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap3 t3 sel3 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap4 t4 sel4 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap5 t5 sel5 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap6 t6 sel6 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap7 t7 sel7 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap8 t8 sel8 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap9 t9 sel9 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap10 t10 sel10 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap11 t11 sel11 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap12 t12 sel12 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap13 t13 sel13 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap14 t14 sel14 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtap15 t15 sel15 r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * blank pair: the resistor end goes to the summing node (conn) or to vcm (tovcm); both on holds the summing node at vcm
 xmcn r conn out vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.3 kOhm at the worst node

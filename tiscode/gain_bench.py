@@ -26,26 +26,13 @@ SKEW = 0.25
 
 TESTBENCH = """
 .param vdd={vdd}
-vdda vdda 0 {{vdd}}
-vccd vccd 0 {{vdd}}
-vcmsource vcm_source 0 0.6
-rvcm vcm_source vcm 100
-cvcm vcm 0 10p
-iibias vdda ibias 10u
-ribias vdda ibias 10meg
-rlinep linep inp 1k
-rlinen linen inn 1k
-xbufcode code_in 0 0 vccd vccd code sky130_fd_sc_hd__buf_4
-xbufblank blank_in 0 0 vccd vccd blank sky130_fd_sc_hd__buf_4
-xbufreset reset_in 0 0 vccd vccd reset sky130_fd_sc_hd__buf_4
-xbufstrobe strobe_in 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_4
-xbufclear clear_in 0 0 vccd vccd clear sky130_fd_sc_hd__buf_4
-xbias ibias ib_ota ib_cmfb vdda 0 bias
-xcore inp inn vcm trim0 trim1 trim2 trim3 code blank reset clear ib_ota ib_cmfb xa ya xb yb vdda 0 core
-xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
+.param ramp=0
+.param bias_delay=0
+.include "{root}/benches/common.spice"
+xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 .option klu
 .tran 0.5n {stop}n
-.save v(xa) v(ya) v(xb) v(yb)
+.save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
 {measures}
 .end
 """
@@ -71,16 +58,16 @@ def deck(header, netlist, data, trims, vdd, temp):
     """One run of len(data) periods, the wanted channel's data and the trim code given for each."""
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
     periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in data]
-    lines = [f"* gain at trims {trims}, {vdd} V, {temp} C", header, f'.include "{netlist}"', f'.include "{ROOT}/spice/core.spice"']
+    lines = [f"* gain at trims {trims}, {vdd} V, {temp} C", header, f'.include "{netlist}"', f'.include "{ROOT}/spice/correlator.spice"', f'.include "{ROOT}/spice/core.spice"']
     out = io.StringIO()
     stimulus.write_differential(out, stimulus.line_points(periods, AMPLITUDE, CLOCK0))
     stimulus.write_controls(out, [stimulus.channel_code(0)] * len(data), CLOCK0, SKEW)
     for bit in range(4):
         out.write(stimulus.pwl(f"vtrim{bit}", f"trim{bit}", "0", trim_points(trims, bit), "vdd") + "\n")
-    measures = "\n".join(f".meas tran held{index} find par('v(yb)-v(xb)-v(ya)+v(xa)') at={time:.2f}n"
+    measures = "\n".join(f".meas tran held{index} find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at={time:.2f}n"
                          for index, time in enumerate(held_times(len(data))))
     stop = held_times(len(data))[-1] + 1
-    return "\n".join(lines + [out.getvalue()]) + TESTBENCH.format(vdd=vdd, stop=stop, measures=measures)
+    return "\n".join(lines + [out.getvalue()]) + TESTBENCH.format(vdd=vdd, root=ROOT, stop=stop, measures=measures)
 
 
 def simulate(folder, name, text, data):
