@@ -9,7 +9,7 @@ CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test-logic test stimuli signoff check clean
+.PHONY: all test-logic test stimuli signoff check clean sim crossings
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice
 
@@ -61,3 +61,28 @@ check: all test-logic test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# one bench at one corner while designing: make sim BENCH=loop CORNER=ss_cold
+BENCH ?= alpha
+CORNER ?= tt
+sim: all
+	signoff sim signoff/correlator.toml $(BENCH) --corner $(CORNER)
+
+# crossings, outside CI: each block's shortest bench once at each crossing corner of tests/crossings/crossings.toml
+# the gain bench runs at the corner's own supply and temperature, the offset bench on three seeds; one bench's
+# corners run in turn because signoff sim reuses one folder a bench, so `make -j6 crossings` runs the benches side by side
+CROSSINGS := tests/crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low ss_cold_low ff_hot_high ss_hot_high
+CROSSING_BENCHES := alpha loop startup latch offset gain
+
+crossing-%: all
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  case $$corner in ff_hot_high) at="temp=85,vdd=1.98";; ss_cold_low) at="temp=-40,vdd=1.62";; *) at="temp=85,vdd=1.62";; esac; \
+	  case $* in offset) extra="--samples 3";; gain) extra="--at $$at";; *) extra="";; esac; \
+	  signoff sim $(CROSSINGS) $* --corner $$corner $$extra > $(BUILD)/crossings/$$corner.$*.log 2>&1; \
+	  echo "exit $$?" >> $(BUILD)/crossings/$$corner.$*.log; \
+	done
+
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
+	$(PYTHON) -m tiscode.crossings $(BUILD)/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) > doc/crossings.md

@@ -1,0 +1,72 @@
+"""Writes doc/crossings.md from the logs of `make crossings`: each bench's printed figures and row lines at each
+crossing corner, with the commit they ran on. A missing log, or a log whose run printed no row, is written as a
+failure, never left out."""
+
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+FIGURES = re.compile(r"^(\w+) (\w+)( seed \d+)?: (.*)$")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_log(path, bench, corner):
+    """(figure lines, row lines, exit code) of one run."""
+    if not path.exists():
+        raise RecordError(f"missing log {path}")
+    figures, rows, status = [], [], None
+    for line in path.read_text().splitlines():
+        match = FIGURES.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            figures.append(match.group(4) + (f" ({match.group(3).strip()})" if match.group(3) else ""))
+        elif line.startswith("row "):
+            rows.append(line[len("row "):])
+        elif line.startswith("exit "):
+            status = int(line.split()[1])
+    if status is None:
+        raise RecordError(f"{path} has no exit line")
+    return figures, rows, status
+
+
+def table(folder, corners, benches):
+    lines = ["| Corner | Bench | Figures | Rows |", "|---|---|---|---|"]
+    for corner in corners:
+        for bench in benches:
+            try:
+                figures, rows, status = read_log(folder / f"{corner}.{bench}.log", bench, corner)
+            except RecordError as error:
+                lines.append(f"| {corner} | {bench} | failed: {error} | |")
+                continue
+            if status != 0 or not rows:
+                rows = rows + [f"run failed, exit {status}" if status else "no row printed"]
+            lines.append(f"| {corner} | {bench} | {'<br>'.join(figures) or 'none'} | {'<br>'.join(rows)} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=pathlib.Path)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--benches", nargs="+", required=True)
+    args = parser.parse_args(argv)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    print("# Crossings\n")
+    print("Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and "
+          "passives that the specification's ranges allow, from tests/crossings/crossings.toml "
+          f"(`make -j6 crossings`, commit {commit or 'unknown'}{', with uncommitted changes' if dirty else ''}). "
+          "The figures are on the schematics. A row line says whether the locked limit holds at that corner.\n")
+    print("| Corner | Process | Supply | Temperature | Resistors and capacitors |\n|---|---|---|---|---|")
+    print("| ff_hot_low | ff | 1.62 V | 85 C | low |\n| ss_cold_low | ss | 1.62 V | -40 C | low |")
+    print("| ff_hot_high | ff | 1.98 V | 85 C | high |\n| ss_hot_high | ss | 1.62 V | 85 C | high |\n")
+    print("\n".join(table(args.folder, args.corners, args.benches)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
