@@ -11,7 +11,7 @@ CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all test-logic test stimuli signoff check clean sim crossings
 
-all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice
+all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice $(BUILD)/layout/core.gds
 
 $(BUILD):
 	mkdir -p $@
@@ -42,6 +42,11 @@ stimuli:
 	$(PYTHON) -m tiscode.stimulus offset --channel 7 --amplitude 0.01 --clock0 50 --out tests/cases/offset_stimulus.spice
 	$(PYTHON) -m tiscode.stimulus controls --clock0 2500 --periods 1 --out tests/cases/startup_controls.spice
 	$(PYTHON) -m tiscode.stimulus decode --channel 0 --periods 4 --seed 1 --amplitude 0.005 --clock0 115 --out tests/cases/decode_stimulus.spice
+
+# alpha case with the blank held through the swaps
+.PHONY: alpha-blanked-stimulus
+alpha-blanked-stimulus:
+	$(PYTHON) -m tiscode.stimulus alpha --clock0 50 --amplitude 0.04 --skew 0.25 --blank-held --out tests/cases/alpha_blanked_stimulus.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -86,3 +91,33 @@ crossing-%: all
 
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
 	$(PYTHON) -m tiscode.crossings $(BUILD)/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) > doc/crossings.md
+
+# drawn integrator core, one GDS per block and one for the core
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-image
+
+layout: $(LAYOUT)/core.gds
+
+$(LAYOUT)/core.gds: layout/core.tcl | $(BUILD)
+	rm -rf $(LAYOUT)
+	LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$(BUILD)/layout.log 2>&1
+	test -s $@
+
+# picture for the documentation, committed
+layout-image: $(LAYOUT)/core.gds
+	GDS=$< PNG=doc/core_layout.png klayout -zz -r layout/image.py
+
+# trim records, outside CI: the string's charge per chip at every code, and the gain at every code at 27 C and 1.8 V
+RECORDS := tests/records/records.toml
+RTRIM_CORNERS := tt,ss_cold,ff_hot,ff_hot_low
+GAIN_CODE_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: rtrim-charge gain-codes
+
+rtrim-charge:
+	signoff sim $(RECORDS) rtrim --corner $(RTRIM_CORNERS) -j 2 --out $(BUILD)/records/rtrim
+
+gain-codes:
+	signoff sim $(RECORDS) gain_codes --corner $(GAIN_CODE_CORNERS) -j 2 --out $(BUILD)/records/gain_codes
