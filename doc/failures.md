@@ -31,3 +31,24 @@ The alpha bench reads 1.0005 at tt and 1.002 at ff_hot with the held charge of e
 
 ## common-mode loop at ff_hot (open)
 The common-mode loop has 54.997 degrees at ff_hot in one configuration of the loop bench, against 55. The op-amp's own bench, with a simpler network, gave 68 degrees there; the core's plate loads and the larger latch take the rest. It is listed in signoff/pending.
+
+## layout: source and drain metal over the gate contacts
+In the first one-transistor cell the metal1 of source and drain ran past the generated device's gate contacts, so LVS found d and s shorted to g. Source and drain now rise to metal2 through vias inside the diffusion.
+
+## layout: metal1 area of unused gate pads
+The generated devices' unused gate-contact pads broke the metal1 minimum area (met1.6). Every gate pad is widened to 0.5 um.
+
+## layout: substrate label beside its tap
+The vssa label sat next to the tap's metal rather than on it, so the body was extracted as an untied substrate. The label is now on the metal.
+
+## layout: capacitor array spacing
+In the Cf array the xb metal3 line ran 0.8 um from a plate edge and the rows sat 1.2 um apart, both under the 1.34 um of capm.11. The line moved to 1.6 um and the rows to 1.8 um apart. The same line first stopped short of the last B unit of the lower row, which LVS gave as three capacitors against two, and now spans the whole row.
+
+## layout: cmfb pair drawn twice its width
+Both rows of each common-centroid cmfb pair took the whole unit count, W = 24 um against 12 um in LVS. Each row now takes half the units.
+
+## layout: metal notches and overlapping rows
+A well-tap riser's via sat 0.035 um from the first source via (met2.2), 0.3 um metal3 risers between via pads left notches (met3.2), a riser in rows of l = 2 um fell into the channel beside a spine (met3.2), and rows whose tracks lie below their devices overlapped the row underneath (nwell.2a). The riser moved out to 0.6 um past the source and drain, risers and spines widened to 0.4 um, rows now start 0.9 um past their edge, and the stacking uses the real depth of those rows.
+
+## layout: shorts between mirrored blocks
+The mirrored blocks ran their wires into the shared channel at the same heights, shorting inp to inn, xa to ya and xb to yb in LVS. Nets of the left side now get spines left of the shared ones and nets of the right side spines to their right, and blocks without a mirror image get heights of their own.
