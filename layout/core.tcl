@@ -27,7 +27,7 @@ set size {
   ota_pseudo    {0.42 10}
   ota_bn        {2 0.5}
   ota_bcn       {1 0.5}
-  ota_bon       {1 0.5}
+  ota_bon       {3 0.5}
   ota_bnc       {0.42 2}
   ota_fix       {4 0.5 1}
   ota_sink      {14 0.5 2}
@@ -35,7 +35,7 @@ set size {
   ota_nout      {20 0.5 2}
   ota_cb        {20 20}
   ota_cc        {12 12}
-  ota_rz        {0.69 5}
+  ota_rz        {0.69 4}
 }
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]

@@ -19,7 +19,10 @@ xmncdb coded_b coded vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as
 xmpcdb coded_b coded vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate input
 
 * swap phases, break before make
-* each nor waits for the other phase's nmos drive to fall, and the pmos drives lead the nmos ones
+* each nor waits for the other phase's nmos drive to fall, and each pmos drive is taken from its nmos drive
+* so that the pmos devices turn off after the nmos ones. A pmos that turns off first drops a channel charge that
+* follows the output voltage while the plates are still joined to the summing nodes, and each swap then adds a
+* share of the held charge (alpha above one).
 xmnnosa straight_pre coded_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ non-overlap gate
 xmnnosb straight_pre cross vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ non-overlap gate
 xmpnosa nos_mid coded_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ non-overlap gate
@@ -28,14 +31,18 @@ xmnnoca cross_pre coded vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189
 xmnnocb cross_pre straight vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ non-overlap gate
 xmpnoca noc_mid coded vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ non-overlap gate
 xmpnocb cross_pre straight noc_mid vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ non-overlap gate
-xmnsb straight_b straight_pre vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four pmos gates
-xmpsb straight_b straight_pre vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four pmos gates
-xmns straight straight_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four nmos gates, about 40 fF
-xmps straight straight_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four nmos gates, about 40 fF
-xmncb cross_b cross_pre vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four pmos gates
-xmpcb cross_b cross_pre vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four pmos gates
-xmnc cross cross_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four nmos gates, about 40 fF
-xmpc cross cross_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four nmos gates, about 40 fF
+xmnsm straight_mid straight_pre vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ buffer to the nmos drive
+xmpsm straight_mid straight_pre vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmns straight straight_mid vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four nmos gates, about 40 fF
+xmps straight straight_mid vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four nmos gates, about 40 fF
+xmnsb straight_b straight vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four pmos gates
+xmpsb straight_b straight vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four pmos gates
+xmncm cross_mid cross_pre vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpcm cross_mid cross_pre vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnc cross cross_mid vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpc cross cross_mid vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmncb cross_b cross vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpcb cross_b cross vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * blank pair, break before make
 xmnblb blank_b blank vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ gate input
@@ -76,6 +83,8 @@ cw_straight straight vssa 20f $ wire load estimate
 cw_straight_b straight_b vssa 20f $ wire load estimate
 cw_cross cross vssa 20f $ wire load estimate
 cw_cross_b cross_b vssa 20f $ wire load estimate
+cw_straight_mid straight_mid vssa 5f $ wire load estimate
+cw_cross_mid cross_mid vssa 5f $ wire load estimate
 cw_conn conn vssa 15f $ wire load estimate
 cw_conn_b conn_b vssa 15f $ wire load estimate
 cw_tovcm tovcm vssa 15f $ wire load estimate

@@ -88,3 +88,46 @@ def test_committed_stimuli_are_what_their_generator_writes(tmp_path):
         stimulus.main(argv)
         body = written.read_text().splitlines()[1:]
         assert body == case.read_text().splitlines()[1:], case.name
+
+
+def alpha_wave(blank_held):
+    codes, _ = stimulus.alpha_case(0.04)
+    wave = stimulus.control_points(codes, 50.0, skew=0.25)
+    return stimulus.alpha_blank_held(wave, 50.0) if blank_held else wave
+
+
+def test_alpha_blank_is_held_through_every_swap_of_both_periods():
+    held = alpha_wave(True)
+    normal = alpha_wave(False)
+    for period in range(2):
+        start = 50.0 + period * stimulus.PERIOD_NS
+        # chip 16 starts at 370 ns in the first period, chip 48 at 1010 ns
+        for time in (367.6, 380.0, 700.0, 1000.0, 1012.5):
+            assert level_at(held["blank"], start - 50.0 + time) == 1
+        assert level_at(normal["blank"], start - 50.0 + 380.0) == 0
+        assert level_at(held["blank"], start - 50.0 + 360.0) == 0
+        assert level_at(held["blank"], start - 50.0 + 1020.0) == 0
+    assert held["code"] == normal["code"]
+
+
+def test_hold_blank_refuses_a_span_that_does_not_join_two_pulses():
+    blank = alpha_wave(False)["blank"]
+    with pytest.raises(ValueError):
+        stimulus.hold_blank(blank, 1012.5, 367.6)
+    with pytest.raises(ValueError):
+        stimulus.hold_blank(blank, 368.0, 1012.5)
+    with pytest.raises(ValueError):
+        stimulus.hold_blank(blank, 367.6, 1012.6)
+    with pytest.raises(ValueError):
+        stimulus.hold_blank([(0.0, 1), (10.0, 1)], 2.0, 8.0)
+
+
+def test_offset_periods_put_a_zero_period_after_each_sign():
+    periods = stimulus.offset_periods(7)
+    assert [bits[7] for bits in periods] == [1, 0, -1, 0]
+    assert all(bits[channel] == 0 for bits in periods for channel in range(7))
+    values = stimulus.line_chips(periods, 0.01)
+    chips = code.CHIPS
+    assert values[:chips] == [pytest.approx(0.01 * s) for s in code.signs(7)]
+    assert values[2 * chips:3 * chips] == [pytest.approx(-0.01 * s) for s in code.signs(7)]
+    assert values[chips:2 * chips] == [0] * chips and values[3 * chips:] == [0] * chips

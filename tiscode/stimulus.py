@@ -99,6 +99,17 @@ def decode_periods(channel, count, seed):
     return periods
 
 
+def offset_periods(channel):
+    """Full scale +1, zero input, full scale -1, zero input, on the wanted channel alone.
+
+    Each zero-input period follows a full-scale one, so that the strobe, the latch's kickback and the reset after a
+    large held output are inside its offset; the two full-scale periods give the gain.
+    """
+    full = [[bit if wanted == channel else 0 for wanted in range(code.CHANNELS)] for bit in (1, -1)]
+    zero = [0] * code.CHANNELS
+    return [full[0], zero, full[1], zero]
+
+
 def write_line(out, periods, amplitude, clock0, wanted):
     write_differential(out, line_points(periods, amplitude, clock0))
     out.write("* expected " + " ".join("1" if bits[wanted] > 0 else "0" for bits in periods) + "\n")
@@ -113,13 +124,39 @@ def alpha_case(amplitude):
     return [codes, codes], line + [-value for value in line]
 
 
+def hold_blank(points, start, end):
+    """Blank points held high from start to end; the blank must already be high at both times."""
+    if start >= end:
+        raise ValueError("the held blank must end after it starts")
+    inside = [point for point in points if start < point[0] < end]
+    if not inside or any(level != 1 for time, level in points if time in (start, end)):
+        raise ValueError("the held blank must join two blank pulses")
+    kept = [point for point in points if not start < point[0] < end]
+    if [time for time, _ in kept].count(start) != 1 or [time for time, _ in kept].count(end) != 1:
+        raise ValueError("the held blank must start and end on blank points")
+    return kept
+
+
+def alpha_blank_held(wave, clock0):
+    """Blank held over the swaps of both periods, so that no resistor is connected from chip 16 to chip 48."""
+    half = CLOCK_NS / 2
+    for period in range(2):
+        first = clock0 + period * PERIOD_NS + 16 * CHIP_NS
+        last = clock0 + period * PERIOD_NS + 48 * CHIP_NS
+        wave["blank"] = hold_blank(wave["blank"], first - half + LOGIC_EDGE_NS, last + half)
+    return wave
+
+
 def write_differential(out, points):
     out.write(pwl("vlinep", "linep", "0", points, "0.5", str(VCM)) + "\n")
     out.write(pwl("vlinen", "linen", "0", points, "-0.5", str(VCM)) + "\n")
 
 
-def write_controls(out, codes, clock0, skew):
-    for name, points in control_points(codes, clock0, skew).items():
+def write_controls(out, codes, clock0, skew, blank_held=False):
+    wave = control_points(codes, clock0, skew)
+    if blank_held:
+        wave = alpha_blank_held(wave, clock0)
+    for name, points in wave.items():
         out.write(pwl(f"v{name}", f"{name}_in", "0", points, "vdd") + "\n")
 
 
@@ -127,12 +164,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("case", choices=("decode", "alpha", "offset", "controls"))
     parser.add_argument("--channel", type=int, default=0)
-    parser.add_argument("--channels", type=int, nargs="+", help="offset: a zero-input period for each, then a gain period")
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--amplitude", type=float, default=5e-3)
     parser.add_argument("--clock0", type=float, required=True, help="rising edge of clock 0 of the first period, ns")
     parser.add_argument("--skew", type=float, default=0.0, help="code ahead of blank, ns")
+    parser.add_argument("--blank-held", action="store_true", help="alpha: no resistor connected during the swaps")
     parser.add_argument("--out", type=argparse.FileType("w"), default=sys.stdout)
     args = parser.parse_args(argv)
     command = "python3 -m tiscode.stimulus " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -142,14 +179,13 @@ def main(argv=None):
         periods = decode_periods(args.channel, args.periods, args.seed)
         write_line(out, periods, args.amplitude, args.clock0, args.channel)
     elif args.case == "offset":
-        channels = args.channels or [args.channel]
-        periods = [[0] * code.CHANNELS for _ in channels] + [[1 if c == channels[-1] else 0 for c in range(code.CHANNELS)]]
+        periods = offset_periods(args.channel)
         write_differential(out, line_points(periods, args.amplitude, args.clock0))
-        write_controls(out, [channel_code(c) for c in channels + channels[-1:]], args.clock0, args.skew)
+        write_controls(out, [channel_code(args.channel)] * len(periods), args.clock0, args.skew)
     elif args.case == "alpha":
         codes, line = alpha_case(args.amplitude)
         write_differential(out, steps(args.clock0 + 0.5, line, CHIP_NS, EDGE_NS))
-        write_controls(out, codes, args.clock0, args.skew)
+        write_controls(out, codes, args.clock0, args.skew, args.blank_held)
     else:
         write_controls(out, [channel_code(args.channel)] * args.periods, args.clock0, args.skew)
     if out is not sys.stdout:
