@@ -1,6 +1,8 @@
 startup: output common mode after the supply ramp and after the outputs are forced to vdda
 * 1 us supply ramp, ibias 100 ns after it, the sequencer held in reset (blank, reset and clear high) until the
 * first period at 2.5 us; from 1.5 us to 1.6 us the ota outputs and the summing nodes are tied to vdda
+* settling is read before the first period starts, whose reset release moves the common mode on its own; the
+* common mode 90 ns into that period is printed beside it
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -41,6 +43,7 @@ sforcesb vdda xanalog.xcore.sumb force 0 forcing
 .save v(xanalog.xcore.outp) v(xanalog.xcore.outn)
 .meas tran forced_level max par('(v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2') from=1.55u to=1.6u
 .meas tran ramp_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=0.5u to=1.5u
-.meas tran forced_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=1.6u to=2.55u
+.meas tran forced_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=1.6u to=2.45u
+.meas tran first_period_cm_mv find par('1000*((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)') at=2.59u
 .meas tran settle_ns param='max(ramp_settled-1u, forced_settled-1.6u)/1n'
 .end

@@ -26,11 +26,17 @@ With the string drawn at w = 1.41 um the gain bench measured 1.26 between codes 
 ## latch: input area above the budget
 Four input devices of 20 um2 gave 14.6 mV of latch offset at 3 sigma with the kit's lvt pmos mismatch, so each device is 100/0.5 um. The plates then carry about 80 fF in precharge and 0.4 pF while the strobe is high, and the loop bench runs with that load.
 
-## alpha above one (open)
-The alpha bench reads 1.0005 at tt and 1.002 at ff_hot with the held charge of either sign, so some mechanism adds a share of the held charge at every swap. It is not found yet. It inflates the gain by about alpha to the power 15.5 and is listed in signoff/pending.
+## alpha above one: swap pmos turned off first
+The alpha bench read 1.0005 at tt and 1.002 at ff_hot, and 1.0024 at ff_hot with the blank held through the 32 swaps, so no resistor was involved. With the pmos removed from the X swap network alone it still read 1.0024, with them removed from the Y network 1.0001, and with the Y pmos kept but their gates tied to vdda (junctions and overlaps in place, no switching) also 1.0001. The cause was drive order: switchdrv took the pmos drives from the first inverter after each non-overlap gate and the nmos drives from the second, so the pmos turned off one inverter delay before the nmos. The Y pmos sit at the op-amp outputs, vcm plus or minus half the held voltage, so the channel charge they released followed the held voltage, and it was shared onto the plates while they were still joined to the summing nodes. Each phase's nmos drive now comes from two inverters after its gate and the pmos drive from an inverter on the nmos drive, so the pmos turn off last. The held-blank alpha became 1.0001 at ff_hot, tt and ss_cold (from 1.0024, 1.0012 and 1.0002), and benches/alpha_blanked.sp keeps the case.
 
-## common-mode loop at ff_hot (open)
-The common-mode loop has 54.997 degrees at ff_hot in one configuration of the loop bench, against 55. The op-amp's own bench, with a simpler network, gave 68 degrees there; the core's plate loads and the larger latch take the rest. It is listed in signoff/pending.
+## alpha: swap pmos removed
+Removing the pmos from both swap networks gave alpha 0.99962 at ff_hot and 0.99943 at ss_cold, but pm_dm at ff, 85 C, 1.62 V fell from 54.2 to 50.5 degrees, because the pmos lowers the switch resistance at the fast corner at low supply. The pmos stayed, with the drive order above.
+
+## loops: reset configuration at the fast corner
+pm_cm read 54.997 degrees at ff_hot and pm_dm 54.2 degrees at ff, 85 C, 1.62 V, both in the reset configuration, where the output sees a light load in unity feedback. Doubling the reset switches cost margin (50.5 to 50.0 degrees), so the switch resistance does not limit it. Doubling or tripling the output devices helped at ff but took pm_dm at ss_cold from 57.6 to 51.8 and 46.8 degrees, since their gates load the first-stage output and add a pole near crossover with Rz. Rz of l = 7 um and l = 3 um and Cc of 11 x 11 um each lost margin at one crossing or another. The output stage now runs at about three times its quiescent current with the same devices (xbon w = 3 um), and Rz is l = 4 um: the worst pm_dm is 59.7 and pm_cm 60.3 degrees on the schematics at ss, -40 C, 1.62 V with res and cap low.
+
+## startup bench: first period inside the settling window
+The start-up figure was read from the last 20 mV crossing of the output common mode up to 2.55 us, and the first period starts at 2.5 us, so at five corners the figure was set by the reset release of that period and not by the recovery from the forced outputs (the 938 ns of earlier runs). Settling is now read up to 2.45 us, and the common mode 90 ns into the first period is printed beside it.
 
 ## layout: source and drain metal over the gate contacts
 In the first one-transistor cell the metal1 of source and drain ran past the generated device's gate contacts, so LVS found d and s shorted to g. Source and drain now rise to metal2 through vias inside the diffusion.
