@@ -83,8 +83,8 @@ CROSSING_BENCHES := alpha loop startup latch offset gain
 crossing-%: all
 	mkdir -p $(BUILD)/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  case $$corner in ff_hot_high) at="temp=85,vdd=1.98";; ss_cold_low) at="temp=-40,vdd=1.62";; *) at="temp=85,vdd=1.62";; esac; \
-	  case $* in offset) extra="--samples 3";; gain) extra="--at $$at";; *) extra="";; esac; \
+	  case $$corner in ff_hot_high) at="--at temp=85 --at vdd=1.98";; ss_cold_low) at="--at temp=-40 --at vdd=1.62";; *) at="--at temp=85 --at vdd=1.62";; esac; \
+	  case $* in offset) extra="--samples 3";; gain) extra="$$at";; *) extra="";; esac; \
 	  signoff sim $(CROSSINGS) $* --corner $$corner $$extra > $(BUILD)/crossings/$$corner.$*.log 2>&1; \
 	  echo "exit $$?" >> $(BUILD)/crossings/$$corner.$*.log; \
 	done

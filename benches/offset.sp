@@ -1,7 +1,7 @@
-offset: residual input-referred offset, a zero-input period over the gain of a second period
-* channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7; the gain comes
-* from the first 16 chips of the second period (237.5 ns of integration with 10 mV chips), scaled to the
-* 957.5 ns of a whole period
+offset: residual input-referred offset, zero-input periods after full-scale periods of both signs
+* channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7. Periods: +1 at 10 mV,
+* zero, -1 at 10 mV, zero. Each zero-input period holds what the strobe, the latch's kickback and the reset after a
+* full-scale output leave behind; the worse of the two counts. The gain comes from the two full-scale periods.
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -29,10 +29,14 @@ vtrim3 trim3 0 0
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 
 .option klu
-.tran 0.5n 1652n
+.tran 0.5n 5168.4n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
-.meas tran held_zero find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1327.4n
-.meas tran held_signal find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1647.4n
-.meas tran gain param='held_signal/10m*957.5/237.5'
-.meas tran offset_mv param='1000*held_zero/gain'
+.meas tran held_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1327.4n
+.meas tran held_after_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=2607.4n
+.meas tran held_negative find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=3887.4n
+.meas tran held_after_negative find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=5167.4n
+.meas tran gain param='(held_positive-held_negative)/(2*10m)'
+.meas tran offset_after_positive_mv param='1000*held_after_positive/gain'
+.meas tran offset_after_negative_mv param='1000*held_after_negative/gain'
+.meas tran offset_mv param='abs(offset_after_positive_mv) > abs(offset_after_negative_mv) ? offset_after_positive_mv : offset_after_negative_mv'
 .end

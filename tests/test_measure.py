@@ -27,22 +27,63 @@ def test_gain_sign_follows_the_data_bit():
         measure.gain(0.16, 0, 1)
 
 
-def test_farther_picks_the_worst_in_either_order():
-    assert measure.farther([15.9, 16.2], 16) == 16.2
-    assert measure.farther([16.2, 15.9], 16) == 16.2
-    assert measure.farther([15.7, 16.1], 16) == 15.7
-    assert measure.farther([16.1, 15.7], 16) == 15.7
+def test_pair_gain_cancels_a_held_offset():
+    # 16 with 10 mV chips and 2.8 mV held offset: 0.1628 and -0.1572
+    assert measure.pair_gain(0.1628, -0.1572, 0.01) == pytest.approx(16)
+    assert measure.pair_gain(-0.1572, 0.1628, 0.01) == pytest.approx(-16)
+    assert measure.pair_gain(0.32, 0, 0.01) == pytest.approx(16)
     with pytest.raises(measure.MeasureError):
-        measure.farther([], 16)
+        measure.pair_gain(0.16, -0.16, 0)
 
 
-def test_trim_estimate_direction_and_size():
-    # 3.8% low needs one code up; 2 x low would need 18.6 codes, not 9
-    assert measure.trim_estimate(7, 16 / 1.038, 16, 1.038) == pytest.approx(8)
-    assert measure.trim_estimate(7, 8, 16, 1.038) == pytest.approx(7 + math.log(2) / math.log(1.038))
-    assert measure.trim_estimate(7, 16 * 1.038, 16, 1.038) == pytest.approx(6)
+def test_memory_is_the_repeated_over_alternating_gap():
+    # 0.5% memory: -1 after +1 holds -0.16 * 0.9975, -1 after -1 holds -0.16 * 1.0025
+    assert measure.memory(-0.1596, -0.1604, -1, 0.01, 16) == pytest.approx(0.005)
+    assert measure.memory(0.1596, 0.1604, 1, 0.01, 16) == pytest.approx(0.005)
+    assert measure.memory(-0.1604, -0.1596, -1, 0.01, 16) == pytest.approx(-0.005)
     with pytest.raises(measure.MeasureError):
-        measure.trim_estimate(7, -1, 16, 1.038)
+        measure.memory(-0.1596, -0.1604, 0, 0.01, 16)
+    with pytest.raises(measure.MeasureError):
+        measure.memory(-0.1596, -0.1604, -1, 0.01, 0)
+
+
+def test_pair_memory_from_the_offsets_of_two_pairs():
+    # 0.5% gap: a pair after -1 sums to 2 e - 0.0025 * 2 A G, a pair after +1 to 2 e + 0.0025 * 2 A G
+    offset, shift = 1e-3, 0.0025 * 0.16
+    assert measure.pair_memory(2 * offset - 2 * shift, 2 * offset + 2 * shift, 0.01, 16) == pytest.approx(0.005)
+    assert measure.pair_memory(2 * offset + 2 * shift, 2 * offset - 2 * shift, 0.01, 16) == pytest.approx(-0.005)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_memory(0, 0, 0.01, -16)
+
+
+def test_nearest_in_either_order():
+    assert measure.nearest([15.5, 16.1, 16.8], 16) == 1
+    assert measure.nearest([16.8, 16.1, 15.5], 16) == 1
+    assert measure.nearest([15.9, 16.3], 16) == 0
+    assert measure.nearest([16.3, 15.9], 16) == 1
+    assert measure.nearest([15.9, 16.1], 16) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.nearest([], 16)
+
+
+def test_window_stays_inside_the_codes():
+    assert measure.window(7, 16) == [6, 7, 8]
+    assert measure.window(0, 16) == [0, 1, 2]
+    assert measure.window(15, 16) == [13, 14, 15]
+    with pytest.raises(measure.MeasureError):
+        measure.window(16, 16)
+
+
+def test_rc_gain_from_capacitor_charge():
+    capacitance = measure.capacitance(1e-6, 1e-9, 0.2e-3, 0.2e-3 + 1e-15 / 0.824e-12)
+    assert capacitance == pytest.approx(0.824e-12)
+    # 957.5 ns over 72.6 kOhm and 0.824 pF
+    assert measure.rc_gain(72.6e3, capacitance, 957.5e-9) == pytest.approx(16.0, rel=1e-3)
+    assert measure.rc_gain(72.6e3, capacitance, 957.5e-9, 0.98) == pytest.approx(15.68, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance(1e-6, 1e-9, 0.1, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.rc_gain(-72.6e3, capacitance, 957.5e-9)
 
 
 def test_retention_known_answer():
@@ -121,10 +162,3 @@ def test_window_noise_stops_at_its_upper_frequency():
 def test_band_noise_of_a_flat_density():
     frequencies = [0, 1e6, 2e6, 3e6]
     assert measure.band_noise(frequencies, [1e-8] * 4, 1e6) == pytest.approx(1e-8 * math.sqrt(2e6))
-
-
-def test_step_ratio_known_answer_and_direction():
-    assert measure.step_ratio(16, 16 * 1.038 ** 4, 4) == pytest.approx(1.038)
-    assert measure.step_ratio(16 * 1.038 ** 4, 16, 4) == pytest.approx(1 / 1.038)
-    with pytest.raises(measure.MeasureError):
-        measure.step_ratio(0, 16, 4)

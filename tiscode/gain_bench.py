@@ -1,10 +1,14 @@
-"""Gain bench: the trim search at 27 C and 1.8 V by measured gain, then the gain at the run's own supply and temperature.
+"""Gain bench: the trim search at 27 C and 1.8 V, then gain, held offset and period memory at the run's own supply and
+temperature.
 
-The search measures the gain at the default code and four codes up, and takes the code that the geometric table,
-with the step that it measured, gives for 16.
+The search estimates the code from the string's resistance and the integrating capacitance at every code, then measures
+the estimate and both neighbours in one run and keeps the gain nearest to 16. Every gain is (H+ - H-) / (2 A) from two
+adjacent periods of opposite data whose previous periods carried the same data, so that a held offset and the memory
+of the period before both cancel. At 27 C and 1.8 V the search run gives every figure, with the untrimmed code's
+pair after the window's; elsewhere a second run of four periods at the trimmed code does.
 
 Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP,
-and prints gain, gain_untrimmed and trim_code.
+and prints gain, held_offset_mv, period_memory_pct and trim_code, and gain_untrimmed at 27 C and 1.8 V.
 """
 
 import io
@@ -19,10 +23,15 @@ from . import code, measure, stimulus
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 AMPLITUDE = 10e-3
 TARGET = 16.0
-PROBE = 4
 DEFAULT_CODE = 7
+CODES = 16
 CLOCK0 = 50.0
 SKEW = 0.25
+SEARCH_VDD, SEARCH_TEMP = 1.8, 27.0
+INTEGRATION_S = 957.5e-9
+
+# measured gain over 957.5 ns / (R Cf) at 27 C and 1.8 V: 0.961 to 0.989 over the codes of tt, ss_cold and ff_hot
+ESTIMATE_FACTOR = 0.975
 
 TESTBENCH = """
 .param vdd={vdd}
@@ -34,6 +43,25 @@ xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in
 .tran 0.5n {stop}n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
 {measures}
+.end
+"""
+
+# every code's string from a 1 kOhm source into a held vcm, and one integrating capacitor charged by 1 uA
+ESTIMATE = """
+.param vdd={vdd}
+vdda vdda 0 {{vdd}}
+vcm vcm 0 0.6
+vline line 0 0.605
+vconn conn 0 {{vdd}}
+vtovcm tovcm 0 0
+{strings}
+icf 0 cf pwl(0 0 0.1n 1u)
+xcf cf 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
+rcf cf 0 1g
+.tran 0.1n 2.1n
+{measures}
+.meas tran cf_first find v(cf) at=1.1n
+.meas tran cf_second find v(cf) at=2.1n
 .end
 """
 
@@ -54,11 +82,15 @@ def trim_points(trims, bit):
     return points
 
 
+def with_temperature(header, temp):
+    return re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+
+
 def deck(header, netlist, data, trims, vdd, temp):
-    """One run of len(data) periods, the wanted channel's data and the trim code given for each."""
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+    """One run of len(data) periods, the wanted channel's data (+1, -1 or 0) and the trim code given for each."""
     periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in data]
-    lines = [f"* gain at trims {trims}, {vdd} V, {temp} C", header, f'.include "{netlist}"', f'.include "{ROOT}/spice/correlator.spice"', f'.include "{ROOT}/spice/core.spice"']
+    lines = [f"* gain at trims {trims}, {vdd:g} V, {temp:g} C", with_temperature(header, temp), f'.include "{netlist}"',
+             f'.include "{ROOT}/spice/correlator.spice"', f'.include "{ROOT}/spice/core.spice"']
     out = io.StringIO()
     stimulus.write_differential(out, stimulus.line_points(periods, AMPLITUDE, CLOCK0))
     stimulus.write_controls(out, [stimulus.channel_code(0)] * len(data), CLOCK0, SKEW)
@@ -70,17 +102,77 @@ def deck(header, netlist, data, trims, vdd, temp):
     return "\n".join(lines + [out.getvalue()]) + TESTBENCH.format(vdd=vdd, root=ROOT, stop=stop, measures=measures)
 
 
-def simulate(folder, name, text, data):
-    """Run one deck; returns the gain of every period."""
+def estimate_deck(header, netlist):
+    """The resistance of every code and the capacitance of Cf at the search's supply and temperature."""
+    strings, measures = [], []
+    for trim in range(CODES):
+        # the decode's static output, without its 136 devices
+        sels = " ".join("vdda" if tap == trim else "0" for tap in range(CODES))
+        strings += [f"rline{trim} line in{trim} 1k",
+                    f"xstring{trim} in{trim} out{trim} vcm conn 0 tovcm vdda {sels} vdda 0 rtrim",
+                    f"vheld{trim} out{trim} vcm 0"]
+        measures.append(f".meas tran current{trim} find i(vheld{trim}) at=0.05n")
+    return "\n".join([f"* string resistance and Cf, {SEARCH_VDD:g} V, {SEARCH_TEMP:g} C", with_temperature(header, SEARCH_TEMP),
+                      f'.include "{netlist}"']) + ESTIMATE.format(vdd=SEARCH_VDD, strings="\n".join(strings), measures="\n".join(measures))
+
+
+def run(folder, name, text):
+    """Run one deck; returns its measured values."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {name}, exit {done.returncode}")
-    values = measure.read_values(done.stdout)
-    held = measure.require(values, *(f"held{index}" for index in range(len(data))))
-    return [measure.gain(value, AMPLITUDE, bit) for value, bit in zip(held, data)]
+    return measure.read_values(done.stdout)
+
+
+def held(folder, name, text, count):
+    """The held differential voltage of every period of a run."""
+    return measure.require(run(folder, name, text), *(f"held{index}" for index in range(count)))
+
+
+def estimate(folder, header, netlist):
+    """Estimated gain at every code, from R and Cf."""
+    values = run(folder, "estimate", estimate_deck(header, netlist))
+    currents = measure.require(values, *(f"current{trim}" for trim in range(CODES)))
+    first, second = measure.require(values, "cf_first", "cf_second")
+    capacitance = measure.capacitance(1e-6, 1e-9, first, second)
+    return [measure.rc_gain(5e-3 / current, capacitance, INTEGRATION_S, ESTIMATE_FACTOR) for current in currents]
+
+
+def search_sequence(window, untrimmed=False):
+    """Data and trims of the search run: a pair for each code of the window, each pair after a like-sign period, and
+    with untrimmed a last pair at the default code.
+
+    The first pair follows the clear, so it is the least exact; the estimate never comes first.
+    """
+    codes = window + ([DEFAULT_CODE] if untrimmed else [])
+    data = []
+    for index in range(len(codes)):
+        data += [1, -1] if index % 2 == 0 else [-1, 1]
+    return data, [trim for trim in codes for _ in range(2)]
+
+
+def pair_gains(values, data):
+    """Gain of each pair of periods of a search run."""
+    return [measure.pair_gain(values[index] * data[index], values[index + 1] * data[index], AMPLITUDE)
+            for index in range(0, len(data), 2)]
+
+
+def search(folder, header, netlist, untrimmed=False):
+    """The trim code at 27 C and 1.8 V, the gain of every pair, the estimates and the held outputs of the run."""
+    estimates = estimate(folder, header, netlist)
+    centre = measure.nearest(estimates, TARGET)
+    window = measure.window(centre, CODES)
+    if window[0] == centre:
+        # the first pair follows the clear, so the estimate goes last at the bottom of the table
+        window.reverse()
+    data, trims = search_sequence(window, untrimmed)
+    values = held(folder, "search", deck(header, netlist, data, trims, SEARCH_VDD, SEARCH_TEMP), len(data))
+    gains = pair_gains(values, data)
+    trim = window[measure.nearest(gains[:len(window)], TARGET)]
+    return trim, gains, window, estimates, values
 
 
 def main():
@@ -88,24 +180,33 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    at_search = vdd == SEARCH_VDD and temp == SEARCH_TEMP
 
-    # trim search at 27 C and 1.8 V: the gain at the default code and four codes up gives the step of the table
-    # as built, and from it the code for 16
-    trims = [DEFAULT_CODE, DEFAULT_CODE, DEFAULT_CODE + PROBE]
-    gains = simulate(folder, "search", deck(header, netlist, [1, 1, 1], trims, 1.8, 27), [1, 1, 1])
-    step = measure.step_ratio(gains[1], gains[2], PROBE)
-    trim = min(15, max(0, round(measure.trim_estimate(DEFAULT_CODE, gains[1], TARGET, step))))
-    print(f"gain_search = {gains[1]:.5g}")
-    print(f"trim_step = {step:.5g}")
+    trim, gains, window, estimates, values = search(folder, header, netlist, untrimmed=at_search)
+    for window_code, value in zip(window, gains):
+        print(f"gain_code{window_code} = {value:.5g}")
+    print(f"gain_estimate = {estimates[trim]:.5g}")
     print(f"trim_code = {trim}")
 
-    # the run's own supply and temperature: repeated, alternating, then untrimmed data
-    data, trims = [1, 1, -1, -1], [trim, trim, trim, DEFAULT_CODE]
-    gains = simulate(folder, "own", deck(header, netlist, data, trims, vdd, temp), data)
-    print(f"gain_repeated = {gains[1]:.5g}")
-    print(f"gain_alternating = {gains[2]:.5g}")
-    print(f"gain = {measure.farther(gains[1:3], TARGET):.5g}")
-    print(f"gain_untrimmed = {gains[3]:.5g}")
+    if at_search:
+        # the search run is at the run's own supply and temperature: the second pair follows -1 and the third +1, so
+        # their mean is the held offset and their difference the memory
+        gain = gains[window.index(trim)]
+        after_negative, after_positive = values[2] + values[3], values[4] + values[5]
+        offset = (after_negative + after_positive) / 4
+        memory = measure.pair_memory(after_negative, after_positive, AMPLITUDE, gains[1])
+    else:
+        # +1 twice, then -1 twice: the gain from the middle two (both after +1), the offset from the like-sign ones,
+        # the memory from the two -1 periods
+        values = held(folder, "own", deck(header, netlist, [1, 1, -1, -1], [trim] * 4, vdd, temp), 4)
+        gain = measure.pair_gain(values[1], values[2], AMPLITUDE)
+        offset = (values[1] + values[3]) / 2
+        memory = measure.memory(values[2], values[3], -1, AMPLITUDE, gain)
+    print(f"gain = {gain:.5g}")
+    print(f"held_offset_mv = {1000 * offset:.4g}")
+    print(f"period_memory_pct = {100 * memory:.4g}")
+    if at_search:
+        print(f"gain_untrimmed = {gains[-1]:.5g}")
     return 0
 
 

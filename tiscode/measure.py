@@ -52,25 +52,55 @@ def gain(held, amplitude, bit):
     return held * bit / amplitude
 
 
-def farther(values, target):
-    """The value farthest from target; on a tie the first."""
+def pair_gain(positive, negative, amplitude):
+    """Gain from the held outputs of two adjacent periods of opposite data; a held offset drops out."""
+    if amplitude <= 0:
+        raise MeasureError("gain needs a positive amplitude")
+    return (positive - negative) / (2 * amplitude)
+
+
+def memory(after_opposite, after_like, bit, amplitude, gain):
+    """How much more a period of data bit holds after a like-sign period than after an opposite one, as a share of
+    the held output; the gap between repeated and alternating data."""
+    if amplitude <= 0 or gain <= 0 or bit not in (1, -1):
+        raise MeasureError("memory needs a positive amplitude and gain and a data bit of +1 or -1")
+    return bit * (after_like - after_opposite) / (amplitude * gain)
+
+
+def pair_memory(after_negative, after_positive, amplitude, gain):
+    """The same gap from the sums of two opposite-data pairs, one pair after a -1 period and one after a +1 period."""
+    if amplitude <= 0 or gain <= 0:
+        raise MeasureError("memory needs a positive amplitude and gain")
+    return (after_positive - after_negative) / (2 * amplitude * gain)
+
+
+def nearest(values, target):
+    """Index of the value nearest to target; on a tie the first."""
     if not values:
         raise MeasureError("no values to compare")
-    return max(values, key=lambda value: abs(value - target))
+    return min(range(len(values)), key=lambda index: abs(values[index] - target))
 
 
-def trim_estimate(code, measured, target, step):
-    """The code that brings a measured gain to target, with codes raising the gain by the ratio step each."""
-    if measured <= 0 or step <= 1:
-        raise MeasureError("trim estimate needs a positive gain and a step above 1")
-    return code + math.log(target / measured) / math.log(step)
+def window(centre, count, width=3):
+    """width adjacent codes around centre, moved inside 0 to count - 1."""
+    if not 0 <= centre < count or width > count:
+        raise MeasureError(f"code {centre} is outside 0 to {count - 1}")
+    first = min(max(centre - width // 2, 0), count - width)
+    return list(range(first, first + width))
 
 
-def step_ratio(first, second, codes):
-    """Gain ratio of one trim step from gains measured codes apart."""
-    if first <= 0 or second <= 0 or codes <= 0:
-        raise MeasureError("a step ratio needs two positive gains and a positive code distance")
-    return (second / first) ** (1 / codes)
+def capacitance(current, time, first, second):
+    """Capacitance charged by a steady current, from two voltages time apart."""
+    if second == first:
+        raise MeasureError("the capacitor did not charge")
+    return current * time / (second - first)
+
+
+def rc_gain(resistance, capacitance, time, factor=1.0):
+    """Gain of the differential integrator over time with R on each side and Cf, scaled by a measured factor."""
+    if resistance <= 0 or capacitance <= 0 or time <= 0:
+        raise MeasureError("an R C gain needs a positive resistance, capacitance and time")
+    return factor * time / (resistance * capacitance)
 
 
 def retention(before, after, swaps):
