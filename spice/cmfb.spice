@@ -24,7 +24,4 @@ xdegn sensn refn vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ matched to xdegp
 * by about 5 mv per percent, so its l matches the sinks and w is exactly 2/7 of theirs.
 xdiode cmc cmc vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua, 2/7 of the ota fold sink
 xdump q q vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the drain voltage of xdiode
-
-cw_cmc cmc vssa 5f $ wire load estimate
-
 .ends cmfb

@@ -20,11 +20,4 @@ xreset xa ya xb yb rst rst_b vdda vssa reset_switch
 * op-amp: suma is the inverting input
 xota sumb suma outp outn cmc ib_ota vdda vssa ota
 xcmfb outp outn vcm cmc ib_cmfb vdda vssa cmfb
-
-cw_xa xa vssa 20f $ wire load estimate, plate to latch
-cw_xb xb vssa 20f $ wire load estimate, plate to latch
-cw_ya ya vssa 20f $ wire load estimate, plate to latch
-cw_yb yb vssa 20f $ wire load estimate, plate to latch
-cw_outp outp vssa 15f $ wire load estimate
-cw_outn outn vssa 15f $ wire load estimate
 .ends core

@@ -26,4 +26,8 @@ cw_reset reset vssd 30f $ wire load estimate, route to the core
 cw_strobe strobe vssd 20f $ wire load estimate, route to the latch
 cw_clear clear vssd 30f $ wire load estimate, route to core and latch
 cw_decision decision vssd 10f $ wire load estimate, route to the sequencer
+cw_xa xa vssa 20f $ wire load estimate, plate route from the core to the latch
+cw_xb xb vssa 20f
+cw_ya ya vssa 20f
+cw_yb yb vssa 20f
 .ends correlator_analog

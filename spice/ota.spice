@@ -58,14 +58,4 @@ xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf, 200 mhz loop b
 xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched to xccp
 xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=4 $ about 2.4 kohm, left-half-plane zero near the output pole
 xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=4 $ matched to xrzp
-
-* wire loads
-cw_outp outp vssa 10f $ wire load estimate
-cw_outn outn vssa 10f $ wire load estimate
-cw_ap ap vssa 5f $ wire load estimate
-cw_an an vssa 5f $ wire load estimate
-cw_foldp foldp vssa 3f $ wire load estimate
-cw_foldn foldn vssa 3f $ wire load estimate
-cw_cmc cmc vssa 5f $ wire load estimate
-
 .ends ota

@@ -52,7 +52,4 @@ xmcn r conn out vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmcp r conn_b out vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balances the nmos charge on the floating summing node
 xmvn r tovcm vcm vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the connect switch
 xmvp r tovcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the connect switch
-
-cw_r r vssa 10f $ wire load estimate
-cw_out out vssa 15f $ wire load estimate, summing node route
 .ends rtrim

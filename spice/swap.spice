@@ -14,9 +14,4 @@ xmcan a cross n vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmcbn b cross p vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as straight
 xmcap a cross_b n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as straight
 xmcbp b cross_b p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as straight
-
-cw_a a vssa 15f $ wire load estimate, plate route
-cw_b b vssa 15f $ wire load estimate, plate route
-cw_p p vssa 10f $ wire load estimate
-cw_n n vssa 10f $ wire load estimate
 .ends swap

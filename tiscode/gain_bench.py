@@ -90,7 +90,7 @@ def deck(header, netlist, data, trims, vdd, temp):
     """One run of len(data) periods, the wanted channel's data (+1, -1 or 0) and the trim code given for each."""
     periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in data]
     lines = [f"* gain at trims {trims}, {vdd:g} V, {temp:g} C", with_temperature(header, temp), f'.include "{netlist}"',
-             f'.include "{ROOT}/spice/correlator.spice"', f'.include "{ROOT}/spice/core.spice"']
+             f'.include "{ROOT}/spice/correlator.spice"']
     out = io.StringIO()
     stimulus.write_differential(out, stimulus.line_points(periods, AMPLITUDE, CLOCK0))
     stimulus.write_controls(out, [stimulus.channel_code(0)] * len(data), CLOCK0, SKEW)

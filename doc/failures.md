@@ -23,6 +23,18 @@ Fold sinks written as m copies of one finger gave an offset of 35 mV at 3 sigma 
 ## rtrim: trim steps larger than the table
 With the string drawn at w = 1.41 um the gain bench measured 1.26 between codes 7 and 11 where the table gives 1.16, and the one-point trim search missed 16 by 8%. The string's capacitance to substrate slows it enough that part of each chip's current lands in the next chip, which costs gain at every sign change and more so on the longer strings of low codes. The string is now w = 0.69 um, and the search measures the step between codes 7 and 11 before it picks the code. The measured step is still 4.8 to 6.0%, so gain_27c stays open at ss_cold and ff_hot.
 
+## rtrim: binary tap tree loads the string
+Driven through 1 kOhm by a line that changes sign every chip, the string with its binary tap tree delivered 40.2% of its steady charge per chip at code 0, 82.3% at code 7 and 97.2% at code 15 (tt), because the tree's on switches hung their intermediate nodes on the upstream taps and the string did not settle within the blank. Each tap now has one switch to the output node, driven by a static 4-to-16 decode, and every code delivers at least 99.55% at tt, ss_cold, ff_hot and ff, 85 C, 1.62 V (doc/rtrim.md).
+
+## rtrim: code 15 short of 16 at ss_cold
+With the table's top at 95.5 kOhm the measured gain of code 15 at ss_cold, 27 C, 1.8 V was 15.98, and code 0 at ff_hot 15.55. The whole string was scaled by 0.9852, which leaves about 1.4% beyond 16 at both ends (doc/gain_codes.md).
+
+## gain bench: resistance estimate from a failed operating point
+The deck that measures R for the search's first estimate left its capacitor node floating, so the operating point failed and silently became a transient one, and the resistances came out non-monotonic. A 1 GOhm resistor across the capacitor gives the node its DC path.
+
+## gain: period memory from the reset (open)
+Like-sign periods after opposite ones differ by 0.53% at ss_cold (27 C, 1.8 V) and 0.48% at ff_hot (85 C, 1.62 V), against an aim of 0.3%. With the strobe held low the memory rose to 0.74%, so the latch kickback is not the cause, and with the reset (and chip 0's blank) lengthened from 5 to 10 ns it fell to 0.02%. The five-nanosecond plate-to-plate reset does not settle the summing nodes at the slow and the hot corners. A longer reset moves the sequencer's timing and chip 0's window, and is listed in signoff/pending.
+
 ## latch: input area above the budget
 Four input devices of 20 um2 gave 14.6 mV of latch offset at 3 sigma with the kit's lvt pmos mismatch, so each device is 100/0.5 um. The plates then carry about 80 fF in precharge and 0.4 pF while the strobe is high, and the loop bench runs with that load.
 
