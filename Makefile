@@ -86,7 +86,7 @@ crossing-%: all
 	  case $$corner in ff_hot_high) at="--at temp=85 --at vdd=1.98";; ss_cold_low) at="--at temp=-40 --at vdd=1.62";; *) at="--at temp=85 --at vdd=1.62";; esac; \
 	  case $* in offset) extra="--samples 3";; gain) extra="$$at";; *) extra="";; esac; \
 	  signoff sim $(CROSSINGS) $* --corner $$corner $$extra > $(BUILD)/crossings/$$corner.$*.log 2>&1; \
-	  echo "exit $$?" >> $(BUILD)/crossings/$$corner.$*.log; \
+	  echo "exit $$? commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches layout tiscode || echo +changes)" >> $(BUILD)/crossings/$$corner.$*.log; \
 	done
 
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES))

@@ -5,7 +5,6 @@ failure, never left out."""
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 FIGURES = re.compile(r"^(\w+) (\w+)( seed \d+)?: (.*)$")
@@ -16,10 +15,10 @@ class RecordError(Exception):
 
 
 def read_log(path, bench, corner):
-    """(figure lines, row lines, exit code) of one run."""
+    """(figure lines, row lines, exit code, commit) of one run."""
     if not path.exists():
         raise RecordError(f"missing log {path}")
-    figures, rows, status = [], [], None
+    figures, rows, status, commit = [], [], None, "unknown"
     for line in path.read_text().splitlines():
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
@@ -27,24 +26,27 @@ def read_log(path, bench, corner):
         elif line.startswith("row "):
             rows.append(line[len("row "):])
         elif line.startswith("exit "):
-            status = int(line.split()[1])
+            words = line.split()
+            status = int(words[1])
+            if len(words) >= 4 and words[2] == "commit":
+                commit = words[3]
     if status is None:
         raise RecordError(f"{path} has no exit line")
-    return figures, rows, status
+    return figures, rows, status, commit
 
 
 def table(folder, corners, benches):
-    lines = ["| Corner | Bench | Figures | Rows |", "|---|---|---|---|"]
+    lines = ["| Corner | Bench | Figures | Rows | Commit |", "|---|---|---|---|---|"]
     for corner in corners:
         for bench in benches:
             try:
-                figures, rows, status = read_log(folder / f"{corner}.{bench}.log", bench, corner)
+                figures, rows, status, commit = read_log(folder / f"{corner}.{bench}.log", bench, corner)
             except RecordError as error:
-                lines.append(f"| {corner} | {bench} | failed: {error} | |")
+                lines.append(f"| {corner} | {bench} | failed: {error} | | |")
                 continue
             if status != 0 or not rows:
                 rows = rows + [f"run failed, exit {status}" if status else "no row printed"]
-            lines.append(f"| {corner} | {bench} | {'<br>'.join(figures) or 'none'} | {'<br>'.join(rows)} |")
+            lines.append(f"| {corner} | {bench} | {'<br>'.join(figures) or 'none'} | {'<br>'.join(rows)} | {commit} |")
     return lines
 
 
@@ -54,12 +56,10 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
     args = parser.parse_args(argv)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
     print("# Crossings\n")
     print("Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and "
           "passives that the specification's ranges allow, from tests/crossings/crossings.toml "
-          f"(`make -j6 crossings`, commit {commit or 'unknown'}{', with uncommitted changes' if dirty else ''}). "
+          "(`make -j6 crossings`); each row names the commit it ran on, with +changes where the circuit files differed from it. "
           "The figures are on the schematics. A row line says whether the locked limit holds at that corner.\n")
     print("| Corner | Process | Supply | Temperature | Resistors and capacitors |\n|---|---|---|---|---|")
     print("| ff_hot_low | ff | 1.62 V | 85 C | low |\n| ss_cold_low | ss | 1.62 V | -40 C | low |")
