@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2). Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,28 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - serious
      - Clock 0 of the first period is the second rising edge after E1, the first rising edge that samples rst_n high (rst_n must rise at least 1 ns before E1 and after the edge before it). The decode and power benches place the line by this rule alone.
      - sequencer testbench release checks (1 ns and 4 ns of setup); decode bench with rst_n at 101 ns and clock 0 at 115 ns: decode bench: 4 decisions, 0 errors at tt, ss_cold and ff_hot (make signoff, 2026-12-20)
+   * - 17
+     - The binary tap tree loads the resistor string, so a code delivers 38% (code 0) to 98% (code 15) of its DC charge per chip and the gain steps are uneven.
+     - serious
+     - One lvt nmos switch from each tap to the string's output, driven by a static 4-to-16 decode (trimdec) outside the core; the table scaled from the gains measured at all 16 codes.
+     - rtrim bench (make rtrim-charge, doc/rtrim.md): codes 0, 7, 8 and 15 deliver 40.2%, 82.3%, 93.0% and 97.2% with the tap tree and 99.83%, 100.00%, 100.00% and 99.99% with the tap switches at tt, and 50.4%, 85.7%, 93.7%, 96.3% against 99.95%, 100.00%, 100.00%, 99.99% at ff, 85 C, 1.62 V; the least of the 16 codes is 99.55% (ss_cold). Gain per code (make gain-codes, doc/gain_codes.md): monotonic at tt, ss_cold and ff_hot, steps 3.65 to 3.76%
+   * - 18
+     - The gain bench kept the reading farther from 16 of two offset-shifted periods, so a held offset passed for gain error, and the offset bench never saw the strobe, kickback and reset.
+     - serious
+     - Gain is (H+ - H-)/(2A) from adjacent periods of opposite data; the held offset and the period memory are printed apart; the offset bench reads zero-input periods after full-scale periods of both signs.
+     - gain bench at ff_hot, 85 C, 1.62 V (schematics): gain 15.15, held offset 0.0031 mV, period memory 0.48%; offset bench at tt without mismatch: -0.0226 mV after a positive and +0.0225 mV after a negative full-scale period (schematics, hand runs of signoff sim). The figures of the rows on the extracted core are in the README
+   * - 19
+     - Alpha reads above one, so every swap adds a share of the held charge and the gain spreads by alpha to the power 15.5.
+     - serious
+     - The swap pmos were turned off one inverter before the nmos, and the Y-side pmos released channel charge that follows the held voltage while the plates were still joined to the summing nodes. Each pmos drive now follows its nmos drive, so the pmos turn off last.
+     - alpha bench with the blank held through the 32 swaps (benches/alpha_blanked.sp): 1.0024 before and 1.0001 after at ff_hot, 1.0012 and 1.0001 at tt, 1.0002 and 1.0001 at ss_cold (schematics, signoff sim). The alpha row is in the README
+   * - 20
+     - One search estimate lands a code off when the steps are uneven.
+     - minor
+     - The search simulates the estimate and both neighbours in one run and keeps the nearest to 16.
+     - gain bench: at tt codes 7, 8 and 9 gave 15.461, 16.037 and 16.633 and code 8 was kept; at ss_cold 15.632 and 16.203 at codes 14 and 15 (schematics, signoff sim). The gain_27c row is in the README
+   * - 21
+     - The offset bench referred the held offset to the input with a gain from 16 chips, which the op-amp offset moves by about 9% per 10 mV.
+     - minor
+     - The offset bench takes its gain from whole periods of opposite data.
+     - offset bench at tt: gain 15.43 from whole periods; 0.289 mV as |mean| + 3 sigma over three seeds (schematics, signoff sim). The offset row over 20 seeds is in the README

@@ -1,14 +1,16 @@
 # tiscode-correlator
 
-An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po resistors into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset sums to zero over the 32 high and 32 low chips. A StrongARM latch reads the voltage across each capacitor at the end of every 1.28 us period and a synthesised sequencer registers the sign as `data`.
+An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset sums to zero over the 32 high and 32 low chips. A StrongARM latch reads the voltage across each capacitor at the end of every 1.28 us period and a synthesised sequencer registers the sign as `data`.
 
 ```
  inp --[rtrim]--[blank]--+--[swap X]--+--Cf_a--+--[swap Y]--+-- ota outputs -- cmfb
  inn --[rtrim]--[blank]--+  ota inputs +--Cf_b--+  ya, yb    |
-                                                 +-- reset: each Cf shorted plate to plate
-                                                 +-- latch (two-pair StrongARM on ya-xa and yb-xb) -- sequencer
+        |                                        +-- reset_switch: each Cf shorted plate to plate
+        sel0..15                                 +-- latch (two-pair StrongARM on ya-xa and yb-xb) -- sequencer
+ trim0..3 -- trimdec (static 4-to-16)
  ibias -- bias -- ota, cmfb
- clk, rst_n, chan -- sequencer (sky130_fd_sc_hd) -- kit buffers -- switchdrv -- switches
+ clk, rst_n, chan -- sequencer (sky130_fd_sc_hd) -- kit buffers -- switchdrv -- swap, blank and reset switches
+          [ core: rtrim x2, swap x2, Cf_a, Cf_b, reset_switch, ota, cmfb ]
 ```
 
 ## Results
@@ -54,23 +56,39 @@ A period is 256 clocks, and chip n of the line must occupy clocks 4n to 4n+3. Cl
 
 ## Tools and commands
 
-The project needs the sign-off command `signoff` on the PATH, with ngspice, Icarus Verilog and Yosys. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which the check prints.
+The project needs the sign-off command `signoff` on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which the check prints.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | The main job: builds the sequencer for co-simulation and as a kit-cell netlist, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make signoff` | The main job: builds the sequencer for co-simulation and as a kit-cell netlist and the core's layout, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make check` | The tests, as CI runs them (`.ci/run` installs what they need and calls this): the build, the sequencer testbench in Icarus, pytest, and the main job; it fails on `SIGNOFF FAIL` or any failing step |
 
-While designing, one bench runs at one corner with `signoff sim signoff/correlator.toml BENCH --corner tt`.
+While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=ss_cold` (`signoff sim signoff/correlator.toml BENCH --corner CORNER`). Records too long for CI are make targets whose results go into doc/:
+
+| Command | Record |
+|---|---|
+| `make rtrim-charge` | doc/rtrim.md, charge per chip of every trim code against a steady line |
+| `make gain-codes` | doc/gain_codes.md, the gain at all 16 codes at 27 C and 1.8 V at tt, ss_cold and ff_hot |
+| `make -j6 crossings` | doc/crossings.md, each block's shortest bench at the crossings of process, supply, temperature and passives (tests/crossings/crossings.toml) |
+| `make layout-image` | doc/core_layout.png, the drawn core |
+
+## Layout
+
+The integrator core is drawn in Magic by one script, layout/core.tcl, which places the kit's devices and draws every wire. `make layout` writes each block (ota, cmfb, swap, reset_switch, rtrim and the capacitor array) as its own cell and then the core into build/layout/. The op-amp input pair is laid out A B B A with dummies, each cmfb pair is common-centroid over two rows with dummies, Cf_a and Cf_b are eight 10 x 10 um MIM units in the pattern A B B A / B A A B with their top plates on the X side, the two strings sit side by side at the same height, and the X and Y swap networks are mirrored about the central channel. Every size is one line in the table at the top of the script.
+
+![core layout](doc/core_layout.png)
+
+signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a capacitance-only extraction, and runs alpha_core on the extracted core. In signoff/correlator.toml the same layouts replace the schematics, so every deck that includes the core simulates its extraction. The loop bench cuts the loop inside the core, so it runs on the blocks extracted one by one (ota, cmfb, swap, reset_switch, rtrim), and the core-level wires between them (plates, outputs and summing nodes) are capacitors written in the deck from the core's extraction. The switch drivers, the trim decode, the bias and the latch are not drawn and keep wire-load estimates in their schematics.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file: ota, cmfb, swap, switchdrv, rtrim, bias, latch; core.spice and correlator.spice are the levels above |
+| spice/ | One subcircuit a file: ota, cmfb, swap, reset_switch, rtrim, trimdec, switchdrv, bias, latch; core.spice (the drawn integrator core) and correlator.spice are the levels above |
 | rtl/ | sequencer.sv, the Yosys script and the gate-netlist writer |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and common.spice, the supplies, references and line source impedance that they share |
 | tiscode/ | Python: the code, the stimulus generator, measurements, the gain bench and post scripts |
-| tests/ | pytest tests, the sequencer testbench (logic/), generated stimuli (cases/) and planted faults (faults/) |
+| layout/ | The Magic script of the core and the script of its picture |
+| tests/ | pytest tests, the sequencer testbench (logic/), generated stimuli (cases/), planted faults (faults/), and the crossing and record configurations (crossings/, records/) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table, design failures |
+| doc/ | Design review table, design failures, records of the trim string, the gain per code and the crossings, and the layout picture |
