@@ -60,10 +60,37 @@ vrstb rst_b 0 {vdd*(1-reset_on)}
 xreset holdra ya holdrb yb rst rst_b vdda 0 reset_switch
 vholdra holdra xa {-offset*reset_on}
 vholdrb holdrb xb {offset*reset_on}
-cw_xa xa 0 20f
-cw_xb xb 0 20f
-cw_ya ya 0 20f
-cw_yb yb 0 20f
+
+* core wiring outside the blocks
+* Each value is the net's capacitance in the flat extraction of the drawn core less that inside the
+* extractions of its blocks. Couplings of 2 fF or more between these nets are kept as drawn, because the
+* pairs across the loop see them twice.
+cw_xa xa 0 17.2f
+cw_xb xb 0 28.6f
+cw_ya ya 0 39.0f
+cw_yb yb 0 27.6f
+cw_outp outp 0 11.8f
+cw_outn outn 0 14.1f
+cw_suma suma 0 20.0f
+cw_sumb sumb 0 25.5f
+cc_xa_xb xa xb 18.2f
+cc_xa_ya xa ya 40.3f
+cc_xa_yb xa yb 2.7f
+cc_xa_sumb xa sumb 13.2f
+cc_xb_ya xb ya 7.0f
+cc_xb_yb xb yb 41.9f
+cc_ya_yb ya yb 22.0f
+cc_ya_outp ya outp 2.7f
+cc_yb_outp yb outp 8.4f
+cc_yb_outn yb outn 2.4f
+cc_outp_outn outp outn 16.6f
+cc_suma_sumb suma sumb 25.1f
+
+* plate route from the core to the latch, as in the correlator
+cr_xa xa 0 20f
+cr_xb xb 0 20f
+cr_ya ya 0 20f
+cr_yb yb 0 20f
 
 * double injection between the ota outputs and the network
 vinjectp probep outp dc 0 ac {vp}
@@ -76,8 +103,6 @@ xcmfb probep proben vcm cmc ib_cmfb vdda 0 cmfb
 vstrobe strobe 0 0
 vclear clear 0 0
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
-cw_outp outp 0 15f
-cw_outn outn 0 15f
 
 .control
 foreach reset 0 1

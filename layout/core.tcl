@@ -27,14 +27,14 @@ set size {
   ota_pseudo    {0.42 10}
   ota_bn        {2 0.5}
   ota_bcn       {1 0.5}
-  ota_bon       {3 0.5}
+  ota_bon       {8 0.5}
   ota_bnc       {0.42 2}
   ota_fix       {4 0.5 1}
   ota_sink      {14 0.5 2}
   ota_ncasc     {8 0.5 1}
   ota_nout      {20 0.5 2}
   ota_cb        {20 20}
-  ota_cc        {12 12}
+  ota_cc        {13 13}
   ota_rz        {0.69 4}
 }
 

@@ -14,7 +14,7 @@ xbpc vbnc ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 xbnc vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts the fold nodes about 0.23 v up
 xbcn vbcp bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua for the pmos cascode bias
 xbcp vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode gives the loads about 0.5 v of vsd
-xbon bo bn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 ua for the output reference
+xbon bo bn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 ua for the output reference, which lifts the output pole above the reset-configuration crossover
 xbop bo bo vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.14 l=0.5 ad=0.62 as=0.62 pd=4.86 ps=4.86 $ 1/14 of the output pmos, same l
 
 * input pair
@@ -41,9 +41,9 @@ xpcp ap vbcp lp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=2
 xpcn an vbcp ln vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xpcp
 
 * class-ab output, nmos driven directly, pmos through cb
-xnoutp outp ap vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.2 ma at rest, which keeps the output pole clear of the loop crossover in reset
+xnoutp outp ap vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.55 ma at rest, which keeps the output pole clear of the loop crossover in reset
 xnoutn outn an vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xnoutp
-xpoutp outp gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 0.2 ma at rest set by xbop, several ma peak
+xpoutp outp gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 0.55 ma at rest set by xbop, several ma peak
 xpoutn outn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xpoutp
 xcbp ap gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, about four times the pmos gate
 xcbn an gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to xcbp
@@ -54,8 +54,8 @@ xrbp gp vssa bo bo sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.
 xrbn gn vssa bo bo sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xrbp
 
 * miller compensation
-xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf, 200 mhz loop bandwidth at ff hot with rz
-xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched to xccp
+xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pf; a larger cc slows the flip at ss cold and costs alpha
+xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matched to xccp
 xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=4 $ about 2.4 kohm, left-half-plane zero near the output pole
 xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=4 $ matched to xrzp
 .ends ota
