@@ -47,6 +47,12 @@ Removing the pmos from both swap networks gave alpha 0.99962 at ff_hot and 0.999
 ## loops: reset configuration at the fast corner
 pm_cm read 54.997 degrees at ff_hot and pm_dm 54.2 degrees at ff, 85 C, 1.62 V, both in the reset configuration, where the output sees a light load in unity feedback. Doubling the reset switches cost margin (50.5 to 50.0 degrees), so the switch resistance does not limit it. Doubling or tripling the output devices helped at ff but took pm_dm at ss_cold from 57.6 to 51.8 and 46.8 degrees, since their gates load the first-stage output and add a pole near crossover with Rz. Rz of l = 7 um and l = 3 um and Cc of 11 x 11 um each lost margin at one crossing or another. The output stage now runs at about three times its quiescent current with the same devices (xbon w = 3 um), and Rz is l = 4 um: the worst pm_dm is 59.7 and pm_cm 60.3 degrees on the schematics at ss, -40 C, 1.62 V with res and cap low.
 
+## loops: reset configuration on the drawn core's wiring
+With the core-level wiring of the extraction in place of the 20 fF estimates (about 90 to 110 fF of metal3 per plate, and couplings such as xa to ya of 40 fF), pm_dm in the reset configuration fell to 50.1 degrees at tt, 50.9 at ss_cold and 47.8 at ff_hot, and to 39.6 at ss, -40 C, 1.62 V with res and cap low. All of that capacitance sits in the RC ladder that the reset feedback runs through (Y swap, ya, reset switch, xa, X swap). Cc went from 12 x 12 to 13 x 13 um and the output reference from 15 to 40 uA (xbon w = 8 um), so the output stage idles at about 0.55 mA a side: the worst pm_dm on the extracted blocks is then 65.0 degrees at the three corners and 55.2 at the slow, cold, low-resistance crossing.
+
+## loops: a larger Miller capacitor costs alpha
+Cc of 15 x 15 um gave pm_dm 59.6 degrees at ss, -40 C, 1.62 V with res and cap low but alpha 0.99365 at ss_cold, and 16 x 16 um alpha 0.9914, because the 160 mV flip settles more slowly (6.3 ns became 11.5 ns at 16 x 16 um) and more error is left on the summing nodes when the blank ends. Cc stops at 13 x 13 um and the rest of the phase comes from output-stage current. A lower input-pair gm (15/1 and 24/0.75 um) and a longer Rz gave less margin.
+
 ## startup bench: first period inside the settling window
 The start-up figure was read from the last 20 mV crossing of the output common mode up to 2.55 us, and the first period starts at 2.5 us, so at five corners the figure was set by the reset release of that period and not by the recovery from the forced outputs (the 938 ns of earlier runs). Settling is now read up to 2.45 us, and the common mode 90 ns into the first period is printed beside it.
 
