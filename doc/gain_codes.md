@@ -62,3 +62,7 @@ The gain bench's search measures the estimated code and both neighbours at 27 C 
 | ff_hot | 0, 1, 2 | 15.784, 16.367, 16.976 | 0 | 15.784 |
 
 The slow corner's code 15 and the fast corner's code 0 clear 16 by 1.3% and 1.4%. At ff_hot the next code reads 16.367, over the 16.32 limit, so code 0 is the only one inside 15.68 to 16.32 there. With steps of 3.7% the nearest code can lie up to 1.85% from 16, which leaves little of the 2% limit at any corner.
+
+## On the extracted core
+
+Every figure above is of the schematics, with the op-amp of commit 5abe3ce. With the core simulated from its extraction (commit d18b7ab with that op-amp), the same search at tt gave 14.163, 14.795 and 15.342 at codes 7, 8 and 9, so it kept code 9 and missed 15.68. The estimate from R and Cf gave 16.74 at code 9 with the factor of 0.975 found on the schematics, 9% over what was measured. The core's wiring, about 100 fF on each plate and 70 to 85 fF on each summing node, brings alpha down from about 0.9995 to 0.998, and the op-amp change of commit 40c5d5d to 0.996, and the gain falls with it. The same run read a held offset of 9.97 mV and a period memory of 1.73%. The run of `make gain-codes` on the extracted core at commit b9b5e8f was stopped before it ended, to give the clean-clone CI run the machine, so the table has not been rescaled for the extracted core yet.
