@@ -16,17 +16,17 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - After each swap the class-AB output drags the summing nodes by nearly the held voltage, and the input resistors integrate the excursion: alpha about 0.96.
      - serious
      - Each resistor is steered to vcm for 5 ns around every chip edge (blank pair in rtrim, break-before-make in switchdrv), and the swap follows the blank.
-     - alpha bench: alpha 1.00048 at tt, 0.99924 at ss_cold, 1.00199 at ff_hot, code 0.25 ns ahead of the blank (make signoff, 2026-12-20). A value above one means every swap adds about 0.05% (tt) to 0.2% (ff_hot) of the held charge, from either sign; its cause is not found yet and is listed
+     - alpha row at every corner on the schematics and alpha_core on the extracted core (README results, clean-clone runs named there); the held-blank alpha case of finding 19
    * - 2
      - The trim ladder misses the slow corner: the kit's 0.812 pF and the gain losses were left out of the table.
      - serious
      - Geometric table of 16 taps spanning 1.75 : 1 from kit values; the gain bench searches the code by measured gain at 27 C and 1.8 V.
-     - gain bench: trim search at 27 C, 1.8 V picked code 9 at tt (16.11), 14 at ss_cold (15.09, below 15.68) and 3 at ff_hot (14.93, below 15.68); untrimmed 14.13, 10.85 and 19.26 (make signoff, 2026-12-20). The measured trim step is 4.8 to 6.0%, not the 3.8% of the resistor table, so the row is open at ss_cold and ff_hot
+     - gain_27c and gain_pvt rows with trim_code printed (README results); gain at all 16 codes and the table's scaling in doc/gain_codes.md
    * - 3
      - The summing nodes differ by the op-amp offset, so a latch on ya - yb sees vos/16 input-referred.
      - serious
      - The latch has two input pairs and compares ya - xa with yb - xb, the voltage across each capacitor.
-     - offset bench on channel 7, 20 seeds a corner: |mean| + 3 sigma at most 0.31 mV (ff_hot) against 1 mV (make signoff, 2026-12-20); without mismatch the eight channels gave 0 to 0.34 uV input-referred at tt, channel 7 the worst (hand run)
+     - offset bench on channel 7, 20 seeds a corner: the absolute mean plus 3 sigma at most 0.31 mV (ff_hot) against 1 mV (make signoff, 2026-12-20); without mismatch the eight channels gave 0 to 0.34 uV input-referred at tt, channel 7 the worst (hand run)
    * - 4
      - The decode bench with the sequencer as kit transistors would take 33 to 43 minutes a corner.
      - serious
@@ -51,12 +51,12 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - The blank and swap start a logic delay after the line edge, so every window takes part of the next chip (gain -1% at tt, -4.4% slow and cold).
      - serious
      - Code and blank are launched from the falling clock edge; the core's controls come through the kit output buffers in the gain bench; d_cosim delay set to 0.3 ns.
-     - gain bench at ss_cold and ff_hot: trim search at 27 C, 1.8 V picked code 9 at tt (16.11), 14 at ss_cold (15.09, below 15.68) and 3 at ff_hot (14.93, below 15.68); untrimmed 14.13, 10.85 and 19.26 (make signoff, 2026-12-20). The measured trim step is 4.8 to 6.0%, not the 3.8% of the resistor table, so the row is open at ss_cold and ff_hot
+     - gain bench driven through the real drivers and kit buffers, gain_27c and gain_pvt at ss_cold (README results)
    * - 9
      - An offset-storing reset at 55 degrees leaks 2 to 3% of each period into the next.
      - serious
      - Plate-to-plate reset through 0.3 kOhm switches, read across the capacitors.
-     - gain bench, repeated against alternating data: gain bench at tt, 27 C, 1.8 V: 16.087 repeated against 16.106 alternating, 0.12% apart; at 85 C, 1.62 V 15.07 against 15.63, 3.7% apart (make signoff, 2026-12-20). The 0.1% aim is missed away from 27 C and is listed
+     - gain bench: held offset and period memory printed beside the gain; memory 0.53% at ss_cold and 0.48% at ff_hot, 85 C, 1.62 V on the schematics and 1.73% at tt on the extracted core, against the 0.1% aim (signoff/pending, gain_history)
    * - 10
      - Held in unity gain while rst_n is low, the ota can lock with outputs and inputs at vdda.
      - serious
@@ -71,12 +71,12 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - The summing nodes leave the reset at the ota's settling error, and their parasitics carry 0.25 to 5% of the previous period into the next.
      - serious
      - Latch precharged before the reset, a whole clock of reset, chip 0's blank ending half a clock later.
-     - gain bench, repeated against alternating data: gain bench at tt, 27 C, 1.8 V: 16.087 repeated against 16.106 alternating, 0.12% apart; at 85 C, 1.62 V 15.07 against 15.63, 3.7% apart (make signoff, 2026-12-20). The 0.1% aim is missed away from 27 C and is listed
+     - as finding 9; a 10 ns reset took the memory at ss_cold from 0.53% to 0.02% on the schematics (hand run), and the longer reset is listed
    * - 13
      - The latch pairs on the plates, behind the swap and reset switches, cost 17 to 51 degrees at crossover.
      - serious
      - Swap 0.5 kOhm and reset 0.3 kOhm at the worst node; latch precharged in both configurations; the loop bench loads the plates with the latch.
-     - loop bench, reset configuration: loop bench, reset configuration with the latch precharged: pm_dm 63.8 degrees at tt, 66.9 at ss_cold, 59.0 at ff_hot; pm_cm 55.0 at ff_hot, below 55 by 0.003 degrees and listed (make signoff, 2026-12-20)
+     - pm_dm and pm_cm rows at every corner (README results); the loop bench runs on the extracted blocks in doc/crossings.md and at the three corners in doc/failures.md (reset configuration on the core's wiring)
    * - 14
      - Every switch signal from a falling edge cannot place the reset and the strobe's fall in the middle of chip 0's blank.
      - serious
@@ -86,7 +86,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - At ss, -40 C, 1.62 V the input pair slews the 160 mV flip and leaves 4.6 to 7.6% after the blank.
      - minor
      - Slew budgeted; the flip must settle within the blank after the real driver delay.
-     - op-amp first cut: 2.99 ns to 2% at ss, -40 C, 1.62 V against about 2.5 ns after the swap (unmet, listed); alpha at ss_cold is a configuration row
+     - flip settling 8.6 ns at ss, -40 C, 1.62 V on the extracted blocks against about 2.5 ns (unmet, signoff/pending, ota_flip_settling); alpha at ss_cold meets its row
    * - 16
      - A hold through two 0.5 kOhm switches loses to a locked class-AB output with rst_n low.
      - minor
@@ -96,7 +96,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - Code may lead blank by more than the swap's non-overlap gap in the routed sequencer, so the resistor sees the flip excursion; 0.06 ns uses the whole budget.
      - serious
      - switchdrv delays the code by about 0.58 ns at tt behind a blank whose resistor switch opens 0.19 ns after its edge; the largest allowed blank-to-code skew is 0.25 ns, and the alpha and gain benches run with the code 0.25 ns ahead of the blank. The constraint in the sequencer flow comes with the flow.
-     - alpha and gain benches at 0.25 ns skew: alpha 1.00048 at tt, 0.99924 at ss_cold, 1.00199 at ff_hot, code 0.25 ns ahead of the blank (make signoff, 2026-12-20). A value above one means every swap adds about 0.05% (tt) to 0.2% (ff_hot) of the held charge, from either sign; its cause is not found yet and is listed; flow constraint listed in signoff/pending
+     - alpha and gain benches with the code 0.25 ns ahead of the blank (README results); flow constraint listed in signoff/pending
    * - R2
      - The clock on which the first period starts after rst_n is undefined, so a user may misalign the line by a whole clock.
      - serious
@@ -126,4 +126,4 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - The offset bench referred the held offset to the input with a gain from 16 chips, which the op-amp offset moves by about 9% per 10 mV.
      - minor
      - The offset bench takes its gain from whole periods of opposite data.
-     - offset bench at tt: gain 15.43 from whole periods; 0.289 mV as |mean| + 3 sigma over three seeds (schematics, signoff sim). The offset row over 20 seeds is in the README
+     - offset bench at tt: gain 15.43 from whole periods; 0.289 mV as the absolute mean plus 3 sigma over three seeds (schematics, signoff sim). The offset row over 20 seeds is in the README
