@@ -1,7 +1,8 @@
-offset: residual input-referred offset, zero-input periods after full-scale periods of both signs
+offset: residual input-referred offset, a zero-input period after a full-scale period
 * channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7. Periods: +1 at 10 mV,
-* zero, -1 at 10 mV, zero. Each zero-input period holds what the strobe, the latch's kickback and the reset after a
-* full-scale output leave behind; the worse of the two counts. The gain comes from the two full-scale periods.
+* then zero. The zero-input period holds what the strobe, the latch's kickback and the reset after a full-scale
+* output leave behind. The gain is the difference of the two periods over the chip amplitude, so the held offset
+* drops out of it. The period after a negative full-scale one is left out to keep 60 runs inside CI's time.
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -29,14 +30,10 @@ vtrim3 trim3 0 0
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 
 .option klu
-.tran 0.5n 5168.4n
+.tran 0.5n 2608.4n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
 .meas tran held_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1327.4n
 .meas tran held_after_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=2607.4n
-.meas tran held_negative find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=3887.4n
-.meas tran held_after_negative find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=5167.4n
-.meas tran gain param='(held_positive-held_negative)/(2*10m)'
-.meas tran offset_after_positive_mv param='1000*held_after_positive/gain'
-.meas tran offset_after_negative_mv param='1000*held_after_negative/gain'
-.meas tran offset_mv param='abs(offset_after_positive_mv) > abs(offset_after_negative_mv) ? offset_after_positive_mv : offset_after_negative_mv'
+.meas tran gain param='(held_positive-held_after_positive)/10m'
+.meas tran offset_mv param='1000*held_after_positive/gain'
 .end

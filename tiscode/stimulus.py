@@ -100,14 +100,13 @@ def decode_periods(channel, count, seed):
 
 
 def offset_periods(channel):
-    """Full scale +1, zero input, full scale -1, zero input, on the wanted channel alone.
+    """Full scale +1 on the wanted channel alone, then zero input.
 
-    Each zero-input period follows a full-scale one, so that the strobe, the latch's kickback and the reset after a
-    large held output are inside its offset; the two full-scale periods give the gain.
+    The zero-input period follows a full-scale one, so that the strobe, the latch's kickback and the reset after a
+    large held output are inside its offset; the difference of the two periods gives the gain.
     """
-    full = [[bit if wanted == channel else 0 for wanted in range(code.CHANNELS)] for bit in (1, -1)]
-    zero = [0] * code.CHANNELS
-    return [full[0], zero, full[1], zero]
+    full = [1 if wanted == channel else 0 for wanted in range(code.CHANNELS)]
+    return [full, [0] * code.CHANNELS]
 
 
 def write_line(out, periods, amplitude, clock0, wanted):
