@@ -56,7 +56,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - An offset-storing reset at 55 degrees leaks 2 to 3% of each period into the next.
      - serious
      - Plate-to-plate reset through 0.3 kOhm switches, read across the capacitors.
-     - gain bench: held offset and period memory printed beside the gain; memory 0.53% at ss_cold and 0.48% at ff_hot, 85 C, 1.62 V on the schematics and 1.73% at tt on the extracted core, against the 0.1% aim (signoff/pending, gain_history)
+     - gain bench: held offset and period memory printed beside the gain; memory 0.78 to 0.95% at 27 C, 1.8 V and up to 1.71% at ss_cold, 85 C, 1.62 V on the schematics (README run R4), and 1.73% at tt on the extracted core, against the 0.1% aim (signoff/pending, gain_history)
    * - 10
      - Held in unity gain while rst_n is low, the ota can lock with outputs and inputs at vdda.
      - serious

@@ -15,26 +15,49 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 
 ## Results
 
-| Row | Limit | Figure (worst) | Where | Status |
-|---|---|---|---|---|
-| alpha: retention per code transition | at least 0.995 | 0.99923 (0.99923 to 1.002) | ss_cold | met, schematic |
-| offset: residual input-referred offset, \|mean\| + 3 sigma, 20 seeds | within +/-1 mV | 0.306 mV | ff_hot | met, schematic |
-| gain_27c: correlation gain, trim set at 27 C | 15.68 to 16.32 | 14.93 (14.93 to 16.11) | ff_hot, 27 C, 1.8 V | pending |
-| gain_pvt: gain with the 27 C trim over supply and temperature | 14.72 to 17.28 | 13.87 (13.87 to 16.72) | ff_hot, 85 C, 1.62 V | pending |
-| gain_untrimmed (reported) | none | 14.13 at tt (10.85 to 19.26) | 27 C, 1.8 V | reported |
-| pm_dm: differential loop phase margin, latch load | at least 55 deg | 58.98 deg | ff_hot | met, schematic |
-| pm_cm: common-mode loop phase margin, latch load | at least 55 deg | 54.997 deg | ff_hot | pending |
-| startup: output common mode within 20 mV of vcm | at most 1280 ns | 938 ns | ff_hot | met, schematic |
-| decode_typical: wrong or missing decisions, 5 mV among seven 5 mV interferers | 0 | 0 | tt | met, schematic |
-| decode: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | met, schematic |
-| power: supply power while decoding | at most 4 mW | 0.931 mW | tt | met, schematic |
-| latch_offset: latch input offset, \|mean\| + 3 sigma, 20 seeds | within +/-15 mV | 8.81 mV | tt | met, schematic |
-| model: model against extracted transistors | at most 3% | none | | pending, not built |
-| noise (stretch): input-referred over one period, estimate from .noise | at most 100 uV | 81.9 uV | ff_hot | met, schematic (estimate) |
-| logic_bench, logic_reset | 0 | none | | pending, not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | pending, not built |
+| Row | Limit | Figure (worst) | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| alpha_core: retention per code transition, core alone | at least 0.995 | 0.99596 (to 0.99618) | ff_hot | extracted core | R1 | met |
+| alpha: retention per code transition | at least 0.995 | 0.99830 (to 0.99863) | ss_cold | schematics | R2 | met on the schematics |
+| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 0.37 mV over 8 seeds at tt (0.067 to 0.196 mV) | tt | schematics | R3 | measured in part |
+| gain_27c: correlation gain, trim set at 27 C | 15.68 to 16.32 | 15.785 (15.785 to 16.21; codes 8, 15 and 1) | tt, 27 C, 1.8 V | schematics | R4 | met on the schematics |
+| gain_pvt: gain with the 27 C trim over supply and temperature | 14.72 to 17.28 | 14.854 (14.854 to 16.864) | ss_cold, 85 C, 1.62 V | schematics | R4 | met on the schematics |
+| gain_untrimmed (reported) | none | 15.233 at tt (11.933 at ss_cold, 20.112 at ff_hot) | 27 C, 1.8 V | schematics | R4 | reported |
+| pm_dm: differential loop phase margin, latch load | at least 55 deg | 65.0 deg (65.0 to 66.4) | ss_cold | extracted blocks and core wiring | R5 | met |
+| pm_cm: common-mode loop phase margin, latch load | at least 55 deg | 77.2 deg (77.2 to 95.6) | ff_hot | extracted blocks and core wiring | R5 | met |
+| startup: output common mode within 20 mV of vcm | at most 1280 ns | 330 ns (277 to 330) | ss_cold | extracted core | R5 | met |
+| decode_typical, decode: wrong or missing decisions, 5 mV among seven 5 mV interferers | 0 | 0 | tt | schematics; extracted core | R6 | met at tt; not yet run at ss_cold and ff_hot with the final op-amp |
+| power: supply power while decoding | at most 4 mW | 3.38 mW | tt | extracted core | R5 | met |
+| latch_offset: latch input offset, absolute mean + 3 sigma, 20 seeds | within +/-15 mV | 8.81 mV at tt; 9.41 to 10.65 mV at three crossings | tt | schematic | R7 | met |
+| model: model against extracted transistors | at most 3% | none | | | | pending, not built |
+| noise (stretch): input-referred over one period, estimate from .noise | at most 100 uV | 75.6 uV | tt | schematics | R6 | met (estimate) |
+| logic_bench, logic_reset | 0 | none | | | | pending, not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | | | pending, not built |
 
-Every figure comes from one run of `make signoff` on 2026-12-20 at commit c85b0d9, on the schematics with junction areas and estimated wire loads; nothing is drawn or extracted yet, so rows that the specification holds to the extracted core are met on the schematic only. That run ended `SIGNOFF FAIL` on the three gain and phase-margin rows marked pending, which were not yet on the pending list; they are listed now with their best figures. The clean-clone run of .ci/run at commit 357c7fa gave the same figures and ended `SIGNOFF OPEN` in 24 minutes. In the first run the decode bench took 365 to 398 s a corner, the power bench 277 s, the gain bench about 530 s a point, and the whole spec check 34 minutes on 8 cores.
+"Extracted core" is the core extracted whole from its layout (capacitance only); "extracted blocks and core wiring" is the loop bench on ota, cmfb, swap, reset_switch and rtrim extracted one by one, with the core-level wiring of the core's extraction written into the deck; "schematics" are the drawn blocks' schematics, which carry no wire loads once drawn, with the undrawn blocks' wire-load estimates. The rows of signoff/correlator.toml run on the schematics in CI, because on the extracted core the whole configuration takes about 950 CPU minutes, past CI's time; that item is in signoff/pending.
+
+| Run | What was run | Commit |
+|---|---|---|
+| R1 | `signoff run signoff/core.toml` in a clean clone under .ci/run, SIGNOFF PASS (DRC, LVS, extraction, alpha_core, the planted layout fault) | b9b5e8f |
+| R2 | alpha bench in `signoff run signoff/correlator.toml`, stopped after the offset bench had begun | ec01d11 |
+| R3 | offset bench of four periods (zero input after full-scale periods of both signs), 8 of 20 seeds at tt, in the same run; CI now runs the bench of two periods | ec01d11 |
+| R4 | `signoff sim signoff/correlator.toml gain --corner tt,ss_cold,ff_hot`, every at-point | 6d7ee96 |
+| R5 | loop, startup, alpha and power benches on the extracted blocks and core, from a configuration outside signoff/ with the same files | 40c5d5d |
+| R6 | `signoff sim` of decode and noise at tt before the op-amp's last change (decode also on the extracted core at d18b7ab) | 985864a |
+| R7 | latch offset in `make signoff` at tt (the latch has not changed since), and at three crossing corners | c85b0d9, b9b5e8f |
+
+## Bench times
+
+| Bench | Runs in CI | Minutes a run, measured | Where measured |
+|---|---|---|---|
+| alpha | 3, and 3 on the extracted core | 2.7 to 3.0 (schematics), 3.4 (extracted core) | R2, R1 |
+| offset | 60 | about 5.5 for four periods with eight runs side by side, so about 2.8 for two | R3 |
+| gain | 15 | 13 to 15 with eight runs side by side | R4 |
+| decode | 3 | 5.4 (schematics), 14.3 (extracted core) at tt | R6 |
+| power | 1 | about 5 | earlier runs |
+| loop, noise, latch | 3, 3, 60 | under 1 each | R5, R6 |
+
+A whole `.ci/run` with these benches takes an estimated 70 to 80 minutes on 8 cores, over the 30 minutes aimed at; it is listed in signoff/pending (ci_time). The clean-clone run R1 ended the core's configuration in 9 minutes and was stopped in the correlator's offset bench.
 
 ## Ports and timing
 
