@@ -19,14 +19,14 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 |---|---|---|---|---|---|---|
 | alpha_core: retention per code transition, core alone | at least 0.995 | 0.99596 (to 0.99618) | ff_hot | extracted core | R1 | met |
 | alpha: retention per code transition | at least 0.995 | 0.99830 (to 0.99863) | ss_cold | schematics | R2 | met on the schematics |
-| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 0.37 mV over 8 seeds at tt (0.067 to 0.196 mV) | tt | schematics | R3 | measured in part |
+| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 0.37 mV over 8 seeds at tt (0.067 to 0.196 mV); -0.189 to 0.172 mV over 2 seeds at each corner with the bench of two periods | tt; ff_hot | schematics | R3, R8 | measured in part |
 | gain_27c: correlation gain, trim set at 27 C | 15.68 to 16.32 | 15.785 (15.785 to 16.21; codes 8, 15 and 1) | tt, 27 C, 1.8 V | schematics | R4 | met on the schematics |
 | gain_pvt: gain with the 27 C trim over supply and temperature | 14.72 to 17.28 | 14.854 (14.854 to 16.864) | ss_cold, 85 C, 1.62 V | schematics | R4 | met on the schematics |
 | gain_untrimmed (reported) | none | 15.233 at tt (11.933 at ss_cold, 20.112 at ff_hot) | 27 C, 1.8 V | schematics | R4 | reported |
 | pm_dm: differential loop phase margin, latch load | at least 55 deg | 65.0 deg (65.0 to 66.4) | ss_cold | extracted blocks and core wiring | R5 | met |
 | pm_cm: common-mode loop phase margin, latch load | at least 55 deg | 77.2 deg (77.2 to 95.6) | ff_hot | extracted blocks and core wiring | R5 | met |
 | startup: output common mode within 20 mV of vcm | at most 1280 ns | 330 ns (277 to 330) | ss_cold | extracted core | R5 | met |
-| decode_typical, decode: wrong or missing decisions, 5 mV among seven 5 mV interferers | 0 | 0 | tt | schematics; extracted core | R6 | met at tt; not yet run at ss_cold and ff_hot with the final op-amp |
+| decode_typical, decode: wrong or missing decisions, 5 mV among seven 5 mV interferers | 0 | 0 | tt, ss_cold, ff_hot | schematics; extracted core at tt | R6, R8 | met |
 | power: supply power while decoding | at most 4 mW | 3.38 mW | tt | extracted core | R5 | met |
 | latch_offset: latch input offset, absolute mean + 3 sigma, 20 seeds | within +/-15 mV | 8.81 mV at tt; 9.41 to 10.65 mV at three crossings | tt | schematic | R7 | met |
 | model: model against extracted transistors | at most 3% | none | | | | pending, not built |
@@ -44,6 +44,7 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 | R4 | `signoff sim signoff/correlator.toml gain --corner tt,ss_cold,ff_hot`, every at-point | 6d7ee96 |
 | R5 | loop, startup, alpha and power benches on the extracted blocks and core, from a configuration outside signoff/ with the same files | 40c5d5d |
 | R6 | `signoff sim` of decode and noise at tt before the op-amp's last change (decode also on the extracted core at d18b7ab) | 985864a |
+| R8 | `signoff sim` of decode at ss_cold and ff_hot, and of offset at the three corners on 2 seeds, with the final circuit | 8c4f424 |
 | R7 | latch offset in `make signoff` at tt (the latch has not changed since), and at three crossing corners | c85b0d9, b9b5e8f |
 
 ## Bench times
