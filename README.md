@@ -19,7 +19,7 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 |---|---|---|---|---|---|---|
 | alpha_core: retention per code transition, core alone | at least 0.995 | 0.99596 (to 0.99618) | ff_hot | extracted core | R1 | met |
 | alpha: retention per code transition | at least 0.995 | 0.99830 (to 0.99863) | ss_cold | schematics | R2 | met on the schematics |
-| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 0.37 mV over 8 seeds at tt (0.067 to 0.196 mV); -0.189 to 0.172 mV over 2 seeds at each corner with the bench of two periods | tt; ff_hot | schematics | R3, R8 | measured in part |
+| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 0.37 mV over 8 seeds at tt (0.067 to 0.196 mV); -0.189 to 0.172 mV over 2 seeds at each corner, and 0.356 mV over 20 seeds at ff_hot, with the bench of two periods | tt; ff_hot | schematics | R3, R8 | met at ff_hot over 20 seeds; tt and ss_cold in part |
 | gain_27c: correlation gain, trim set at 27 C | 15.68 to 16.32 | 15.785 (15.785 to 16.21; codes 8, 15 and 1) | tt, 27 C, 1.8 V | schematics | R4 | met on the schematics |
 | gain_pvt: gain with the 27 C trim over supply and temperature | 14.72 to 17.28 | 14.854 (14.854 to 16.864) | ss_cold, 85 C, 1.62 V | schematics | R4 | met on the schematics |
 | gain_untrimmed (reported) | none | 15.233 at tt (11.933 at ss_cold, 20.112 at ff_hot) | 27 C, 1.8 V | schematics | R4 | reported |
@@ -44,7 +44,7 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 | R4 | `signoff sim signoff/correlator.toml gain --corner tt,ss_cold,ff_hot`, every at-point | 6d7ee96 |
 | R5 | loop, startup, alpha and power benches on the extracted blocks and core, from a configuration outside signoff/ with the same files | 40c5d5d |
 | R6 | `signoff sim` of decode and noise at tt before the op-amp's last change (decode also on the extracted core at d18b7ab) | 985864a |
-| R8 | `signoff sim` of decode at ss_cold and ff_hot, and of offset at the three corners on 2 seeds, with the final circuit | 8c4f424 |
+| R8 | `signoff sim` of decode at ss_cold and ff_hot, and of offset at the three corners on 2 seeds and at ff_hot on 20, with the final circuit | 8c4f424, 67e1f02 |
 | R7 | latch offset in `make signoff` at tt (the latch has not changed since), and at three crossing corners | c85b0d9, b9b5e8f |
 
 ## Bench times
