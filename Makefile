@@ -11,7 +11,7 @@ CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all test-logic test stimuli signoff check clean sim crossings
 
-all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice $(BUILD)/layout/core.gds
+all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice $(BUILD)/layout/core.gds $(BUILD)/merged/core.spice
 
 $(BUILD):
 	mkdir -p $@
@@ -96,7 +96,7 @@ crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-image
+.PHONY: layout layout-image merged
 
 layout: $(LAYOUT)/core.gds
 
@@ -104,6 +104,16 @@ $(LAYOUT)/core.gds: layout/core.tcl | $(BUILD)
 	rm -rf $(LAYOUT)
 	LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >$(BUILD)/layout.log 2>&1
 	test -s $@
+
+# the core's extraction (capacitance only) with the parallel fingers of each device merged, which the correlator's
+# benches simulate; signoff checks that it matches the schematic and holds the extraction's capacitance
+MERGED := $(BUILD)/merged
+
+merged: $(MERGED)/core.spice
+
+$(MERGED)/core.spice: $(LAYOUT)/core.gds tiscode/merge_parallel.py $(wildcard spice/*.spice)
+	signoff extract signoff/core.toml core > $(BUILD)/extract.log 2>&1 || { tail -n 20 $(BUILD)/extract.log; exit 1; }
+	$(PYTHON) -m tiscode.merge_parallel $(BUILD)/extracted/core.spice $@
 
 # picture for the documentation, committed
 layout-image: $(LAYOUT)/core.gds
@@ -120,4 +130,4 @@ rtrim-charge:
 	signoff sim $(RECORDS) rtrim --corner $(RTRIM_CORNERS) -j 2 --out $(BUILD)/records/rtrim
 
 gain-codes:
-	signoff sim $(RECORDS) gain_codes --corner $(GAIN_CODE_CORNERS) -j 2 --out $(BUILD)/records/gain_codes
+	signoff sim $(RECORDS) gain_codes --corner $(GAIN_CODE_CORNERS) -j 3 --out $(BUILD)/records/gain_codes

@@ -39,7 +39,8 @@ sforcesa vdda xanalog.xcore.suma force 0 forcing
 sforcesb vdda xanalog.xcore.sumb force 0 forcing
 
 .option klu
-.tran 0.2n 2600n
+* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
+.tran 0.5n 2600n 0 2n
 .save v(xanalog.xcore.outp) v(xanalog.xcore.outn)
 .meas tran forced_level max par('(v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2') from=1.55u to=1.6u
 .meas tran ramp_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=0.5u to=1.5u

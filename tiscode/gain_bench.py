@@ -40,7 +40,7 @@ TESTBENCH = """
 .include "{root}/benches/common.spice"
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 .option klu
-.tran 0.5n {stop}n
+.tran 0.5n {stop}n 0 2n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
 {measures}
 .end
@@ -106,7 +106,7 @@ def estimate_deck(header, netlist):
     """The resistance of every code and the capacitance of Cf at the search's supply and temperature."""
     strings, measures = [], []
     for trim in range(CODES):
-        # the decode's static output, without its 136 devices
+        # the decode's static output, without its 104 devices
         sels = " ".join("vdda" if tap == trim else "0" for tap in range(CODES))
         strings += [f"rline{trim} line in{trim} 1k",
                     f"xstring{trim} in{trim} out{trim} vcm conn 0 tovcm vdda {sels} vdda 0 rtrim",
