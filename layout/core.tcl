@@ -723,14 +723,17 @@ write_cell ota
 # Nets of the left blocks take spines left of the shared ones and nets of the right blocks right of them,
 # because the mirrored pairs run wires into the channel at the same heights.
 # Blocks without a mirror image get heights of their own for the same reason.
+# Each side's four plate and signal spines run in an order that is its own mirror image under the exchange of the
+# two halves (xa sumb suma xb, ya outn outp yb), so each plate couples to the signals of the other half as its twin
+# does; unused positions (gap_*) keep them 1.6 um from the shared spines and 2.4 um from the line inputs.
 set ports {inp inn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
   straight straight_b cross cross_b conn conn_b tovcm tovcm_b rst rst_b ib_ota ib_cmfb xa ya xb yb vdda vssa}
 new_cell core
 set shared {vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
   straight straight_b cross cross_b conn conn_b tovcm tovcm_b rst rst_b ib_ota ib_cmfb cmc vdda vssa}
-set edge [channel 0 -1 [concat {ya yb inn outp outn} {rb bn vbnc vbcp bo tail foldp foldn ap an lp ln gp gn zp zn}]]
+set edge [channel 0 -1 [concat {gap_r0 ya outn outp yb gap_r1 gap_r2 inn} {rb bn vbnc vbcp bo tail foldp foldn ap an lp ln gp gn zp zn}]]
 set right [expr {$edge + 1.7}]
-set edge [channel -0.8 1 [concat [lreverse $shared] {xb xa sumb suma inp} {ra sensp refp sensn refn q}]]
+set edge [channel -0.8 1 [concat [lreverse $shared] {gap_l0 xa sumb suma xb gap_l1 gap_l2 inp} {ra sensp refp sensn refn q}]]
 set left [expr {$edge - 1.7}]
 
 ota $right 1 sumb suma outp outn cmc ib_ota

@@ -32,18 +32,20 @@ def test_fingers_in_both_orientations_merge_with_their_areas_per_node():
     assert float(params["pd"]) == pytest.approx(4.0)
     assert float(params["ps"]) == pytest.approx(10.0)
     assert params["m"] == "2"
+    # the kit scales mismatch by 1 / sqrt(mult), which m does not set
+    assert params["mult"] == "2"
 
 
 def test_other_width_stays_apart_and_the_shorted_dummy_goes():
     text, _ = merge_parallel.merge(NETLIST)
     rows = instances(text)
-    assert rows[1][0] == "X2" and "w=4" in rows[1] and not any(word.startswith("m=") for word in rows[1])
+    assert rows[1][0] == "X2" and "w=4" in rows[1] and not any(word.startswith(("m=", "mult=")) for word in rows[1])
     assert not any(row[0] == "X3" for row in rows)
 
 
 def test_capacitor_units_merge_and_parasitics_stay():
     text, _ = merge_parallel.merge(NETLIST)
-    assert instances(text)[2] == ["X4", "a", "b", "sky130_fd_pr__cap_mim_m3_1", "l=10", "w=10", "m=2"]
+    assert instances(text)[2] == ["X4", "a", "b", "sky130_fd_pr__cap_mim_m3_1", "l=10", "w=10", "m=2", "mult=2"]
     assert "C0 a vss 1.5f" in text
 
 

@@ -41,3 +41,20 @@ def test_read_gains_needs_every_code(tmp_path):
     log.write_text("".join(f"gain{code} = 12\n" for code in range(15)))
     with pytest.raises(measure.MeasureError):
         trim_table.read_gains(log)
+
+
+def test_fit_removes_an_alternating_error_and_keeps_level_and_step():
+    exact = [12 * 1.037 ** code for code in range(16)]
+    read = [gain * (1.0065 if code % 2 == 0 else 0.9935) for code, gain in enumerate(exact)]
+    line = trim_table.fitted(read)
+    # the alternation is nearly balanced over 16 codes, so the ends come back within 0.2%
+    assert line[0] == pytest.approx(exact[0], rel=2e-3)
+    assert line[15] == pytest.approx(exact[15], rel=2e-3)
+    assert line[1] / line[0] == pytest.approx(1.037, rel=2e-4)
+    # a table falling with the code is read as falling, not flipped
+    falling = trim_table.fitted(exact[::-1])
+    assert falling[0] == pytest.approx(exact[15], rel=1e-9) and falling[15] == pytest.approx(exact[0], rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        trim_table.fitted(exact[:15])
+    with pytest.raises(measure.MeasureError):
+        trim_table.fitted([0.0] + exact[1:])

@@ -4,7 +4,8 @@ Magic extracts every finger of a drawn transistor, and every unit of a capacitor
 with the same model, width, length, gate and bulk between the same two nodes (in either orientation) are one
 device: they become one instance with m equal to their count, whose per-finger junction areas and perimeters are
 the fingers' totals on each node divided by m, so that the junction capacitance on each node is unchanged. The
-kit's mismatch divides by sqrt(w l mult), so the merged device draws the mismatch of the whole transistor. A
+kit's subcircuits divide their mismatch by sqrt(w l mult), and m leaves their mult at 1, so the merged instance also
+gets mult = m and draws the mismatch of the whole transistor, not that of one finger. A
 transistor whose four terminals are one node carries no current and no capacitance and is dropped, as LVS drops a
 shorted dummy. Parasitic capacitors, resistors and every node are kept.
 
@@ -83,8 +84,11 @@ def merged_line(name, group):
             base[drain_key] = f"{on_drain / count:.6g}"
             base[source_key] = f"{on_source / count:.6g}"
     multiplier = int(float(base.pop("m", "1"))) * count
+    if "mult" in base:
+        raise NetlistError(f"{name} already has a mult")
     text = " ".join(f"{key}={value}" for key, value in base.items())
-    return f"{name} {' '.join(nodes)} {model} {text}" + (f" m={multiplier}" if multiplier != 1 else "")
+    # m multiplies the device; the kit's subcircuits scale their mismatch by 1 / sqrt(mult), which m leaves at 1
+    return f"{name} {' '.join(nodes)} {model} {text}" + (f" m={multiplier} mult={multiplier}" if multiplier != 1 else "")
 
 
 def merge(text):

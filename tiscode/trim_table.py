@@ -27,6 +27,21 @@ def read_gains(path):
     return measure.require(values, *(f"gain{trim}" for trim in range(CODES)))
 
 
+def fitted(gains):
+    """The gains of a least-squares line through log(gain) against the code.
+
+    The table is geometric, so the line keeps the level and the step and drops a reading error that alternates from
+    code to code, as a held offset that differs from the one subtracted gives when the data sign alternates.
+    """
+    if len(gains) != CODES or min(gains) <= 0:
+        raise measure.MeasureError("every code needs a positive gain")
+    logs = [math.log(gain) for gain in gains]
+    mean_code, mean_log = (CODES - 1) / 2, sum(logs) / CODES
+    slope = sum((code - mean_code) * (value - mean_log) for code, value in enumerate(logs)) / \
+        sum((code - mean_code) ** 2 for code in range(CODES))
+    return [math.exp(mean_log + slope * (code - mean_code)) for code in range(CODES)]
+
+
 def margins(slow, fast):
     """How far the slow corner's top code sits over 16 and the fast corner's bottom code under it, as ratios."""
     if len(slow) != CODES or len(fast) != CODES:
@@ -57,8 +72,11 @@ def main(argv=None):
     parser.add_argument("--slow", required=True, help="gain_codes log of the slow corner")
     parser.add_argument("--fast", required=True, help="gain_codes log of the fast corner")
     parser.add_argument("--top", type=float, default=95.5e3, help="the table's code 0 resistance now, ohms")
+    parser.add_argument("--fit", action="store_true", help="take the ends from a line through log(gain), not the readings")
     args = parser.parse_args(argv)
     slow, fast = read_gains(args.slow), read_gains(args.fast)
+    if args.fit:
+        slow, fast = fitted(slow), fitted(fast)
     high, low = margins(slow, fast)
     scale = balance(slow, fast)
     print(f"margin_slow_pct = {100 * (high - 1):.3f}")
