@@ -29,12 +29,13 @@ def test_deck_sets_the_search_temperature_and_supply():
 
 def test_search_pairs_follow_a_like_sign_period():
     data, trims = gain_bench.search_sequence([6, 7, 8])
-    assert data == [1, -1, -1, 1, 1, -1]
-    assert trims == [6, 6, 7, 7, 8, 8]
-    for pair in (1, 2):
-        assert data[2 * pair - 1] == data[2 * pair]
+    # a lead period at the first code, then the pairs; every pair's first period repeats the data before it
+    assert data == [1, 1, -1, -1, 1, 1, -1]
+    assert trims == [6, 6, 6, 7, 7, 8, 8]
+    for pair in (0, 1, 2):
+        assert data[2 * pair] == data[2 * pair + 1]
     data, trims = gain_bench.search_sequence([12, 13, 14], untrimmed=True)
-    assert data[6:] == [-1, 1] and trims[6:] == [7, 7] and data[5] == data[6]
+    assert data[7:] == [-1, 1] and trims[7:] == [7, 7] and data[6] == data[7]
 
 
 def test_estimate_deck_measures_every_code_at_27c():
@@ -51,7 +52,8 @@ def fake_runs(monkeypatch, estimates, gain_of_code, offset, memory):
 
     def held(folder, name, text, count):
         trims = [int(value) for value in re.search(r"trims \[([0-9, ]+)\]", text)[1].split(",")]
-        data = [1 if index % 4 in (0, 3) else -1 for index in range(count)] if name == "search" else [1, 1, -1, -1, -1, 1][:count]
+        data = [1] + [1 if index % 4 in (0, 3) else -1 for index in range(count - 1)] if name == "search" \
+            else [1, 1, -1, -1, -1, 1][:count]
         values, previous = [], 0.0
         for bit, trim in zip(data, trims):
             signal = bit * gain_bench.AMPLITUDE * gain_of_code[trim]
@@ -115,3 +117,12 @@ def test_the_estimate_never_takes_the_first_pair(monkeypatch):
     trim, gains, window, _, _ = gain_bench.search(None, "", "")
     assert window == [2, 1, 0] and trim == 0
     assert gains[2] == pytest.approx(15.9, rel=1e-3)
+
+
+def test_the_first_pair_reads_as_exactly_as_the_others(monkeypatch):
+    # with a memory of 2%, a first pair after the clear would read 0.5% low; the lead period removes that
+    rising = {code: 12 * 1.03 ** code for code in range(16)}
+    fake_runs(monkeypatch, [rising[code] * 1.01 for code in range(16)], rising, 0.0, 0.02)
+    trim, gains, window, _, _ = gain_bench.search(None, "", "")
+    assert window == [8, 9, 10]
+    assert gains[0] == pytest.approx(rising[8], rel=1e-3)

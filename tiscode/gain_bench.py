@@ -30,8 +30,9 @@ SKEW = 0.25
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27.0
 INTEGRATION_S = 957.5e-9
 
-# measured gain over 957.5 ns / (R Cf) at 27 C and 1.8 V: 0.961 to 0.989 over the codes of tt, ss_cold and ff_hot
-ESTIMATE_FACTOR = 0.975
+# measured gain over 957.5 ns / (R Cf) at 27 C and 1.8 V on the extracted core: 0.848 to 0.877 over the codes of tt,
+# ss_cold and ff_hot (doc/gain_codes.md); Cf here is the schematic's, without the array's 44 fF of fringe
+ESTIMATE_FACTOR = 0.86
 
 TESTBENCH = """
 .param vdd={vdd}
@@ -142,22 +143,23 @@ def estimate(folder, header, netlist):
 
 
 def search_sequence(window, untrimmed=False):
-    """Data and trims of the search run: a pair for each code of the window, each pair after a like-sign period, and
-    with untrimmed a last pair at the default code.
+    """Data and trims of the search run: a lead period, then a pair for each code of the window, each pair after a
+    like-sign period, and with untrimmed a last pair at the default code.
 
-    The first pair follows the clear, so it is the least exact; the estimate never comes first.
+    The lead period carries the first pair's first data at its code, so that the first pair also follows a
+    like-sign period and not the clear, which would read it low by half the period memory.
     """
     codes = window + ([DEFAULT_CODE] if untrimmed else [])
-    data = []
+    data = [1]
     for index in range(len(codes)):
         data += [1, -1] if index % 2 == 0 else [-1, 1]
-    return data, [trim for trim in codes for _ in range(2)]
+    return data, [codes[0]] + [trim for trim in codes for _ in range(2)]
 
 
 def pair_gains(values, data):
-    """Gain of each pair of periods of a search run."""
+    """Gain of each pair of periods of a search run, after its lead period."""
     return [measure.pair_gain(values[index] * data[index], values[index + 1] * data[index], AMPLITUDE)
-            for index in range(0, len(data), 2)]
+            for index in range(1, len(data), 2)]
 
 
 def search(folder, header, netlist, untrimmed=False):
@@ -166,7 +168,7 @@ def search(folder, header, netlist, untrimmed=False):
     centre = measure.nearest(estimates, TARGET)
     window = measure.window(centre, CODES)
     if window[0] == centre:
-        # the first pair follows the clear, so the estimate goes last at the bottom of the table
+        # at the bottom of the table the estimate goes last, after two pairs have run
         window.reverse()
     data, trims = search_sequence(window, untrimmed)
     values = held(folder, "search", deck(header, netlist, data, trims, SEARCH_VDD, SEARCH_TEMP), len(data))
@@ -190,9 +192,9 @@ def main():
 
     if at_search:
         # the search run is at the run's own supply and temperature: the second pair follows -1 and the third +1, so
-        # their mean is the held offset and their difference the memory
+        # their mean is the held offset and their difference the memory (the two pairs are a code apart)
         gain = gains[window.index(trim)]
-        after_negative, after_positive = values[2] + values[3], values[4] + values[5]
+        after_negative, after_positive = values[3] + values[4], values[5] + values[6]
         offset = (after_negative + after_positive) / 4
         memory = measure.pair_memory(after_negative, after_positive, AMPLITUDE, gains[1])
     else:

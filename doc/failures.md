@@ -76,3 +76,15 @@ A well-tap riser's via sat 0.035 um from the first source via (met2.2), 0.3 um m
 
 ## layout: shorts between mirrored blocks
 The mirrored blocks ran their wires into the shared channel at the same heights, shorting inp to inn, xa to ya and xb to yb in LVS. Nets of the left side now get spines left of the shared ones and nets of the right side spines to their right, and blocks without a mirror image get heights of their own.
+
+## extracted core: the correlator's rows took 950 CPU minutes
+On the extracted core a whole configuration was estimated at about 950 CPU minutes. Magic extracts every finger and every capacitor unit as its own device (249 in the core against 147 once merged), and the static trim decode of sixteen nor4 gates (136 devices) took over half of each time step although its outputs never move. The core's parallel fingers are now merged into one instance each (tiscode/merge_parallel.py, `make merged`), the decode is two nand2 predecodes and sixteen nor2 gates (104 devices), and the long benches take steps of 2 ns at most. One alpha run at tt went from 204 to 134 s with signoff's settings (72 s outside them).
+
+## extracted core: merged fingers drew one finger's mismatch
+The first merged netlist gave each merged transistor m = N only. The kit's subcircuits divide their mismatch by sqrt(w l mult), and m leaves mult at 1, so each merged device drew the mismatch of a single finger, sqrt(N) too wide. The offset at tt over four seeds read 0.096 to 0.739 mV. Each merged instance now also has mult = N, and the same four seeds read 0.148 to 0.571 mV.
+
+## extracted core: gain 12% under the schematics
+With every code measured at 27 C and 1.8 V (`make gain-codes`), the extracted core at tt gave 14.03 at code 8 against 16.06 on the schematics, a ratio to 957.5 ns / (R Cf) of 0.835 to 0.854 against 0.979 to 0.989. The capacitor array's own fringe adds 44 fF across each 800 fF capacitor (5.5%), alpha falls from about 0.9985 to 0.9962, which costs about 4% over a period, and the summing nodes and plates carry 77 to 121 fF of wiring each. The trim table was scaled to the extracted gains (doc/gain_codes.md).
+
+## extracted core: residual offset three to four times the schematics' spread
+At tt over the same four seeds the offset bench gave -0.090 to 0.051 mV on the schematics and 0.148 to 0.571 mV on the extracted core, a 3 sigma figure of 1.02 mV against the 1 mV limit. Removing the plates' wiring capacitance from the extracted netlist (all but the array's own fringe) halved the readings (0.092 to 0.319 mV); removing the summing nodes' moved them to -0.290 to -0.025 mV. The op-amp offset, switched between the summing nodes with the plates' and summing nodes' wiring at every code transition, leaves charge that the swap does not cancel. Mirroring the spine order of the plates and summing nodes evened the couplings (sumb to xa 15.2 fF, suma to xb 17.1 fF, where 15.1 and 3.8 fF were before) but left the spread. The cure is a compact core, with the swaps, the reset switch and the capacitor array beside the op-amp so that the plates' wires are short.
