@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, and the extracted core cases 22 and 23. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,13 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - minor
      - The offset bench takes its gain from whole periods of opposite data.
      - offset bench at tt: gain 15.43 from whole periods; 0.289 mV as the absolute mean plus 3 sigma over three seeds (schematics, signoff sim). The offset row over 20 seeds is in the README
+   * - 22
+     - On the extracted core the gain falls 11.5% under the schematics (the array's fringe across each capacitor, alpha 0.996, the plates' and summing nodes' wiring), so ss_cold's highest code no longer reaches 16.
+     - serious
+     - The trim string was scaled to the gains of the extracted core at every code, with the ends read from a line through log(gain) (doc/gain_codes.md); the search leads with a like-sign period so its first pair reads as exactly as the others.
+     - gain_codes record on the extracted core at commit 6e74b31 (tt code 8: 14.218, ratio to 957.5 ns / (R Cf) 0.848 to 0.877); gain bench search at 27 C and 1.8 V at commit 80b6d90: 15.814 (tt, code 7), 15.864 (ss_cold, code 14), 16.166 (ff_hot, code 0) (signoff sim)
+   * - 23
+     - On the extracted core the residual offset spreads three to four times wider than on the schematics, because the op-amp offset leaves charge on the plates' and summing nodes' wiring at every code transition.
+     - serious
+     - The plate and summing spines were put in an order that is its own mirror image, which evened the couplings but not the spread; the cure, a compact core with short plate wires, is open (signoff/pending).
+     - offset bench at tt over four seeds: -0.090 to 0.051 mV on the schematics, 0.148 to 0.571 mV on the extracted core; 0.092 to 0.319 mV with the plates' wiring capacitance removed from the extraction (signoff sim and hand runs of the same decks, commit 6e74b31); the offset row over 20 seeds is in the README

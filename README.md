@@ -34,7 +34,7 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 | logic_bench, logic_reset | 0 | none | | | | pending, not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | | | pending, not built |
 
-"Extracted core" is the core extracted whole from its layout (capacitance only); "extracted blocks and core wiring" is the loop bench on ota, cmfb, swap, reset_switch and rtrim extracted one by one, with the core-level wiring of the core's extraction written into the deck; "schematics" are the drawn blocks' schematics, which carry no wire loads once drawn, with the undrawn blocks' wire-load estimates. The rows of signoff/correlator.toml run on the schematics in CI, because on the extracted core the whole configuration takes about 950 CPU minutes, past CI's time; that item is in signoff/pending.
+"Extracted core" is the core extracted whole from its layout (capacitance only) with the parallel fingers of each device merged into one instance (`make merged`, tiscode/merge_parallel.py), which signoff checks against the schematic before it simulates it; every row of signoff/correlator.toml that includes the core runs on it. "Extracted blocks and core wiring" is the loop bench on ota, cmfb, swap, reset_switch and rtrim extracted one by one, with the core-level wiring of the core's extraction written into the deck. "Schematics" are the drawn blocks' schematics, which carry no wire loads once drawn. The switch drivers, the trim decode, the bias, the latch and the kit output buffers are not drawn and run from their schematics with wire-load estimates everywhere.
 
 | Run | What was run | Commit |
 |---|---|---|

@@ -65,4 +65,49 @@ The slow corner's code 15 and the fast corner's code 0 clear 16 by 1.3% and 1.4%
 
 ## On the extracted core
 
-Every figure above is of the schematics, with the op-amp of commit 5abe3ce. With the core simulated from its extraction (commit d18b7ab with that op-amp), the same search at tt gave 14.163, 14.795 and 15.342 at codes 7, 8 and 9, so it kept code 9 and missed 15.68. The estimate from R and Cf gave 16.74 at code 9 with the factor of 0.975 found on the schematics, 9% over what was measured. The core's wiring, about 100 fF on each plate and 70 to 85 fF on each summing node, brings alpha down from about 0.9995 to 0.998, and the op-amp change of commit 40c5d5d to 0.996, and the gain falls with it. The same run read a held offset of 9.97 mV and a period memory of 1.73%. The run of `make gain-codes` on the extracted core at commit b9b5e8f was stopped before it ended, to give the clean-clone CI run the machine, so the table has not been rescaled for the extracted core yet.
+The figures above are of the schematics. With the core simulated from its extraction, the parallel fingers merged (signoff/correlator.toml, `make merged`), the same record at commit 6e74b31 (string of 94.1 kOhm / 1.038^c) gave:
+
+| Code | tt | Step | ss_cold | Step | ff_hot | Step |
+|---|---|---|---|---|---|---|
+| 0 | 10.619 |  | 8.369 |  | 14.198 |  |
+| 1 | 11.071 | 4.26% | 8.673 | 3.64% | 14.699 | 3.53% |
+| 2 | 11.468 | 3.59% | 9.050 | 4.34% | 15.298 | 4.08% |
+| 3 | 11.917 | 3.92% | 9.351 | 3.33% | 15.806 | 3.32% |
+| 4 | 12.336 | 3.52% | 9.738 | 4.13% | 16.431 | 3.95% |
+| 5 | 12.809 | 3.83% | 10.059 | 3.30% | 16.987 | 3.38% |
+| 6 | 13.248 | 3.43% | 10.452 | 3.91% | 17.653 | 3.92% |
+| 7 | 13.756 | 3.83% | 10.806 | 3.39% | 18.245 | 3.35% |
+| 8 | 14.218 | 3.36% | 11.216 | 3.79% | 18.947 | 3.85% |
+| 9 | 14.768 | 3.87% | 11.600 | 3.42% | 19.593 | 3.41% |
+| 10 | 15.269 | 3.39% | 12.029 | 3.70% | 20.341 | 3.82% |
+| 11 | 15.850 | 3.81% | 12.447 | 3.47% | 21.035 | 3.41% |
+| 12 | 16.384 | 3.37% | 12.903 | 3.66% | 21.826 | 3.76% |
+| 13 | 17.006 | 3.80% | 13.351 | 3.47% | 22.578 | 3.45% |
+| 14 | 17.581 | 3.38% | 13.828 | 3.57% | 23.427 | 3.76% |
+| 15 | 18.239 | 3.74% | 14.314 | 3.51% | 24.223 | 3.40% |
+
+The extracted core reads 11.5% under the schematics at tt (code 8: 14.218 against 16.061). The ratio to 957.5 ns / (R Cf) is 0.850 to 0.868 at tt, 0.848 to 0.869 at ss_cold and 0.857 to 0.877 at ff_hot, against 0.961 to 0.989 on the schematics: the capacitor array's own fringe puts 44 fF across each 800 fF capacitor, the core's wiring takes alpha from about 0.9985 to 0.996, and the summing nodes and plates carry 77 to 121 fF of wiring each (doc/failures.md).
+
+The steps alternate between about 3.3% and 4.3% from code to code. Every reading subtracts the held offset of the first, zero-input period, and the held offset after a full-scale period differs from it by about 1 mV at the output; since the data sign alternates with the code, that difference adds to one code and takes from the next. A line through log(gain) against the code (tiscode/trim_table.py, `--fit`) removes it: its step is 3.64% at tt, 3.63% at ss_cold and 3.63% at ff_hot, under the 3.8% of the table, and the gain rises with the code at every corner. The raw steps are kept in the table above as read.
+
+### Rescale for the extracted core
+
+```
+python3 -m tiscode.trim_table --slow ss_cold/command.log --fast ff_hot/command.log --top 94.1e3 --fit
+```
+
+gave a scale of 0.893 and a margin of 0.48% at both ends (the codes span 1.717 : 1 at tt against the 1.697 that ss_cold and ff_hot need). The ratio to 957.5 ns / (R Cf) falls by about 0.12% a code as R falls, and the scale moves the table by three codes, so both ends would lose about 0.4%. The top was set 0.4% lower again, to 83.7 kOhm, which balances that, and the string's pieces were resized (spice/rtrim.spice, the size table of layout/core.tcl). The gain bench's estimate factor became 0.86, the middle of the extracted ratios.
+
+### After the rescale
+
+The gain bench's search at 27 C and 1.8 V on the extracted core, `signoff sim signoff/correlator.toml gain --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8`:
+
+| Corner | Codes measured | Gains | Trim code | gain_27c |
+|---|---|---|---|---|
+| tt | 7, 8, 9 | 15.814, 16.364, 16.943 | 7 | 15.814 |
+| ss_cold | 13, 14, 15 | 15.345, 15.864, 16.416 | 14 | 15.864 |
+| ff_hot | 2, 1, 0 | 17.367, 16.753, 16.166 | 0 | 16.166 |
+
+These are from commit 80b6d90. A first run with the rescaled string and the search as it was, whose first pair followed the clear, read 15.579 at code 7 at tt, kept code 8 at 16.364 and missed the 16.32 limit; the same code 7 read 15.825 in the run's last pair, after a like-sign period. The search now leads with a period of the first pair's data at its code (tiscode/gain_bench.py), so every pair follows a like-sign period, and it keeps code 7.
+
+With the 27 C trim, the same commit gave 16.390, 17.024, 14.837 and 15.182 at ss_cold for -40 C at 1.62 and 1.98 V and 85 C at 1.62 and 1.98 V (`--corner ss_cold --at temp=-40,85 --at vdd=1.62,1.98`), inside the 14.72 to 17.28 of gain_pvt. The README gives the gain rows at every corner from the CI run.
