@@ -17,20 +17,20 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 
 | Row | Limit | Figure (worst) | Where | Netlist | Run | Status |
 |---|---|---|---|---|---|---|
-| alpha_core: retention per code transition, core alone | at least 0.995 | 0.99596 (to 0.99618) | ff_hot | extracted core | R1 | met |
-| alpha: retention per code transition | at least 0.995 | 0.99830 (to 0.99863) | ss_cold | schematics | R2 | met on the schematics |
-| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 0.37 mV over 8 seeds at tt (0.067 to 0.196 mV); -0.189 to 0.172 mV over 2 seeds at each corner, and 0.356 mV over 20 seeds at ff_hot, with the bench of two periods | tt; ff_hot | schematics | R3, R8 | met at ff_hot over 20 seeds; tt and ss_cold in part |
-| gain_27c: correlation gain, trim set at 27 C | 15.68 to 16.32 | 15.785 (15.785 to 16.21; codes 8, 15 and 1) | tt, 27 C, 1.8 V | schematics | R4 | met on the schematics |
-| gain_pvt: gain with the 27 C trim over supply and temperature | 14.72 to 17.28 | 14.854 (14.854 to 16.864) | ss_cold, 85 C, 1.62 V | schematics | R4 | met on the schematics |
-| gain_untrimmed (reported) | none | 15.233 at tt (11.933 at ss_cold, 20.112 at ff_hot) | 27 C, 1.8 V | schematics | R4 | reported |
-| pm_dm: differential loop phase margin, latch load | at least 55 deg | 65.0 deg (65.0 to 66.4) | ss_cold | extracted blocks and core wiring | R5 | met |
-| pm_cm: common-mode loop phase margin, latch load | at least 55 deg | 77.2 deg (77.2 to 95.6) | ff_hot | extracted blocks and core wiring | R5 | met |
-| startup: output common mode within 20 mV of vcm | at most 1280 ns | 330 ns (277 to 330) | ss_cold | extracted core | R5 | met |
-| decode_typical, decode: wrong or missing decisions, 5 mV among seven 5 mV interferers | 0 | 0 | tt, ss_cold, ff_hot | schematics; extracted core at tt | R6, R8 | met |
-| power: supply power while decoding | at most 4 mW | 3.38 mW | tt | extracted core | R5 | met |
-| latch_offset: latch input offset, absolute mean + 3 sigma, 20 seeds | within +/-15 mV | 8.81 mV at tt; 9.41 to 10.65 mV at three crossings | tt | schematic | R7 | met |
+| alpha_core: retention per code transition, core alone | at least 0.995 | 0.99713 (to 0.99741) | ss_cold | extracted core | R9 | met |
+| alpha: retention per code transition | at least 0.995 | 0.99725 (to 0.99743) | ff_hot | extracted core | R9 | met |
+| offset: residual input-referred offset, absolute mean + 3 sigma, 20 seeds | within +/-1 mV | 1.025 mV (mean 0.191, sigma 0.278); 1.003 mV at ff_hot, 0.920 mV at tt | ss_cold | extracted core | R9 | missed at ss_cold and ff_hot, pending |
+| gain_27c: correlation gain, trim set at 27 C | 15.68 to 16.32 | 15.814 (15.814 to 16.166; codes 7, 14 and 0) | tt, 27 C, 1.8 V | extracted core | R9 | met |
+| gain_pvt: gain with the 27 C trim over supply and temperature | 14.72 to 17.28 | 14.837 (14.837 to 17.024) | ss_cold, 85 C, 1.62 V | extracted core | R9 | met |
+| gain_untrimmed (reported) | none | 15.825 at tt (12.508 at ss_cold, 20.727 at ff_hot) | 27 C, 1.8 V | extracted core | R9 | reported |
+| pm_dm: differential loop phase margin, latch load | at least 55 deg | 64.98 deg (64.98 to 90.61) | ss_cold | extracted blocks and core wiring | R9 | met |
+| pm_cm: common-mode loop phase margin, latch load | at least 55 deg | 77.22 deg (77.22 to 98.14) | ff_hot | extracted blocks and core wiring | R9 | met |
+| startup: output common mode within 20 mV of vcm | at most 1280 ns | 329.6 ns (277.2 to 329.6) | ss_cold | extracted core | R9 | met |
+| decode_typical, decode: wrong or missing decisions, 5 mV among seven 5 mV interferers | 0 | 0 | tt, ss_cold, ff_hot | extracted core | R9 | met |
+| power: supply power while decoding | at most 4 mW | 3.378 mW | tt | extracted core | R9 | met |
+| latch_offset: latch input offset, absolute mean + 3 sigma, 20 seeds | within +/-15 mV | 8.81 mV | tt | schematic (the latch is not drawn) | R9 | met |
 | model: model against extracted transistors | at most 3% | none | | | | pending, not built |
-| noise (stretch): input-referred over one period, estimate from .noise | at most 100 uV | 75.6 uV | tt | schematics | R6 | met (estimate) |
+| noise (stretch): input-referred over one period, estimate from .noise | at most 100 uV | 81.8 uV (70.9 to 81.8) | ff_hot | extracted core | R9 | met (estimate) |
 | logic_bench, logic_reset | 0 | none | | | | pending, not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | none | | | | pending, not built |
 
@@ -38,27 +38,22 @@ An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor
 
 | Run | What was run | Commit |
 |---|---|---|
-| R1 | `signoff run signoff/core.toml` in a clean clone under .ci/run, SIGNOFF PASS (DRC, LVS, extraction, alpha_core, the planted layout fault) | b9b5e8f |
-| R2 | alpha bench in `signoff run signoff/correlator.toml`, stopped after the offset bench had begun | ec01d11 |
-| R3 | offset bench of four periods (zero input after full-scale periods of both signs), 8 of 20 seeds at tt, in the same run; CI now runs the bench of two periods | ec01d11 |
-| R4 | `signoff sim signoff/correlator.toml gain --corner tt,ss_cold,ff_hot`, every at-point | 6d7ee96 |
-| R5 | loop, startup, alpha and power benches on the extracted blocks and core, from a configuration outside signoff/ with the same files | 40c5d5d |
-| R6 | `signoff sim` of decode and noise at tt before the op-amp's last change (decode also on the extracted core at d18b7ab) | 985864a |
-| R8 | `signoff sim` of decode at ss_cold and ff_hot, and of offset at the three corners on 2 seeds and at ff_hot on 20, with the final circuit | 8c4f424, 67e1f02 |
-| R7 | latch offset in `make signoff` at tt (the latch has not changed since), and at three crossing corners | c85b0d9, b9b5e8f |
+| R9 | `.ci/run` in a clean clone beside ../shared: `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/correlator.toml (SIGNOFF OPEN, the offset row and the parts not built on the pending list), 4106 s on 8 cores | 9c5ad21 |
+
+Earlier runs on the schematics are named in doc/design_review.rst and doc/gain_codes.md with their commits.
 
 ## Bench times
 
 | Bench | Runs in CI | Minutes a run, measured | Where measured |
 |---|---|---|---|
-| alpha | 3, and 3 on the extracted core | 2.7 to 3.0 (schematics), 3.4 (extracted core) | R2, R1 |
-| offset | 60 | about 5.5 for four periods with eight runs side by side, so about 2.8 for two | R3 |
-| gain | 15 | 13 to 15 with eight runs side by side | R4 |
-| decode | 3 | 5.4 (schematics), 14.3 (extracted core) at tt | R6 |
-| power | 1 | about 5 | earlier runs |
-| loop, noise, latch | 3, 3, 60 | under 1 each | R5, R6 |
+| gain | 15 | 12 to 13 at 27 C, 1.8 V (a search of 9 periods), 14 to 16 elsewhere (a search of 7 periods, then 4 at the run's own supply and temperature), eight runs side by side | R9 |
+| offset | 60 | 2.4 to 3.4 (two periods), 167 CPU minutes in all | R9 |
+| decode | 3 | 11.8 to 14.2 | R9 |
+| power | 1 | 5.9 | R9 |
+| alpha | 3, and 3 of alpha_core | 2.6 to 2.7 | R9 |
+| loop, startup, noise, latch | 3, 3, 3, 20 | under 1 each | R9 |
 
-A whole `.ci/run` with these benches takes an estimated 70 to 80 minutes on 8 cores, over the 30 minutes aimed at; it is listed in signoff/pending (ci_time). The clean-clone run R1 ended the core's configuration in 9 minutes and was stopped in the correlator's offset bench.
+The whole `.ci/run` R9 took 4106 s (68 minutes) on 8 cores: about 9 minutes for signoff/core.toml and 59 for signoff/correlator.toml, against the 30 minutes aimed at; it is listed in signoff/pending (ci_time).
 
 ## Ports and timing
 
@@ -98,11 +93,11 @@ While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=s
 
 ## Layout
 
-The integrator core is drawn in Magic by one script, layout/core.tcl, which places the kit's devices and draws every wire. `make layout` writes each block (ota, cmfb, swap, reset_switch, rtrim and the capacitor array) as its own cell and then the core into build/layout/. The op-amp input pair is laid out A B B A with dummies, each cmfb pair is common-centroid over two rows with dummies, Cf_a and Cf_b are eight 10 x 10 um MIM units in the pattern A B B A / B A A B with their top plates on the X side, the two strings sit side by side at the same height, and the X and Y swap networks are mirrored about the central channel. Every size is one line in the table at the top of the script.
+The integrator core is drawn in Magic by one script, layout/core.tcl, which places the kit's devices and draws every wire. `make layout` writes each block (ota, cmfb, swap, reset_switch, rtrim and the capacitor array) as its own cell and then the core into build/layout/. The op-amp input pair is laid out A B B A with dummies, each cmfb pair is common-centroid over two rows with dummies, Cf_a and Cf_b are eight 10 x 10 um MIM units in the pattern A B B A / B A A B with their top plates on the X side, the two strings sit side by side at the same height, and the X and Y swap networks are mirrored about the central channel. The spines of the plates and summing nodes run in an order that is its own mirror image under the exchange of the two halves (xa sumb suma xb on one side, ya outn outp yb on the other), so each plate couples to the other half's signals as its twin does. Every size is one line in the table at the top of the script.
 
 ![core layout](doc/core_layout.png)
 
-signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a capacitance-only extraction, and runs alpha_core on the extracted core. In signoff/correlator.toml the same layouts replace the schematics, so every deck that includes the core simulates its extraction. The loop bench cuts the loop inside the core, so it runs on the blocks extracted one by one (ota, cmfb, swap, reset_switch, rtrim), and the core-level wires between them (plates, outputs and summing nodes) are capacitors written in the deck from the core's extraction. The switch drivers, the trim decode, the bias and the latch are not drawn and keep wire-load estimates in their schematics.
+signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a capacitance-only extraction, and runs alpha_core on the extracted core. In signoff/correlator.toml the same layouts replace the schematics, so every deck that includes the core simulates its extraction, with the parallel fingers of each device merged into one instance whose m and mult are the finger count (`make merged`); signoff matches that netlist against the schematic before it simulates it. The loop bench cuts the loop inside the core, so it runs on the blocks extracted one by one (ota, cmfb, swap, reset_switch, rtrim), and the core-level wires between them (plates, outputs and summing nodes) are capacitors written in the deck from the core's extraction. The switch drivers, the trim decode, the bias and the latch are not drawn and keep wire-load estimates in their schematics.
 
 ## Layout of the repository
 
@@ -111,7 +106,7 @@ signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors
 | spice/ | One subcircuit a file: ota, cmfb, swap, reset_switch, rtrim, trimdec, switchdrv, bias, latch; core.spice (the drawn integrator core) and correlator.spice are the levels above |
 | rtl/ | sequencer.sv, the Yosys script and the gate-netlist writer |
 | benches/ | ngspice decks, one a bench, and common.spice, the supplies, references and line source impedance that they share |
-| tiscode/ | Python: the code, the stimulus generator, measurements, the gain bench and post scripts |
+| tiscode/ | Python: the code, the stimulus generator, measurements, the gain bench, the trim table, the finger merge of the extracted core and post scripts |
 | layout/ | The Magic script of the core and the script of its picture |
 | tests/ | pytest tests, the sequencer testbench (logic/), generated stimuli (cases/), planted faults (faults/), and the crossing and record configurations (crossings/, records/) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
