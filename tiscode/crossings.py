@@ -59,8 +59,10 @@ def main(argv=None):
     print("# Crossings\n")
     print("Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and "
           "passives that the specification's ranges allow, from tests/crossings/crossings.toml "
-          "(`make -j6 crossings`); each row names the commit it ran on, with +changes where the circuit files differed from it. "
-          "The figures are on the schematics. A row line says whether the locked limit holds at that corner.\n")
+          "(`make -j6 crossings`, or the same `signoff sim` calls with the corners side by side, each into its own folder); each row names the commit it ran on, with +changes where the circuit files differed from it. "
+          "The drawn core and its blocks run from their extractions, as in signoff/correlator.toml, and the other blocks from "
+          "their schematics (signoff's row lines say 'on the schematic' for every run of this kind of configuration). "
+          "A row line says whether the locked limit holds at that corner.\n")
     print("| Corner | Process | Supply | Temperature | Resistors and capacitors |\n|---|---|---|---|---|")
     print("| ff_hot_low | ff | 1.62 V | 85 C | low |\n| ss_cold_low | ss | 1.62 V | -40 C | low |")
     print("| ff_hot_high | ff | 1.98 V | 85 C | high |\n| ss_hot_high | ss | 1.62 V | 85 C | high |\n")

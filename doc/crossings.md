@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow, from tests/crossings/crossings.toml (`make -j6 crossings`); each row names the commit it ran on, with +changes where the circuit files differed from it. The figures are on the schematics. A row line says whether the locked limit holds at that corner.
+Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and passives that the specification's ranges allow, from tests/crossings/crossings.toml (`make -j6 crossings`, or the same `signoff sim` calls with the corners side by side, each into its own folder); each row names the commit it ran on, with +changes where the circuit files differed from it. The drawn core and its blocks run from their extractions, as in signoff/correlator.toml, and the other blocks from their schematics (signoff's row lines say 'on the schematic' for every run of this kind of configuration). A row line says whether the locked limit holds at that corner.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
