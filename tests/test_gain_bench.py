@@ -29,7 +29,7 @@ def test_deck_sets_the_search_temperature_and_supply():
 
 def test_search_pairs_follow_a_like_sign_period():
     data, trims = gain_bench.search_sequence([6, 7, 8])
-    # a lead period at the first code, then the pairs; every pair's first period repeats the data before it
+    # an opening period at the first code, then the pairs; every pair's first period repeats the data before it
     assert data == [1, 1, -1, -1, 1, 1, -1]
     assert trims == [6, 6, 6, 7, 7, 8, 8]
     for pair in (0, 1, 2):
@@ -120,7 +120,7 @@ def test_the_estimate_never_takes_the_first_pair(monkeypatch):
 
 
 def test_the_first_pair_reads_as_exactly_as_the_others(monkeypatch):
-    # with a memory of 2%, a first pair after the clear would read 0.5% low; the lead period removes that
+    # with a memory of 2%, a first pair after the clear would read 0.5% low; the opening period removes that
     rising = {code: 12 * 1.03 ** code for code in range(16)}
     fake_runs(monkeypatch, [rising[code] * 1.01 for code in range(16)], rising, 0.0, 0.02)
     trim, gains, window, _, _ = gain_bench.search(None, "", "")

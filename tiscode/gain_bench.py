@@ -143,10 +143,10 @@ def estimate(folder, header, netlist):
 
 
 def search_sequence(window, untrimmed=False):
-    """Data and trims of the search run: a lead period, then a pair for each code of the window, each pair after a
+    """Data and trims of the search run: an opening period, then a pair for each code of the window, each pair after a
     like-sign period, and with untrimmed a last pair at the default code.
 
-    The lead period carries the first pair's first data at its code, so that the first pair also follows a
+    The opening period carries the first pair's first data at its code, so that the first pair also follows a
     like-sign period and not the clear, which would read it low by half the period memory.
     """
     codes = window + ([DEFAULT_CODE] if untrimmed else [])
@@ -157,7 +157,7 @@ def search_sequence(window, untrimmed=False):
 
 
 def pair_gains(values, data):
-    """Gain of each pair of periods of a search run, after its lead period."""
+    """Gain of each pair of periods of a search run, after its opening period."""
     return [measure.pair_gain(values[index] * data[index], values[index + 1] * data[index], AMPLITUDE)
             for index in range(1, len(data), 2)]
 

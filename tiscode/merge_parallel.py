@@ -93,7 +93,7 @@ def merged_line(name, group):
 
 def merge(text):
     """The merged netlist text and (devices before, instances after)."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for line in logical_lines(text):
         if not line[:1] in ("X", "x"):
@@ -106,13 +106,12 @@ def merge(text):
         key = group_key(nodes, model, params)
         if key not in groups:
             groups[key] = (name, [])
-            order.append(key)
             out.append(key)
         groups[key][1].append((nodes, model, params))
     lines = [merged_line(*groups[item]) if isinstance(item, tuple) else item for item in out]
     if not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError("no .ends in the netlist")
-    return "\n".join(lines) + "\n", (before, len(order))
+    return "\n".join(lines) + "\n", (before, len(groups))
 
 
 def main(argv=None):
