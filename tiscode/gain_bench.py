@@ -103,8 +103,8 @@ def deck(header, netlist, data, trims, vdd, temp):
     return "\n".join(lines + [out.getvalue()]) + TESTBENCH.format(vdd=vdd, root=ROOT, stop=stop, measures=measures)
 
 
-def estimate_deck(header, netlist):
-    """The resistance of every code and the capacitance of Cf at the search's supply and temperature."""
+def estimate_deck(header, netlist, vdd=SEARCH_VDD, temp=SEARCH_TEMP):
+    """The resistance of every code and the capacitance of Cf, by default at the search's supply and temperature."""
     strings, measures = [], []
     for trim in range(CODES):
         # the decode's static output, without its 104 devices
@@ -113,8 +113,8 @@ def estimate_deck(header, netlist):
                     f"xstring{trim} in{trim} out{trim} vcm conn 0 tovcm vdda {sels} vdda 0 rtrim",
                     f"vheld{trim} out{trim} vcm 0"]
         measures.append(f".meas tran current{trim} find i(vheld{trim}) at=0.05n")
-    return "\n".join([f"* string resistance and Cf, {SEARCH_VDD:g} V, {SEARCH_TEMP:g} C", with_temperature(header, SEARCH_TEMP),
-                      f'.include "{netlist}"']) + ESTIMATE.format(vdd=SEARCH_VDD, strings="\n".join(strings), measures="\n".join(measures))
+    return "\n".join([f"* string resistance and Cf, {vdd:g} V, {temp:g} C", with_temperature(header, temp),
+                      f'.include "{netlist}"']) + ESTIMATE.format(vdd=vdd, strings="\n".join(strings), measures="\n".join(measures))
 
 
 def run(folder, name, text):
