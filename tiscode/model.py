@@ -96,6 +96,14 @@ def input_noise(parameters):
     return math.sqrt(density / (2 * INTEGRATION_S))
 
 
+def alpha_at(alpha, resistance, reference):
+    """Alpha at another code's resistance, from alpha at the reference resistance.
+
+    The charge lost at a swap goes as 1 / (gm R Cf), as in the source paper's section 3 (equation 9).
+    """
+    return 1 - (1 - alpha) * reference / resistance
+
+
 def resistance_at(resistance, temperature, reference, tc1):
     """A resistance measured at the reference temperature, moved to another by its first-order coefficient."""
     return resistance * (1 + tc1 * (temperature - reference))

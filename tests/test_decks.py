@@ -1,0 +1,31 @@
+import pytest
+
+from tiscode import decks, measure, stimulus
+
+
+def test_trim_changes_inside_the_reset_of_its_period():
+    points = decks.trim_points([8, 8, 9, 7], 0)
+    start = decks.CLOCK0 + 2 * stimulus.PERIOD_NS
+    assert points[0] == (0.0, 0)
+    assert points[1:3] == [(start + 1.0, 0), (start + 1.0 + stimulus.LOGIC_EDGE_NS, 1)]
+    assert points[-1][1] == 1
+    later = start + stimulus.PERIOD_NS
+    assert decks.trim_points([8, 8, 9, 7], 3) == [(0.0, 1), (later + 1.0, 1), (pytest.approx(later + 1.1), 0)]
+
+
+def test_held_times_fall_just_before_each_strobe():
+    times = decks.held_times(2)
+    assert times == [pytest.approx(decks.CLOCK0 + 1280 - 2.6), pytest.approx(decks.CLOCK0 + 2560 - 2.6)]
+
+
+def test_gain_deck_sets_its_temperature_and_supply():
+    text = decks.gain_deck(".temp -40\n.param vdd=1.62\n", "cells.spice", [1, 1], [7, 7], 1.8, 27)
+    assert ".temp 27" in text and ".temp -40" not in text
+    assert ".param vdd=1.8" in text
+    assert text.count(".meas tran held") == 2
+
+
+def test_a_missing_period_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(decks, "run", lambda folder, name, text: {"held0": 0.16, "held1": -0.16})
+    with pytest.raises(measure.MeasureError):
+        decks.held(tmp_path, "own", "", 4)
