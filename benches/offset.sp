@@ -1,7 +1,8 @@
-offset: residual input-referred offset, a zero-input period ahead of a full-scale period
-* channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7. Periods: zero, then +1 at
-* 10 mV. The zero-input period follows the clear, so its held output is the offset alone, with no memory of earlier
-* data in it. The gain is the difference of the two periods over the chip amplitude, so the held offset drops out of it.
+offset: residual input-referred offset, a zero-input period after a full-scale period
+* channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7. Periods: +1 at 10 mV,
+* then zero. The zero-input period holds what the strobe, the latch's kickback and the reset after a full-scale
+* output leave behind. The gain is the difference of the two periods over the chip amplitude, so the held offset
+* drops out of it. The period after a negative full-scale one is left out to keep 60 runs inside CI's time.
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -32,8 +33,8 @@ xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in
 * steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
 .tran 0.5n 2608.4n 0 2n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
-.meas tran held_zero find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1327.4n
-.meas tran held_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=2607.4n
-.meas tran gain param='(held_positive-held_zero)/10m'
-.meas tran offset_mv param='1000*held_zero/gain'
+.meas tran held_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1327.4n
+.meas tran held_after_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=2607.4n
+.meas tran gain param='(held_positive-held_after_positive)/10m'
+.meas tran offset_mv param='1000*held_after_positive/gain'
 .end

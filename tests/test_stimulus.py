@@ -122,11 +122,11 @@ def test_hold_blank_refuses_a_span_that_does_not_join_two_pulses():
         stimulus.hold_blank([(0.0, 1), (10.0, 1)], 2.0, 8.0)
 
 
-def test_offset_periods_put_the_zero_period_ahead_of_full_scale():
+def test_offset_periods_put_a_zero_period_after_full_scale():
     periods = stimulus.offset_periods(7)
-    assert [bits[7] for bits in periods] == [0, 1]
+    assert [bits[7] for bits in periods] == [1, 0]
     assert all(bits[channel] == 0 for bits in periods for channel in range(7))
     values = stimulus.line_chips(periods, 0.01)
     chips = code.CHIPS
-    assert values[:chips] == [0] * chips
-    assert values[chips:] == [pytest.approx(0.01 * s) for s in code.signs(7)]
+    assert values[:chips] == [pytest.approx(0.01 * s) for s in code.signs(7)]
+    assert values[chips:] == [0] * chips

@@ -100,13 +100,13 @@ def decode_periods(channel, count, seed):
 
 
 def offset_periods(channel):
-    """Zero input, then full scale +1 on the wanted channel alone.
+    """Full scale +1 on the wanted channel alone, then zero input.
 
-    The zero-input period follows the clear, so that no period memory enters its held output; the difference of the
-    two periods gives the gain.
+    The zero-input period follows a full-scale one, so that the strobe, the latch's kickback and the reset after a
+    large held output are inside its offset; the difference of the two periods gives the gain.
     """
     full = [1 if wanted == channel else 0 for wanted in range(code.CHANNELS)]
-    return [[0] * code.CHANNELS, full]
+    return [full, [0] * code.CHANNELS]
 
 
 def write_line(out, periods, amplitude, clock0, wanted):
