@@ -25,7 +25,28 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv | $(BUILD)
 $(BUILD)/sequencer.json: rtl/sequencer.sv rtl/synth.tcl | $(BUILD)
 	LIBERTY=$(LIBERTY) BUILD=$(BUILD) TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/synth.log -c rtl/synth.tcl
 
-$(BUILD)/sequencer.spice: $(BUILD)/sequencer.json rtl/gate_spice.py
+# stock OpenROAD flow on the sequencer, into build/flow (make flow)
+# the sub-make gets none of this make's flags or command-line variables, which ORFS would read as its own.
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/sequencer/base
+
+.PHONY: flow
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/match_code.tcl | $(BUILD)
+	rm -rf $(BUILD)/flow
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BUILD)/flow > $(BUILD)/flow.log 2>&1 || { tail -n 30 $(BUILD)/flow.log; exit 1; }
+	test -s $@
+
+# kit-cell netlist of the flow's final design, which the power bench simulates
+$(BUILD)/sequencer_final.v: $(FLOW_RESULTS)/6_final.odb flow/final_netlist.tcl
+	FLOW_ODB=$< FLOW_NETLIST=$@ openroad -no_init -no_splash -exit flow/final_netlist.tcl > $(BUILD)/final_netlist.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/final_netlist.log; exit 1; }
+
+$(BUILD)/sequencer_final.json: $(BUILD)/sequencer_final.v
+	$(YOSYS) -q -p "read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -check -top sequencer; write_json $@"
+
+$(BUILD)/sequencer.spice: $(BUILD)/sequencer_final.json rtl/gate_spice.py
 	$(PYTHON) rtl/gate_spice.py $< $(CELL_SPICE) -o $@
 
 # logic testbench
@@ -55,10 +76,14 @@ test:
 # a name with a dot is an included limits file, not a configuration
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the configurations run side by side, because the drawn core's DRC and LVS keep a single core busy
 signoff: all
+	for configuration in $(CONFIGURATIONS); do \
+	  signoff run $$configuration > $(BUILD)/$$(basename $$configuration .toml).signoff.log 2>&1 & \
+	done; wait
 	status=0; for configuration in $(CONFIGURATIONS); do \
-	  signoff run $$configuration | tee $(BUILD)/$$(basename $$configuration .toml).signoff.log || status=1; \
-	  tail -n 1 $(BUILD)/$$(basename $$configuration .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  log=$(BUILD)/$$(basename $$configuration .toml).signoff.log; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -131,3 +156,28 @@ rtrim-charge:
 
 gain-codes:
 	signoff sim $(RECORDS) gain_codes --corner $(GAIN_CODE_CORNERS) -j 3 --out $(BUILD)/records/gain_codes
+
+# model records, outside CI: linearity, decision margin and the source paper's offset test at each corner, and the
+# trimmed gain of drawn parts at tt, which needs the op-amp's mismatch run first; two cores at most
+MODEL_RECORDS := $(BUILD)/records/model
+MODEL_RECORD_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: model-records model-record-commit model-record-corners model-record-trim ota-offset
+
+model-record-commit:
+	mkdir -p $(MODEL_RECORDS)
+	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- spice benches layout tiscode tests/records)" || echo +changes)" > $(MODEL_RECORDS)/commit
+
+ota-offset: model-record-commit
+	signoff sim $(RECORDS) ota_offset --corner tt -j 1 --out $(BUILD)/records/ota_offset
+
+model-record-corners: model-record-commit
+	signoff sim $(RECORDS) model_records --corner $(MODEL_RECORD_CORNERS) -j 2 --out $(MODEL_RECORDS)/corners
+
+model-record-trim: ota-offset
+	signoff sim $(RECORDS) model_trim --corner tt -j 1 --out $(MODEL_RECORDS)/trim
+
+model-records: model-record-corners model-record-trim
+	$(PYTHON) -m tiscode.record_page --corners $(MODEL_RECORDS)/corners --trim $(MODEL_RECORDS)/trim --offsets $(BUILD)/records/ota_offset \
+	  --commit "$$(cat $(MODEL_RECORDS)/commit)" --image doc/model_records_offset.png > $(MODEL_RECORDS)/model_records.md
+	mv $(MODEL_RECORDS)/model_records.md doc/model_records.md

@@ -73,7 +73,8 @@ def test_measurement_deck_holds_the_strings_at_vcm_through_the_blank_pair():
     assert ".temp 27" in text and ".temp 85" not in text
     assert text.count(" rtrim\n") == 16
     # connect switch off, vcm switch on, exactly as while rst_n is low
-    assert "xstring0 inp0 sum0 vcm 0 vdda tovcm 0 vdda 0 0" in text
+    assert "xstring0 inp0 sum0 vcm 0 vdda tovcm 0 sel0_0 sel0_1" in text
+    assert "xdecode5 vdda 0 vdda 0 sel5_0" in text and text.count(" trimdec\n") == 16
     assert "vforced forced 0 0.65" in text
 
 

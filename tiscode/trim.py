@@ -48,13 +48,14 @@ class Characterization:
 
 
 def measurement_deck(header, netlist, vdd, temp):
-    """Every code's string from inp forced above vcm into its blank pair held at vcm, and one Cf's MIM units charged
-    by 1 uA."""
+    """Every code's string, selected by its own trim decode, from inp forced above vcm into its blank pair held at
+    vcm, and one Cf's MIM units charged by 1 uA."""
     strings, measures = [], []
     for trim in range(decks.CODES):
-        # the decode's static output, without its devices
-        sels = " ".join("vdda" if tap == trim else "0" for tap in range(decks.CODES))
-        strings += [f"vinp{trim} forced inp{trim} 0",
+        pins = " ".join("vdda" if (trim >> bit) & 1 else "0" for bit in range(4))
+        sels = " ".join(f"sel{trim}_{tap}" for tap in range(decks.CODES))
+        strings += [f"xdecode{trim} {pins} {sels} vdda 0 trimdec",
+                    f"vinp{trim} forced inp{trim} 0",
                     f"xstring{trim} inp{trim} sum{trim} vcm 0 vdda tovcm 0 {sels} vdda 0 rtrim",
                     f"vsum{trim} sum{trim} vcm 0"]
         measures.append(f".meas tran current{trim} find i(vinp{trim}) at=0.05n")
