@@ -157,6 +157,16 @@ rtrim-charge:
 gain-codes:
 	signoff sim $(RECORDS) gain_codes --corner $(GAIN_CODE_CORNERS) -j 3 --out $(BUILD)/records/gain_codes
 
+# one period's held output at tt beside the model, outside CI
+.PHONY: period-wave
+period-wave:
+	signoff sim $(RECORDS) period_wave --corner tt --out $(BUILD)/records/period_wave
+
+# the trim procedure's code against the transistor search at 27 C and 1.8 V, outside CI
+.PHONY: gain-search
+gain-search:
+	signoff sim $(RECORDS) gain_search --corner $(GAIN_CODE_CORNERS) --at temp=27 --at vdd=1.8 -j 3 --out $(BUILD)/records/gain_search
+
 # model records, outside CI: linearity, decision margin and the source paper's offset test at each corner, and the
 # trimmed gain of drawn parts at tt, which needs the op-amp's mismatch run first; two cores at most
 MODEL_RECORDS := $(BUILD)/records/model

@@ -105,9 +105,10 @@ def main(argv=None):
 
     if args.search:
         kept, gains, window = search(folder, header, netlist, code)
+        for each, value in enumerate(modelled):
+            print(f"gain_model_code{each} = {value:.5g}")
         for window_code, value in zip(window, gains):
             print(f"gain_code{window_code} = {value:.5g}")
-            print(f"gain_model_code{window_code} = {modelled[window_code]:.5g}")
         print(f"search_code = {kept}")
         print(f"gain_search = {gains[window.index(kept)]:.5g}")
         print(f"gain_procedure = {gains[window.index(code)]:.5g}")

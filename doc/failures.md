@@ -88,3 +88,12 @@ With every code measured at 27 C and 1.8 V (`make gain-codes`), the extracted co
 
 ## extracted core: residual offset three to four times the schematics' spread
 At tt over the same four seeds the offset bench gave -0.090 to 0.051 mV on the schematics and 0.148 to 0.571 mV on the extracted core, a 3 sigma figure of 1.02 mV against the 1 mV limit. Removing the plates' wiring capacitance from the extracted netlist (all but the array's own fringe) halved the readings (0.092 to 0.319 mV); removing the summing nodes' moved them to -0.290 to -0.025 mV. The op-amp offset, switched between the summing nodes with the plates' and summing nodes' wiring at every code transition, leaves charge that the swap does not cancel. Mirroring the spine order of the plates and summing nodes evened the couplings (sumb to xa 15.2 fF, suma to xb 17.1 fF, where 15.1 and 3.8 fF were before) but left the spread. The cure is a compact core, with the swaps, the reset switch and the capacitor array beside the op-amp so that the plates' wires are short.
+
+## model: characterization with a steady line read the window high
+The first characterization of the integrator took the window from eight blanked chips of a steady line with no swap. It read 1.038 at tt, more charge per chip than the unblanked chips before them gave, and the model's output of one period with seven interferers came out 1.34% (tt), 0.78% (ss_cold) and 1.56% (ff_hot) over the extracted core's. The window is now taken from chips whose line follows a code that swaps at every chip, as in a period, with alpha from the swaps at zero input that follow (tiscode/trim.py). The model then read -0.83%, +0.16% and -1.59% against the transistors.
+
+## offset: the period after the clear holds more offset
+With the offset bench's zero-input period moved ahead of the full-scale one, so that it follows the clear rather than a full-scale period, ss_cold over 20 seeds read 1.160 mV (mean 0.320 mV, sigma 0.283 mV) against 1.025 mV after a full-scale period (commit 48ac242). The first period after the clear therefore carries more offset than a period in steady operation, and the bench went back to the zero-input period after a full-scale one (b708e3e). The offset row stays open (signoff/pending).
+
+## simulation speed: solver settings rejected
+`.option bypass=1` ran an offset sample 1.55 times faster but moved its held outputs by 1% (0.1959 to 0.1980 V) and its offset by 3.6%, so it is not used. Without signoff's `ngbehavior=hsa` the same sample ran 1.25 times faster but drew different mismatch (0.172 against -0.248 mV), so that setting stays as signoff gives it.
