@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, and the extracted core cases 22 and 23. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,23 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - serious
      - The plate and summing spines were put in an order that is its own mirror image, which evened the couplings but not the spread; the cure, a compact core with short plate wires, is open (signoff/pending).
      - offset bench at tt over four seeds: -0.090 to 0.051 mV on the schematics, 0.148 to 0.571 mV on the extracted core; 0.092 to 0.319 mV with the plates' wiring capacitance removed from the extraction (signoff sim and hand runs of the same decks, commit 6e74b31); the offset row over 20 seeds is in the README
+   * - 24
+     - The model's window, taken from blanked chips of a steady line with no swap, read 1.038 at tt, and its output of one period with seven interferers came out 1.3 to 1.6% over the extracted core's, enough to move the trim by a code where two codes lie near 16 (tt, codes 7 and 8).
+     - minor
+     - The characterization takes the window from chips whose line follows a code that swaps at every chip, as in a period, with alpha from the swaps at zero input that follow; alpha moves to each code's R as 1 - alpha goes as 1 / R.
+     - model bench at tt, ss_cold and ff_hot: -0.83%, +0.16%, -1.59% against the extracted core (signoff sim, commit 67ba455); the record ``make gain-search``: the procedure's code equals the transistor search's at all three corners (doc/datasheet.md)
+   * - 25
+     - The gain bench's transistor search ran three codes at 27 C and 1.8 V in every one of its 15 runs, 12 to 16 minutes each, most of CI's time.
+     - minor
+     - Each run trims by the trim procedure (string currents, MIM capacitance and the model, tiscode/trim.py) and then runs three periods at its own supply and temperature; the search is kept as a record.
+     - gain bench at 27 C and 1.8 V: 15.814 (tt, code 7), 15.882 (ss_cold, code 14), 16.166 (ff_hot, code 0) (signoff sim, commit 67ba455); bench times in the README
+   * - 26
+     - The routed sequencer missed setup by 1.10 ns at ss_n40C_1v60 on the code look-up (channel mux, index adder and 64-entry chip mux into one register).
+     - serious
+     - See signoff/pending and the README for the state of the look-up's pipelining.
+     - flow bench (flow_setup_slack)
+   * - 27
+     - The first period after the clear holds more offset than a period after a full-scale one: 1.160 mV against 1.025 mV at ss_cold over 20 seeds.
+     - serious
+     - None yet; the offset bench keeps the period after a full-scale one, and the offset row is open (signoff/pending).
+     - offset bench with the zero-input period first, ss_cold, 20 seeds (signoff sim, commit 48ac242)

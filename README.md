@@ -55,31 +55,17 @@ Earlier runs on the schematics are named in doc/design_review.rst and doc/gain_c
 
 The whole `.ci/run` R9 took 4106 s (68 minutes) on 8 cores: about 9 minutes for signoff/core.toml and 59 for signoff/correlator.toml, against the 30 minutes aimed at; it is listed in signoff/pending (ci_time).
 
-## Ports and timing
+## Ports, timing and operation
 
-| Port | Direction | Description |
-|---|---|---|
-| vdda, vssa | supply | Analog supply, 1.62 to 1.98 V |
-| vccd, vssd | supply | Sequencer supply, same voltage as vdda |
-| inp, inn | input | Shared line, common mode vcm, up to +/-40 mV differential, up to 1 kOhm per side |
-| vcm | input | Line and output common-mode reference, 0.6 V |
-| ibias | input | 10 uA into an nmos diode |
-| trim0 to trim3 | input | Static gain trim code; the gain rises by one step per code |
-| clk | input | 200 MHz, four clocks per chip |
-| rst_n | input | Reset, active low, asserted asynchronously |
-| chan0 to chan2 | input | Wanted channel, synchronised and taken at clock 0 of each period |
-| data | output | Decision of the last whole period, 1 for a positive correlation |
-| valid | output | High for clock 2 of the period after the one decided |
-
-A period is 256 clocks, and chip n of the line must occupy clocks 4n to 4n+3. Clock 0 of the first period after reset is the second rising edge after E1, where E1 is the first rising edge that samples rst_n high; rst_n must rise at least 1 ns before E1 and at least 1 ns after the edge before it. The first valid pulse carries the decision of that first period, in clock 2 of the next one. A period in which chan changes gives no valid pulse.
+doc/datasheet.md gives the ports, the timing, the operation, the trim procedure, the model and the changes from the source design at 2.5 V, with the rows of the last CI run at each corner and the datasheet's plots.
 
 ## Tools and commands
 
-The project needs the sign-off command `signoff` on the PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which the check prints.
+The project needs the sign-off command `signoff` on the PATH, with ngspice, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Magic, Netgen and KLayout, and the Python packages of requirements.txt (pytest, cocotb for the sequencer's logic bench, matplotlib for the plots). Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which the check prints.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | The main job: builds the sequencer for co-simulation and as a kit-cell netlist and the core's layout, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make signoff` | The main job: builds the sequencer for co-simulation, takes it through the stock OpenROAD flow to a routed kit-cell netlist, draws and extracts the core, then runs `signoff run` on every configuration in signoff/ side by side and prints signoff/pending |
 | `make check` | The tests, as CI runs them (`.ci/run` installs what they need and calls this): the build, the sequencer testbench in Icarus, pytest, and the main job; it fails on `SIGNOFF FAIL` or any failing step |
 
 While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=ss_cold` (`signoff sim signoff/correlator.toml BENCH --corner CORNER`). Records too long for CI are make targets whose results go into doc/:
@@ -90,6 +76,10 @@ While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=s
 | `make gain-codes` | doc/gain_codes.md, the gain at all 16 codes at 27 C and 1.8 V at tt, ss_cold and ff_hot |
 | `make -j6 crossings` | doc/crossings.md, each block's shortest bench at the crossings of process, supply, temperature and passives (tests/crossings/crossings.toml) |
 | `make layout-image` | doc/core_layout.png, the drawn core |
+| `make gain-search` | the trim procedure's code against the transistor search of three codes at 27 C and 1.8 V at tt, ss_cold and ff_hot (doc/datasheet.md, trim procedure) |
+| `make model-records` | doc/model_records.md, the model's linearity, decision margin, trimmed gain of 1,000 drawn parts and the source design's offset test |
+| `make period-wave` | one period's held output at tt beside the model, for the datasheet's plot |
+| `make datasheet-plots` | doc/datasheet_*.png from the records above |
 
 ## Layout
 
@@ -105,9 +95,10 @@ signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors
 |---|---|
 | spice/ | One subcircuit a file: ota, cmfb, swap, reset_switch, rtrim, trimdec, switchdrv, bias, latch; core.spice (the drawn integrator core) and correlator.spice are the levels above |
 | rtl/ | sequencer.sv, the Yosys script and the gate-netlist writer |
+| flow/ | The stock OpenROAD flow's configuration of the sequencer, its constraints and the scripts that time the routed design and write its netlist |
 | benches/ | ngspice decks, one a bench, and common.spice, the supplies, references and line source impedance that they share |
-| tiscode/ | Python: the code, the stimulus generator, measurements, the gain bench, the trim table, the finger merge of the extracted core and post scripts |
+| tiscode/ | Python: the code, the stimulus generator, measurements, the model and its bench, the trim procedure, the gain bench, the logic, reset and flow benches, the records, the trim table, the finger merge of the extracted core, post scripts and plots |
 | layout/ | The Magic script of the core and the script of its picture |
-| tests/ | pytest tests, the sequencer testbench (logic/), generated stimuli (cases/), planted faults (faults/), and the crossing and record configurations (crossings/, records/) |
+| tests/ | pytest tests, the sequencer testbenches (logic/: the SystemVerilog timing testbench, the cocotb testbench around the model and the reset test), generated stimuli (cases/), planted faults (faults/), and the crossing and record configurations (crossings/, records/) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table, design failures, records of the trim string, the gain per code and the crossings, and the layout picture |
+| doc/ | The datasheet and its plots, the design review table, design failures, records of the trim string, the gain per code, the model and the crossings, and the layout picture |

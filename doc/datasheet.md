@@ -1,0 +1,125 @@
+# Analog code correlator for SKY130
+
+The correlator recovers one sensor channel from a differential line that carries up to eight channels, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. It integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every transition of the wanted channel's code. The held charge is therefore the integral of the line times the code, and a constant op-amp offset integrates to nearly zero because the code has 32 high and 32 low chips. At the end of each 1.28 us period a StrongARM latch takes the sign of the voltage across the capacitors, and the sequencer registers it as `data`.
+
+The technique is that of the source design, Shimizu et al., "Low power analog matched filter with offset cancellation for DS-CDMA" (IEICE Transactions C, 2005), sections 2 and 3, moved from 2.5 V and 0.25 um to SKY130 at 1.62 to 1.98 V over -40 to 85 C.
+
+![layout of the integrator core](core_layout.png)
+
+## Operation
+
+### Code and channels
+
+The code is the m-sequence a[n+6] = a[n] xor a[n+5] started from six ones, with one low chip appended, so chip 0 is the most significant bit of 0xFD59BB49C5E51840. Channel k (0 to 7) sends chip n of a period as code[(n + 8k) mod 64] times its data bit. Over full chips the correlation of two channels of this set is 0, 4 or 8 of 64, so seven equal interferers take at most 16/64 of the wanted output. Transmitters are chip- and period-synchronous with the receiver's clock; code acquisition is outside this IP.
+
+### Integration
+
+Each side's string carries the line through R into a summing node of the op-amp. Between the summing nodes and the op-amp outputs sit the two capacitors Cf_a and Cf_b, whose plates are joined by two swap networks: X on the summing-node side, Y on the output side. When the code is high the networks are straight and when it is low they are crossed, so every chip adds s v t / (R Cf) to the difference of the two capacitors' voltages, where s is the code's sign, v the line and t the chip's window.
+
+A swap makes the class-AB outputs flip, and the summing nodes move while the loop recovers. Each string is therefore steered to vcm for 5 ns around every chip edge (the blank), and the swap happens at the start of the blank. A chip integrates for 15 ns, chip 0 for 12.5 ns, 957.5 ns a period.
+
+### Period boundary and readout
+
+Chip 0's blank is half a clock longer. At its start the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge in the middle of the blank the strobe falls and the reset shorts each capacitor plate to plate for one clock. At the end of the blank the reset opens, the code moves to chip 0's state and the next period starts. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
+
+While rst_n is low, the latch is cleared and both blank switches of each string hold the summing nodes at vcm.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | Analog supply, 1.62 to 1.98 V |
+| vccd, vssd | supply | Sequencer supply, the same voltage as vdda |
+| inp, inn | input | Shared line, common mode vcm, up to +/-40 mV differential, source impedance up to 1 kOhm per side |
+| vcm | input | Line and output common mode, 0.6 V (0.55 to 0.65 V) |
+| ibias | input | Bias reference, 10 uA into an nmos diode |
+| trim0 to trim3 | input | Static gain trim code, 0 to 15; the gain rises by about 3.6% a code |
+| clk | input | 200 MHz, four clocks a chip |
+| rst_n | input | Reset, active low, asserted asynchronously |
+| chan0 to chan2 | input | Wanted channel, synchronised and taken at clock 0 of each period |
+| data | output | Decision of the last whole period, 1 for a positive correlation |
+| valid | output | High for clock 2 of the period after the one decided |
+
+## Timing
+
+| Quantity | Value |
+|---|---|
+| Clock | 5 ns, 200 MHz |
+| Chip | 4 clocks, 20 ns; chip n of the line occupies clocks 4n to 4n+3, its edges at rising clock edges plus the transmitters' delay (at most 2.5 ns) |
+| Period | 64 chips, 256 clocks, 1.28 us |
+| Blank | 5 ns around each chip edge, from the falling edge before it to the falling edge after it; 7.5 ns at chip 0 |
+| Integration window | 15 ns a chip, 12.5 ns for chip 0, 957.5 ns a period |
+| Strobe | from the falling edge in clock 255 to the rising edge of clock 0 (2.5 ns) |
+| Reset | clock 0, plate to plate |
+| Code to blank skew | under 0.25 ns at the sequencer's outputs (flow row) |
+| Release | clock 0 of the first period after reset is the second rising edge after E1, the first rising edge that samples rst_n high; rst_n must rise at least 1 ns before E1 and at least 1 ns after the edge before it |
+| First decision | the first valid pulse carries the first whole period after reset |
+| Channel change | a period in which chan changes gives no valid pulse |
+
+## Electrical characteristics
+
+Every row of the specification, with its worst figure at each corner from the clean-clone CI run named in the last column (README, runs). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The gain rows are taken at the supplies and temperatures that the specification names, with the trim set at 27 C and 1.8 V for each corner by the trim procedure below. The offset and latch rows are |mean| + 3 sigma over 20 mismatch seeds.
+
+<!-- rows: generated by python3 -m tiscode.datasheet_rows from the CI run's spec/values.csv; edit that script, not the table -->
+<!-- end rows -->
+
+The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model row compares the model's output of one period, channel 0 among seven interferers at 5 mV, with the extracted core's at code 7.
+
+## Trim procedure
+
+The gain of a part is set by R Cf, which the process spreads by +28% and -25% between the slow and fast corners. Each part is trimmed once on the test floor:
+
+1. Hold rst_n low. Both blank switches of each string then hold its output at vcm.
+2. Force inp to vcm + 50 mV and measure the current into inp at each of the 16 trim codes. Each code's R is 50 mV over that current plus the line's source resistance of 1 kOhm.
+3. Take the capacitance of one Cf's MIM units from the wafer's process monitor.
+4. Compute the gain of every code with the model: Cf as the integrator sees it is the MIM capacitance times the characterized ratio for the part's corner (the array's fringe and the plates' wiring), and the window and alpha come from the same characterization, with alpha moved to each code's R as 1 - alpha goes as 1 / R (the source design's section 3, equation 9).
+5. Program the code whose modelled gain is nearest to 16.
+
+The gain bench in CI trims each corner by this procedure from simulations of the same corner: the string measurement of step 2 (through each code's own trim decode) and the integrator's characterization at code 7 (tiscode/trim.py). The record `make gain-search` also runs the former transistor search, which measures the procedure's code and both neighbours and keeps the gain nearest to 16:
+
+| Corner | Procedure's code | Search's code | Model, codes measured | Transistors, codes measured |
+|---|---|---|---|---|
+| tt | 7 | 7 | 15.186, 15.741, 16.315 (codes 6, 7, 8) | 15.267, 15.796, 16.360 |
+| ss_cold | 14 | 14 | 15.349, 15.899, 16.465 (codes 13, 14, 15) | 15.345, 15.864, 16.416 |
+| ff_hot | 0 | 0 | 15.988, 16.580, 17.193 (codes 0, 1, 2) | 16.166, 16.764, 17.379 |
+
+The procedure chose the search's code at every corner (record `make gain-search` at commit 7810e53, with the printout of 2f285f7). The model reads 0.3 to 0.5% low at tt, up to 0.3% high at ss_cold and 1.1% low at ff_hot. Over 1,000 parts drawn from the kit's spreads the procedure put every part within 16 +/- 2% at 27 C, and 974 within +/-8% over supply and temperature (doc/model_records.md).
+
+## Model
+
+The model (tiscode/model.py) is the period's held output as a sum over the 64 chips:
+
+H = sum over n of s_n (v_n - vos) t_n w / (R Cf) x alpha^(T_n)
+
+where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, 12.5 ns for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain: with alpha = 1 it is vos x 2.5 / 957.5, and alpha weights the late chips more, which leaves about 1.1% of vos (doc/model_records.md). The noise over one period is sqrt((8 k T R + en^2) / (2 x 957.5 ns)) for resistor noise and an op-amp density en.
+
+doc/model_records.md holds the model's records: linearity from 0 to 40 mV per chip, the worst decision margin over every data pattern of the interferers, the trimmed gain of 1,000 drawn parts and the source design's offset test with seven interferers.
+
+## Changes from the source design
+
+The source design ran at 2.5 V in 0.25 um at 200 Mcps and dissipated 0.6 mW (its section 5). This design runs from 1.62 to 1.98 V over -40 to 85 C, and these changes follow:
+
+| Change | Reason |
+|---|---|
+| Common mode of the line and outputs at 0.6 V | At 1.62 V, ss, -40 C a transmission gate at mid-rail has both devices near or below threshold, even in LVT. At 0.6 V the LVT nmos of every gate keeps about 0.25 V of overdrive at the summing nodes and 0.15 V at the top of the output swing, and the op-amp and the latch take pmos input pairs |
+| Blank of 5 ns around every chip edge | The class-AB output drags the summing nodes after a swap, and a resistor connected through that recovery integrates the excursion and loses about 2 / (wu R Cf) of the charge at each swap (4% at 100 MHz). The source design keeps its resistors connected and bounds the loss by the op-amp's gm (its equation 10) |
+| Latch reads across each capacitor | The summing nodes differ by the op-amp offset, so ya - yb carries s vos. Comparing (ya - xa) with (yb - xb) with two input pairs gives the held charge alone |
+| Plate-to-plate reset | Shorting each capacitor empties it in a switch time constant whatever the op-amp does; a reset through the op-amp would need about 70 degrees of phase margin to settle in one clock |
+| 4-bit trim string per side | R Cf spreads by +28% and -25% over the kit's corners, against the +/-2% gain row, and res_high_po drifts about 500 ppm/K |
+| 50 Mcps, 64 chips, 1.28 us periods | The rate that the specification sets, four clocks of 200 MHz a chip; chip 0 carries the period boundary and integrates 2.5 ns less |
+
+## Plots
+
+Each plot is made by `make datasheet-plots` (tiscode/plots.py) from the record named in its caption.
+
+![gain against trim code](datasheet_gain_codes.png)
+
+![correlation output against chip amplitude](datasheet_linearity.png)
+
+![decision margin](datasheet_margin.png)
+
+![one period's held output](datasheet_period.png)
+
+## Open items
+
+The rows and parts listed in signoff/pending are open, each with its best figure. They include the offset row on the extracted core, the sequencer's setup slack at the slow corner, the period memory, the crossings, the alpha budget and CI's run time.
