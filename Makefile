@@ -157,15 +157,20 @@ rtrim-charge:
 gain-codes:
 	signoff sim $(RECORDS) gain_codes --corner $(GAIN_CODE_CORNERS) -j 3 --out $(BUILD)/records/gain_codes
 
+# the commit a record ran at, +changes where the circuit, bench or tiscode files differed from it
+RECORD_COMMIT = echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- spice benches layout tiscode tests/records)" || echo +changes)"
+
 # one period's held output at tt beside the model, outside CI
 .PHONY: period-wave
 period-wave:
 	signoff sim $(RECORDS) period_wave --corner tt --out $(BUILD)/records/period_wave
+	$(RECORD_COMMIT) > $(BUILD)/records/period_wave/commit
 
 # the trim procedure's code against the transistor search at 27 C and 1.8 V, outside CI
 .PHONY: gain-search
 gain-search:
 	signoff sim $(RECORDS) gain_search --corner $(GAIN_CODE_CORNERS) --at temp=27 --at vdd=1.8 -j 3 --out $(BUILD)/records/gain_search
+	$(RECORD_COMMIT) > $(BUILD)/records/gain_search/commit
 
 # model records, outside CI: linearity, decision margin and the source paper's offset test at each corner, and the
 # trimmed gain of drawn parts at tt, which needs the op-amp's mismatch run first; two cores at most
@@ -191,3 +196,15 @@ model-records: model-record-corners model-record-trim
 	$(PYTHON) -m tiscode.record_page --corners $(MODEL_RECORDS)/corners --trim $(MODEL_RECORDS)/trim --offsets $(BUILD)/records/ota_offset \
 	  --commit "$$(cat $(MODEL_RECORDS)/commit)" --image doc/model_records_offset.png > $(MODEL_RECORDS)/model_records.md
 	mv $(MODEL_RECORDS)/model_records.md doc/model_records.md
+
+# datasheet plots from the gain search, the model records and the period wave, outside CI
+# gain-search and period-wave write no commit file, so their commits are given in GAIN_SEARCH_COMMIT and PERIOD_WAVE_COMMIT
+GAIN_SEARCH_COMMIT ?= $(shell cat $(BUILD)/records/gain_search/commit 2>/dev/null)
+PERIOD_WAVE_COMMIT ?= $(shell cat $(BUILD)/records/period_wave/commit 2>/dev/null)
+
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) -m tiscode.plots --gain-search $(BUILD)/records/gain_search --model-records $(MODEL_RECORDS) \
+	  --period-wave $(BUILD)/records/period_wave --gain-search-commit "$(GAIN_SEARCH_COMMIT)" \
+	  --period-wave-commit "$(PERIOD_WAVE_COMMIT)" --out doc

@@ -120,6 +120,8 @@ Each plot is made by `make datasheet-plots` (tiscode/plots.py) from the record n
 
 ![one period's held output](datasheet_period.png)
 
+The held output of the extracted core in the last plot is the raw voltage across the capacitors of a period that follows a +1 period, so it carries the held offset and the period memory as well as the correlation (67.3 mV at the strobe against the model's 59.2 mV). The model bench removes both by taking half the difference with the inverted period.
+
 ## Open items
 
 The rows and parts listed in signoff/pending are open, each with its best figure. They include the offset row on the extracted core, the sequencer's setup slack at the slow corner, the period memory, the crossings, the alpha budget and CI's run time.
