@@ -1,8 +1,10 @@
 # code to blank matching
-# blank leaves a set flop behind a clock inverter and an OR gate with the reset flop, so the code would lead it by
-# about 0.9 ns at ss_n40C_1v60 and 0.2 ns at ff_n40C_1v95. A clkdlybuf4s50_1 (0.95 and 0.35 ns) between the code
-# flop and the port follows that gap across corners. It is placed once the supplies are connected and marked
-# dont-touch, so that no repair removes it; the code port then gets no output buffer of its own.
+# blank leaves a reset flop like the code's, since the set flops are not used, and passes a NAND gate with the reset
+# flop and a port buffer. A buf_2 between the code flop and the port, the cell of the other port buffers, leaves the
+# code ahead of the blank by about the NAND gate (0.07 ns at ss_n40C_1v60 and 0.04 ns at ff_n40C_1v95). It is
+# placed once the supplies are connected and marked dont-touch, so that no repair removes it; the code port then
+# gets no output buffer of its own.
+
 set block [ord::get_db_block]
 set db [ord::get_db]
 
@@ -16,7 +18,7 @@ set driver [lindex $drivers 0]
 $driver disconnect
 $driver connect $flop_net
 
-set delay [odb::dbInst_create $block [$db findMaster sky130_fd_sc_hd__clkdlybuf4s50_1] code_match]
+set delay [odb::dbInst_create $block [$db findMaster sky130_fd_sc_hd__buf_2] code_match]
 [$delay findITerm A] connect $flop_net
 [$delay findITerm X] connect $port_net
 

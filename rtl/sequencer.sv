@@ -22,7 +22,6 @@ module sequencer (
     logic       ready;
     logic [7:0] count;
     logic [7:0] ahead;
-    logic [7:0] following;
     logic       last_clock;
     logic [2:0] chan_meta;
     logic [2:0] chan_sync;
@@ -31,7 +30,8 @@ module sequencer (
     logic       started;
     logic       moved;
     logic       whole;
-    logic [5:0] shown_chip;
+    logic [5:0] chip_ahead;
+    logic [7:0] chip_codes;
     logic       code_next;
     logic       blank_edge;
     logic       strobe_rise;
@@ -98,14 +98,20 @@ module sequencer (
     // after the falling edge in clock c the code belongs to the chip that holds clock c + 1.
     // clock 255 keeps chip 63 until chip 0 is loaded inside the reset. the look-up is
     // registered on the rising edge so that no logic sits in the half-clock path.
-    assign following  = count + 8'd2;
-    assign shown_chip = ahead == 8'd255 ? 6'd63 : following[7:2];
+    // the look-up starts two clocks ahead, so that last_clock only selects a channel. chip_ahead
+    // holds the chip for the falling edge two clocks on, and chip_codes holds that chip of every
+    // channel a clock later. neither has a reset, because count held at 255 in reset gives chip 0.
+    always_ff @(posedge clk) begin
+        chip_ahead <= count == 8'd252 ? 6'd63 : count[7:2] + 6'd1;
+        for (int k = 0; k < 8; k++)
+            chip_codes[k] <= CHIPS[chip_ahead + 6'(8 * k)];
+    end
 
     always_ff @(posedge clk or negedge ready)
         if (!ready)
             code_next <= 1'b0;
         else
-            code_next <= CHIPS[shown_chip + {next_channel, 3'b000}];
+            code_next <= chip_codes[next_channel];
 
     // code, blank and strobe rise
     // timing exception: launched from the falling edge half a clock before each line edge,
