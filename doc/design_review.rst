@@ -151,7 +151,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - The routed sequencer missed setup by 1.10 ns at ss_n40C_1v60 on the code look-up (channel mux, index adder and 64-entry chip mux into one register).
      - serious
      - The look-up runs two clocks ahead: the chip index is registered, then the chip of every channel, and the last rising edge only selects the channel. The flow maps no set flops (1.35 to 1.5 ns clock to output at the slow corner) and buffers the ports with buf_2.
-     - flow bench on the routed design: setup slack +0.266 ns (slow), hold +0.140 ns (fast), code-to-blank skew 0.070 ns, no violation; the logic bench, the reset test and the timing testbench unchanged and passing (hand runs of signoff sim, before the clock tree's buffers were narrowed); the flow rows in CI (README)
+     - flow bench on the routed design at commit 291e67a: setup slack +0.220 ns (slow), hold +0.141 ns (fast), code-to-blank skew 0.067 ns, no violation (signoff sim); the logic bench, the reset test and the timing testbench unchanged and passing; the flow rows in CI (README)
    * - 27
      - The first period after the clear holds more offset than a period after a full-scale one: 1.160 mV against 1.025 mV at ss_cold over 20 seeds.
      - serious
