@@ -160,6 +160,12 @@ gain-codes:
 # the commit a record ran at, +changes where the circuit, bench or tiscode files differed from it
 RECORD_COMMIT = echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- spice benches layout tiscode tests/records)" || echo +changes)"
 
+# the model's noise over one period at each corner, outside CI
+.PHONY: model-noise
+model-noise:
+	signoff sim $(RECORDS) model_noise --corner $(GAIN_CODE_CORNERS) -j 1 --out $(BUILD)/records/model_noise
+	$(RECORD_COMMIT) > $(BUILD)/records/model_noise/commit
+
 # one period's held output at tt beside the model, outside CI
 .PHONY: period-wave
 period-wave:

@@ -91,7 +91,15 @@ The model (tiscode/model.py) is the period's held output as a sum over the 64 ch
 
 H = sum over n of s_n (v_n - vos) t_n w / (R Cf) x alpha^(T_n)
 
-where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, 12.5 ns for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain: with alpha = 1 it is vos x 2.5 / 957.5, and alpha weights the late chips more, which leaves about 1.1% of vos (doc/model_records.md). The noise over one period is sqrt((8 k T R + en^2) / (2 x 957.5 ns)) for resistor noise and an op-amp density en.
+where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, 12.5 ns for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain: with alpha = 1 it is vos x 2.5 / 957.5, and alpha weights the late chips more, which leaves about 1.1% of vos (doc/model_records.md). The noise over one period is sqrt((8 k T R + en^2) / (2 x 957.5 ns)) for the two resistors and an op-amp density en. The record `make model-noise` takes R at code 7 from the string measurement and en from a .noise run of the op-amp with its cmfb and bias in unity-gain feedback (the extracted op-amp and cmfb), as the rms density from 1 to 100 MHz:
+
+| Corner | en | Resistors alone | Model |
+|---|---|---|---|
+| tt | 24.5 nV/rtHz | 33.5 uV | 37.9 uV |
+| ss_cold | 19.8 nV/rtHz | 30.9 uV | 34.1 uV |
+| ff_hot | 28.6 nV/rtHz | 34.6 uV | 40.3 uV |
+
+(record `make model-noise` at commit 225d50c). The noise row's estimate, a .noise run of the whole core held in one swap state and weighted by the period's window from 100 kHz up, reads about twice the model's. It keeps the op-amp's flicker noise between 100 kHz and 1 MHz, which the swaps would chop, and the op-amp's noise gain set by the summing nodes' capacitance, which the model leaves out. Neither figure is a periodic noise analysis, which ngspice does not have.
 
 doc/model_records.md holds the model's records: linearity from 0 to 40 mV per chip, the worst decision margin over every data pattern of the interferers, the trimmed gain of 1,000 drawn parts and the source design's offset test with seven interferers.
 
