@@ -99,7 +99,7 @@ where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, 12.5 n
 | ss_cold | 19.8 nV/rtHz | 30.9 uV | 34.1 uV |
 | ff_hot | 28.6 nV/rtHz | 34.6 uV | 40.3 uV |
 
-(record `make model-noise` at commit 225d50c). The noise row's estimate, a .noise run of the whole core held in one swap state and weighted by the period's window from 100 kHz up, reads about twice the model's. It keeps the op-amp's flicker noise between 100 kHz and 1 MHz, which the swaps would chop, and the op-amp's noise gain set by the summing nodes' capacitance, which the model leaves out. Neither figure is a periodic noise analysis, which ngspice does not have.
+(record `make model-noise`, its script as in commit 586595d on the circuit of commit 225d50c). The noise row's estimate, a .noise run of the whole core held in one swap state and weighted by the period's window from 100 kHz up, reads about twice the model's. It keeps the op-amp's flicker noise between 100 kHz and 1 MHz, which the swaps would chop, and the op-amp's noise gain set by the summing nodes' capacitance, which the model leaves out. Neither figure is a periodic noise analysis, which ngspice does not have.
 
 doc/model_records.md holds the model's records: linearity from 0 to 40 mV per chip, the worst decision margin over every data pattern of the interferers, the trimmed gain of 1,000 drawn parts and the source design's offset test with seven interferers.
 
