@@ -29,9 +29,17 @@ def test_table_marks_misses_and_rows_not_run(tmp_path):
                     'offset,"ss_cold, 3sigma of 20 samples",1.025,mV,extracted\n'
                     'alpha,tt,0.9973,,extracted\nalpha,ff_hot,0.9971,,extracted\n')
     text = datasheet_rows.table(datasheet_rows.read_values(path), [OFFSET, ALPHA, POWER], ["tt", "ss_cold", "ff_hot"], "R10")
-    assert "| offset | -1 to 1 mV |  | 1.025 (missed) |  |" in text
-    assert "| alpha | at least 0.995 | 0.9973 |  | 0.9971 |" in text
-    assert "| power | at most 4 mW | not run |" in text
+    assert "| offset | -1 to 1 mV |  | 1.025 (missed) |  |" in text and text.count("| missed |") == 1
+    assert "| alpha | at least 0.995 | 0.9973 |  | 0.9971 |" in text and "| R10 | met |" in text
+    assert "| power | at most 4 mW |  |  |  |" in text and "| not run |" in text
+
+
+def test_status_of_stretch_and_reported_rows():
+    found = {"tt": [81.8], "ff_hot": [120.0]}
+    assert datasheet_rows.status(found, {"name": "noise", "max": 100, "stretch": True}) == "missed (stretch)"
+    assert datasheet_rows.status({"tt": [81.8]}, {"name": "noise", "max": 100, "stretch": True}) == "met (stretch)"
+    assert datasheet_rows.status({"tt": [15.8]}, {"name": "gain_untrimmed", "stretch": True}) == "reported"
+    assert datasheet_rows.status({}, ALPHA) == "not run"
 
 
 def test_a_garbled_or_empty_file_fails(tmp_path):

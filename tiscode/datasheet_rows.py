@@ -92,9 +92,20 @@ def limit_text(spec):
     return "reported"
 
 
+def status(found, spec):
+    """met, missed or reported, with stretch rows marked, from a row's worst value at every corner."""
+    if not found:
+        return "not run"
+    if "min" not in spec and "max" not in spec:
+        return "reported"
+    missed = any(margin(worst(values, spec), spec) < 0 for values in found.values())
+    word = "missed" if missed else "met"
+    return f"{word} (stretch)" if spec.get("stretch") else word
+
+
 def table(values, specs, corners, run):
-    lines = ["| Row | Limit | " + " | ".join(corners) + " | Netlist | Run |",
-             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Netlist | Run | Status |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for spec in specs:
         name = spec["name"]
         found = values.get(name, {})
@@ -106,9 +117,8 @@ def table(values, specs, corners, run):
                 cells.append(f"{value:.5g}{missed}")
             else:
                 cells.append("")
-        if not found:
-            cells = ["not run"] + [""] * (len(corners) - 1)
-        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {NETLISTS.get(name, '')} | {run} |")
+        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells)
+                     + f" | {NETLISTS.get(name, '')} | {run} | {status(found, spec)} |")
     return "\n".join(lines) + "\n"
 
 
