@@ -11,7 +11,7 @@ CELL_SPICE := $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all test-logic test stimuli signoff check clean sim crossings
 
-all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.spice $(BUILD)/layout/core.gds $(BUILD)/merged/core.spice
+all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer.json $(BUILD)/sequencer.spice $(BUILD)/layout/core.gds $(BUILD)/merged/core.spice
 
 $(BUILD):
 	mkdir -p $@

@@ -30,7 +30,7 @@ NETLISTS = {
     "model": "model against the extracted core",
     "noise": "extracted core, estimate from .noise",
     "logic_bench": "sequencer RTL and the model",
-    "logic_reset": "sequencer RTL and gate netlist",
+    "logic_reset": "sequencer RTL and routed netlist",
     "flow_violations": "routed sequencer",
     "flow_setup_slack": "routed sequencer",
     "flow_hold_slack": "routed sequencer",

@@ -1,6 +1,6 @@
 """Reset test: every sequencer output free of X and Z at every clock edge after reset, in Icarus.
 
-tests/logic/reset_tb.sv runs on the RTL and on the kit-cell netlist build/sequencer_gates.v, each with rst_n low from
+tests/logic/reset_tb.sv runs on the RTL and on the routed kit-cell netlist build/sequencer_final.v, each with rst_n low from
 power-up and with rst_n unknown and then low. The kit's flops start unknown. Run by sign-off as a command bench from
 the project's root, it works in SIGNOFF_DIR (or --out) and ends with unknowns = N, the sum over the four runs. It exits
 non-zero when a run cannot compile, crashes or stops short.
@@ -17,7 +17,7 @@ import sys
 TESTBENCH = "tests/logic/reset_tb.sv"
 TOP = "sequencer_reset_tb"
 RTL = "rtl/sequencer.sv"
-GATES = "build/sequencer_gates.v"
+GATES = "build/sequencer_final.v"
 CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 OUTPUTS = 7
 TIMEOUT_S = 300
@@ -65,9 +65,9 @@ def sources(root, netlist):
         return [], [str(root / RTL)]
     gates = root / GATES
     if not gates.exists():
-        raise BenchError(f"no gate netlist {gates}: make {GATES.replace('_gates.v', '.json')} writes it")
+        raise BenchError(f"no gate netlist {gates}: make {GATES} writes it")
     if gates.stat().st_mtime < (root / RTL).stat().st_mtime:
-        raise BenchError(f"{gates} is older than {RTL}: make {GATES.replace('_gates.v', '.json')} rewrites it")
+        raise BenchError(f"{gates} is older than {RTL}: make {GATES} rewrites it")
     models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_MODELS
     cells = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
     for path in cells:
