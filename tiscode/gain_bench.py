@@ -5,8 +5,10 @@ The trim procedure (tiscode/trim.py) measures the resistance of every code and t
 integrator, and picks the code whose modelled gain is nearest to 16. The run then takes three periods at that code:
 +1, +1 and -1 on channel 0 at 10 mV chips. The gain is (H+ - H-) / (2 A) from the last two, which both follow a +1
 period, so that a held offset and the memory of the period before both drop out. The first period follows the clear,
-which holds nothing, so it gives the held offset, and its gap to the second the period memory. At 27 C and 1.8 V a
-fourth and fifth period (-1, +1) at code 7 give the untrimmed gain, unless the trim is code 7.
+which holds nothing, so it gives the held offset, and its gap to the second the period memory. The first period after
+the clear holds more offset than a period in steady operation (doc/failures.md), so both of these figures also carry
+that difference; they gate nothing. At 27 C and 1.8 V a fourth and fifth period (-1, +1) at code 7 give the untrimmed
+gain, unless the trim is code 7.
 
 With --search, the bench is the record of the transistor search instead: it measures the procedure's code and both
 neighbours at 27 C and 1.8 V and keeps the gain nearest to 16.

@@ -97,3 +97,9 @@ With the offset bench's zero-input period moved ahead of the full-scale one, so 
 
 ## simulation speed: solver settings rejected
 `.option bypass=1` ran an offset sample 1.55 times faster but moved its held outputs by 1% (0.1959 to 0.1980 V) and its offset by 3.6%, so it is not used. Without signoff's `ngbehavior=hsa` the same sample ran 1.25 times faster but drew different mismatch (0.172 against -0.248 mV), so that setting stays as signoff gives it.
+
+## CI: the reset test found no gate netlist
+Once the power bench's netlist came from the flow's routed design, `make all` no longer built the Yosys netlist build/sequencer_gates.v, and the first clean-clone CI run at 225d50c stopped the reset test with no gate netlist (the logic_reset row gave no value). The reset test now runs on the flow's routed netlist, build/sequencer_final.v, which `make all` builds, and `make all` writes the Yosys netlist again (6767aa2).
+
+## sequencer: code look-up too slow at the slow corner
+The routed sequencer missed setup by 1.10 ns at ss_n40C_1v60 on the code look-up (the channel mux, the index adder and the 64-entry chip mux into one register, after a 1.34 ns set-flop clock to output). The look-up now runs two clocks ahead, the flow maps no set flops and buffers the ports with buf_2, and setup holds by 0.220 ns (291e67a). The sequencer's power rose with its 14 more flops, and narrower clock-tree buffers brought the whole circuit's power to 3.692 mW (R10).
