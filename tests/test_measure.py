@@ -36,26 +36,6 @@ def test_pair_gain_cancels_a_held_offset():
         measure.pair_gain(0.16, -0.16, 0)
 
 
-def test_memory_is_the_repeated_over_alternating_gap():
-    # 0.5% memory: -1 after +1 holds -0.16 * 0.9975, -1 after -1 holds -0.16 * 1.0025
-    assert measure.memory(-0.1596, -0.1604, -1, 0.01, 16) == pytest.approx(0.005)
-    assert measure.memory(0.1596, 0.1604, 1, 0.01, 16) == pytest.approx(0.005)
-    assert measure.memory(-0.1604, -0.1596, -1, 0.01, 16) == pytest.approx(-0.005)
-    with pytest.raises(measure.MeasureError):
-        measure.memory(-0.1596, -0.1604, 0, 0.01, 16)
-    with pytest.raises(measure.MeasureError):
-        measure.memory(-0.1596, -0.1604, -1, 0.01, 0)
-
-
-def test_pair_memory_from_the_offsets_of_two_pairs():
-    # 0.5% gap: a pair after -1 sums to 2 e - 0.0025 * 2 A G, a pair after +1 to 2 e + 0.0025 * 2 A G
-    offset, shift = 1e-3, 0.0025 * 0.16
-    assert measure.pair_memory(2 * offset - 2 * shift, 2 * offset + 2 * shift, 0.01, 16) == pytest.approx(0.005)
-    assert measure.pair_memory(2 * offset + 2 * shift, 2 * offset - 2 * shift, 0.01, 16) == pytest.approx(-0.005)
-    with pytest.raises(measure.MeasureError):
-        measure.pair_memory(0, 0, 0.01, -16)
-
-
 def test_nearest_in_either_order():
     assert measure.nearest([15.5, 16.1, 16.8], 16) == 1
     assert measure.nearest([16.8, 16.1, 15.5], 16) == 1
@@ -74,16 +54,11 @@ def test_window_stays_inside_the_codes():
         measure.window(16, 16)
 
 
-def test_rc_gain_from_capacitor_charge():
+def test_capacitance_from_its_charge():
     capacitance = measure.capacitance(1e-6, 1e-9, 0.2e-3, 0.2e-3 + 1e-15 / 0.824e-12)
     assert capacitance == pytest.approx(0.824e-12)
-    # 957.5 ns over 72.6 kOhm and 0.824 pF
-    assert measure.rc_gain(72.6e3, capacitance, 957.5e-9) == pytest.approx(16.0, rel=1e-3)
-    assert measure.rc_gain(72.6e3, capacitance, 957.5e-9, 0.98) == pytest.approx(15.68, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.capacitance(1e-6, 1e-9, 0.1, 0.1)
-    with pytest.raises(measure.MeasureError):
-        measure.rc_gain(-72.6e3, capacitance, 957.5e-9)
 
 
 def test_retention_known_answer():

@@ -59,21 +59,6 @@ def pair_gain(positive, negative, amplitude):
     return (positive - negative) / (2 * amplitude)
 
 
-def memory(after_opposite, after_like, bit, amplitude, gain):
-    """How much more a period of data bit holds after a like-sign period than after an opposite one, as a share of
-    the held output; the gap between repeated and alternating data."""
-    if amplitude <= 0 or gain <= 0 or bit not in (1, -1):
-        raise MeasureError("memory needs a positive amplitude and gain and a data bit of +1 or -1")
-    return bit * (after_like - after_opposite) / (amplitude * gain)
-
-
-def pair_memory(after_negative, after_positive, amplitude, gain):
-    """The same gap from the sums of two opposite-data pairs, one pair after a -1 period and one after a +1 period."""
-    if amplitude <= 0 or gain <= 0:
-        raise MeasureError("memory needs a positive amplitude and gain")
-    return (after_positive - after_negative) / (2 * amplitude * gain)
-
-
 def nearest(values, target):
     """Index of the value nearest to target; on a tie the first."""
     if not values:
@@ -94,13 +79,6 @@ def capacitance(current, time, first, second):
     if second == first:
         raise MeasureError("the capacitor did not charge")
     return current * time / (second - first)
-
-
-def rc_gain(resistance, capacitance, time, factor=1.0):
-    """Gain of the differential integrator over time with R on each side and Cf, scaled by a measured factor."""
-    if resistance <= 0 or capacitance <= 0 or time <= 0:
-        raise MeasureError("an R C gain needs a positive resistance, capacitance and time")
-    return factor * time / (resistance * capacitance)
 
 
 def retention(before, after, swaps):
@@ -193,7 +171,12 @@ def window_noise(frequencies, density, period, upto=math.inf):
     return math.sqrt(_trapezoid(frequencies, weights, 0, upto))
 
 
+def band_power(frequencies, density, low, high):
+    """Integral of a density's square from low to high, over the frequency points inside."""
+    _check(frequencies, density)
+    return _trapezoid(frequencies, [value * value for value in density], low, high)
+
+
 def band_noise(frequencies, density, low):
     """Rms of a density above the frequency low."""
-    _check(frequencies, density)
-    return math.sqrt(_trapezoid(frequencies, [value * value for value in density], low, math.inf))
+    return math.sqrt(band_power(frequencies, density, low, math.inf))

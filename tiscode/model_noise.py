@@ -41,11 +41,10 @@ def band_density(frequencies, density, band=BAND_HZ):
     low, high = band
     if not low < high:
         raise measure.MeasureError("the band must rise")
-    inside = [(frequency, value) for frequency, value in zip(frequencies, density) if low <= frequency <= high]
+    inside = [frequency for frequency in frequencies if low <= frequency <= high]
     if len(inside) < 2:
         raise measure.MeasureError("fewer than two noise points inside the band")
-    total = sum((second[0] - first[0]) * (first[1] ** 2 + second[1] ** 2) / 2 for first, second in zip(inside, inside[1:]))
-    return math.sqrt(total / (inside[-1][0] - inside[0][0]))
+    return math.sqrt(measure.band_power(frequencies, density, low, high) / (inside[-1] - inside[0]))
 
 
 def main():
