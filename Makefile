@@ -187,7 +187,7 @@ MODEL_RECORD_CORNERS := tt,ss_cold,ff_hot
 
 model-record-commit:
 	mkdir -p $(MODEL_RECORDS)
-	echo "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- spice benches layout tiscode tests/records)" || echo +changes)" > $(MODEL_RECORDS)/commit
+	$(RECORD_COMMIT) > $(MODEL_RECORDS)/commit
 
 ota-offset: model-record-commit
 	signoff sim $(RECORDS) ota_offset --corner tt -j 1 --out $(BUILD)/records/ota_offset
