@@ -47,6 +47,7 @@ The rows of the specification from the clean-clone CI run R10, the worst figure 
 | Run | What was run | Commit |
 |---|---|---|
 | R10 | `.ci/run` in a clean clone beside ../shared with an empty HOME: the build (layout, extraction, the sequencer's flow), the sequencer's timing testbench (30 passed), pytest (207 passed), and `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/correlator.toml (SIGNOFF OPEN, the offset row on the pending list) side by side, every planted fault caught; exit 0 after 3316 s on 8 cores | 6767aa2 |
+| R11 | The same `.ci/run` in a clean clone after dropping unused measurements: core SIGNOFF PASS, correlator SIGNOFF OPEN (offset), every planted fault caught, exit 0, every figure of spec/values.csv identical to R10 | c8c6eb2 |
 | R9 | The same on the extracted core before the model, the sequencer's benches and flow: 4106 s | 9c5ad21 |
 
 Earlier runs on the schematics are named in doc/design_review.rst and doc/gain_codes.md with their commits.
