@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from tiscode import code, model
@@ -102,3 +104,15 @@ def test_integrator_follows_the_period_model():
     integrator.step(step, 0.0, signs[-1] > 0, True, False, True)
     assert integrator.held == pytest.approx(model.period_output(parameters, line, 3), rel=1e-9)
     assert integrator.decision == 0
+
+
+def test_the_leak_adds_its_share_of_the_offset():
+    # a leak of 0.05 leaves 0.5 mV of a 10 mV offset beside the window term, on every channel
+    base = model.Parameters(72e3, 0.812e-12, offset=10e-3)
+    for wanted in (0, 3, 7):
+        window_only = model.residual_offset(base, wanted)
+        leaking = model.residual_offset(dataclasses.replace(base, leak=0.05), wanted)
+        assert leaking - window_only == pytest.approx(0.5e-3, rel=1e-9)
+        negative = model.residual_offset(dataclasses.replace(base, leak=-0.05), wanted)
+        assert negative - window_only == pytest.approx(-0.5e-3, rel=1e-9)
+    assert model.residual_offset(dataclasses.replace(base, offset=0.0, leak=0.05)) == 0.0

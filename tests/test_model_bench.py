@@ -23,3 +23,10 @@ def test_error_is_relative_to_the_transistors_in_either_direction():
     assert model_bench.error_pct(-0.060, 0.060) == pytest.approx(200.0)
     with pytest.raises(measure.MeasureError):
         model_bench.error_pct(0.06, 0.0)
+
+
+def test_rejection_is_the_inverse_slope_of_either_sign():
+    assert model_bench.rejection(0.05) == pytest.approx(20.0)
+    assert model_bench.rejection(-0.0077) == pytest.approx(129.87, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        model_bench.rejection(0.0)

@@ -28,6 +28,7 @@ class Parameters:
     window: float = 1.0  # charge per chip over that of a steady line over the same window
     alpha: float = 1.0  # share of the held output kept at each code transition
     offset: float = 0.0  # op-amp input offset, volt
+    leak: float = 0.0  # residual input offset per volt of op-amp offset beside the window imbalance
     memory: float = 0.0  # share of a period's held output left in the next
     amplifier_noise: float = 0.0  # op-amp input noise density, V / sqrt(Hz)
     temperature: float = 27.0  # deg C, for the resistors' noise
@@ -56,7 +57,7 @@ def period_output(parameters, line, wanted, previous=0.0):
         if n > 0 and sign != signs[n - 1]:
             held *= parameters.alpha
         held += sign * (value - parameters.offset) * window * parameters.rate
-    return held
+    return held + parameters.leak * parameters.offset * gain(parameters, wanted)
 
 
 def gain(parameters, wanted=0):
@@ -72,9 +73,11 @@ def ideal_gain(parameters):
 
 
 def residual_offset(parameters, wanted=0):
-    """Input-referred offset left by the op-amp offset, from the window imbalance and alpha.
+    """Input-referred offset left by the op-amp offset: the window imbalance and alpha, and the leak.
 
-    The code has 32 high and 32 low chips, but chip 0 integrates 2.5 ns less, so vos x 2.5 / 957.5 is left.
+    The code has 32 high and 32 low chips, but chip 0 integrates less than the others, so vos times the missing time
+    over the integration time is left. The leak is what the swaps and the period boundary leave beside that, which
+    the model takes from a transistor run with an offset forced at the op-amp's input (tiscode/offset_leak.py).
     """
     zero = period_output(parameters, [0.0] * code.CHIPS, wanted)
     return zero / gain(parameters, wanted)

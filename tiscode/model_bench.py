@@ -2,7 +2,8 @@
 
 The model's parameters come from block runs at the bench's corner, supply and temperature (tiscode/trim.py): the
 resistance of every code, and the characterization of the integrator at code 7, which gives Cf as the integrator sees
-it, the window and alpha. The transistor run carries three periods of channel 0 among seven interferers at 5 mV each,
+it, the window and alpha, and a run with an offset forced at the op-amp's input (tiscode/offset_leak.py), which
+gives the residual offset that the model adds to its window imbalance. The transistor run carries three periods of channel 0 among seven interferers at 5 mV each,
 the worst pattern for +1, the same again, then every bit inverted. The correlation output is half the difference of
 the last two, which both follow a +1 period, so the held offset and the period memory drop out of it as they do from
 the model's.
@@ -10,11 +11,12 @@ the model's.
 Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
 """
 
+import dataclasses
 import os
 import pathlib
 import sys
 
-from . import code, decks, measure, model, trim
+from . import code, decks, measure, model, offset_leak, trim
 
 CHANNEL_AMPLITUDE = 5e-3
 WANTED = 0
@@ -39,6 +41,13 @@ def error_pct(predicted, simulated):
     return 100 * abs(predicted - simulated) / abs(simulated)
 
 
+def rejection(slope):
+    """Op-amp offset over the residual input offset that it leaves."""
+    if slope == 0:
+        raise measure.MeasureError("the forced offset left no residual")
+    return 1 / abs(slope)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -46,6 +55,8 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
     found = trim.characterize(folder, header, netlist, vdd, temp).parameters
+    slope, leak = offset_leak.measure_leak(folder, header, netlist, vdd, temp, found, WANTED)
+    found = dataclasses.replace(found, leak=leak)
     predicted = model.period_output(found, model.line_chips(periods()[0], CHANNEL_AMPLITUDE), WANTED)
     deck = decks.periods_deck(header, netlist, periods(), [decks.DEFAULT_CODE] * 3, vdd, temp, WANTED, CHANNEL_AMPLITUDE)
     simulated = transistor_output(decks.held(folder, "comparison", deck, 3))
@@ -55,6 +66,10 @@ def main():
     print(f"window = {found.window:.5g}")
     print(f"alpha_model = {found.alpha:.6g}")
     print(f"gain_model = {model.gain(found, WANTED):.5g}")
+    print(f"offset_slope = {slope:.4g}")
+    print(f"offset_rejection = {rejection(slope):.4g}")
+    print(f"window_slope = {offset_leak.window_slope(found, WANTED):.4g}")
+    print(f"leak = {leak:.4g}")
     print(f"output_model_mv = {1000 * predicted:.5g}")
     print(f"output_transistor_mv = {1000 * simulated:.5g}")
     print(f"error_pct = {error_pct(predicted, simulated):.4g}")
