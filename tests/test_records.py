@@ -263,6 +263,7 @@ def fake_run(folder, name, text):
 def record_folders(tmp_path, monkeypatch):
     monkeypatch.setattr(records_bench, "characterize", fake_characterize)
     monkeypatch.setattr(records_bench.decks, "run", fake_run)
+    monkeypatch.setattr(records_bench, "leak_at", lambda *args: (0.002, -0.001))
     monkeypatch.setattr(records_bench, "PAPER_TRIALS", 2000)
     monkeypatch.setattr(records_bench, "PARTS", 50)
     header = ".temp 27\n.param vdd=1.8\n"

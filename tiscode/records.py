@@ -191,6 +191,7 @@ class Point:
     ratio: float  # the integrator's capacitance over the MIM alone at 27 C and 1.8 V
     window: float
     alpha: float
+    leak: float = 0.0  # the model's residual offset per volt of op-amp offset beside its windows
 
 
 def part_gain(resistance, mim, point, tc1, reference=27.0):
@@ -212,7 +213,7 @@ def trim_part(part, resistances, coefficients, nominal, points, fixed=0.0):
     trim, _ = model.trim_code(measured, part.mim * nominal.ratio, TARGET, window=nominal.window, alpha=nominal.alpha)
     gains = {(point.vdd, point.temp): part_gain(measured[trim], part.mim, point, coefficients[trim]) for point in points}
     residual = model.residual_offset(model.Parameters(measured[trim], part.mim * nominal.ratio, window=nominal.window,
-                                                      alpha=nominal.alpha, offset=part.offset))
+                                                      alpha=nominal.alpha, offset=part.offset, leak=nominal.leak))
     return {"trim": trim, "gain": part_gain(measured[trim], part.mim, nominal, coefficients[trim]), "gains": gains,
             "residual_offset": residual}
 

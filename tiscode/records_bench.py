@@ -17,7 +17,7 @@ import re
 import statistics
 import sys
 
-from . import code, decks, measure, model, records, trim
+from . import code, decks, measure, model, offset_leak, records, trim
 
 AMPLITUDES = (5e-3, 10e-3, 20e-3, 40e-3)
 SWEEP = [step * 1e-3 for step in range(41)]
@@ -61,6 +61,13 @@ def characterize(folder, header, netlist, vdd, temp, amplitude=None):
         return trim.characterize(where, at_point(header, vdd, temp), netlist, vdd, temp)
 
 
+def leak_at(folder, header, netlist, vdd, temp, parameters):
+    """The forced-offset run at one point, in a folder of its own: the transistors' slope and the model's leak."""
+    where = folder / f"{vdd:g}V_{temp:g}C_forced"
+    where.mkdir(parents=True, exist_ok=True)
+    return offset_leak.measure_leak(where, at_point(header, vdd, temp), netlist, vdd, temp, parameters, 0)
+
+
 def levels_of(found, amplitude):
     windowed_seconds = trim.CORRELATED_CHIPS * model.WINDOWS_S[1]
     return records.characterized_levels(found, amplitude, trim.steady_seconds(), windowed_seconds, trim.SWAPS)
@@ -79,6 +86,8 @@ def corner(folder, header, netlist, vdd, temp):
         table.append({"amplitude": amplitude, **parameters_record(found), "levels": levels})
     curves = records.held_curves(characterized)
     reference = characterized[AMPLITUDES.index(trim.CHARACTERIZE_AMPLITUDE)][0]
+    slope, leak = leak_at(folder, header, netlist, vdd, temp, reference)
+    reference = dataclasses.replace(reference, leak=leak)
 
     line = [[amplitude * sign for sign in code.signs(0)] for amplitude in SWEEP]
     outputs = [records.held_output(curves, chips, 0) for chips in line]
@@ -100,6 +109,7 @@ def corner(folder, header, netlist, vdd, temp):
               "margins": margins, "paper": paper}
     print(f"alpha_model = {reference.alpha:.6g}")
     print(f"window = {reference.window:.5g}")
+    print(f"offset_slope = {slope:.4g}")
     print(f"nonlinearity_pct = {records.worst_magnitude(deviations):.4g}")
     print(f"output_40mv = {outputs[-1]:.5g}")
     print(f"margin_min = {min(entry['margin'] for entry in margins):.5g}")
@@ -143,7 +153,8 @@ def trimmed_parts(folder, header, netlist, offsets_folder):
     for (vdd, temp), characterization in found.items():
         parameters = characterization.parameters
         points[(vdd, temp)] = records.Point(vdd, temp, parameters.capacitance / mim, parameters.window, parameters.alpha)
-    nominal = points[NOMINAL]
+    _, leak = leak_at(folder, header, netlist, *NOMINAL, found[NOMINAL].parameters)
+    nominal = points[NOMINAL] = dataclasses.replace(points[NOMINAL], leak=leak)
     corners = [points[key] for key in PVT_POINTS]
 
     parts = records.draw_parts(PARTS, PARTS_SEED, mim, offset_mean, offset_sigma)
@@ -165,6 +176,7 @@ def trimmed_parts(folder, header, netlist, offsets_folder):
               "resistances": list(resistances), "resistances_by_temperature": by_temperature, "tc_temperatures": list(TC_TEMPERATURES),
               "coefficients": coefficients,
               "points": [{"vdd": point.vdd, "temp": point.temp, "ratio": point.ratio, "window": point.window, "alpha": point.alpha,
+                          "leak": point.leak,
                           "resistance": found[key].parameters.resistance, "string": list(found[key].resistances)} for key, point in points.items()],
               "parts": PARTS, "seed": PARTS_SEED, "nominal_pass": summary["nominal_pass"], "pvt_pass": summary["pvt_pass"],
               "gain_min": min(gains), "gain_max": max(gains), "pvt_min": min(pvt), "pvt_max": max(pvt),
