@@ -139,6 +139,7 @@ proc tospine {net layer y x} {
     stack $layer metal3 $xs $y
   }
   reach $net $y
+  lappend ::feeds [list $net $layer $y $x]
 }
 
 proc spines {{labels {}}} {
@@ -152,9 +153,40 @@ proc spines {{labels {}}} {
 }
 
 proc reset_channel {} {
-  global spine extent
+  global spine extent feeds
   set spine {}
   set extent {}
+  set feeds {}
+}
+
+# grounded metal3 shield on its own channel position, over the heights where the nets of both groups run
+# It is tied wherever a ground feed into the channel passes under it, so it follows the blocks' heights.
+proc shield {name ground group other} {
+  global spine extent feeds
+  set x [dict get $spine $name]
+  foreach nets [list $group $other] {
+    set low 1e9
+    set high -1e9
+    foreach net $nets {
+      lassign [dict get $extent $net] a b
+      set low [expr {min($low, $a)}]
+      set high [expr {max($high, $b)}]
+    }
+    lappend ranges $low $high
+  }
+  lassign $ranges low1 high1 low2 high2
+  set low [expr {max($low1, $low2) - 1.0}]
+  set high [expr {min($high1, $high2) + 1.0}]
+  set ties 0
+  foreach feed $feeds {
+    lassign $feed net layer y from
+    set xs [dict get $spine $net]
+    if {$net ne $ground || $y < $low || $y > $high || ($x - $from) * ($x - $xs) >= 0} continue
+    if {$layer eq "metal4"} { via via3 $x $y } else { stack $layer metal3 $x $y }
+    incr ties
+  }
+  if {!$ties} { error "shield $name crosses no $ground feed between $low and $high" }
+  vwire metal3 0.4 $x $low $high
 }
 
 # row of single-finger devices
@@ -364,13 +396,15 @@ proc reset_switch {x0 dir} {
 }
 
 # swap network, straight a-p b-n, crossed a-n b-p
+# The unit order sets the track order: a and b run on the outer tracks, p and n between them in the opposite
+# order in the two rows, so each of a and b runs beside p in one row and beside n in the other.
 proc swap {x0 dir a b p n} {
   global size
   lassign [dict get $size swap_nmos] w l
-  stacked nfet_01v8_lvt $l $x0 $dir [list [list $a straight $p] [list $b straight $n] [list $a cross $n] [list $b cross $p]] \
+  stacked nfet_01v8_lvt $l $x0 $dir [list [list $a straight $p] [list $a cross $n] [list $b straight $n] [list $b cross $p]] \
     w $w lines {straight cross} body vssa
   lassign [dict get $size swap_pmos] w l
-  stacked pfet_01v8_lvt $l $x0 $dir [list [list $a straight_b $p] [list $b straight_b $n] [list $a cross_b $n] [list $b cross_b $p]] \
+  stacked pfet_01v8_lvt $l $x0 $dir [list [list $a cross_b $n] [list $a straight_b $p] [list $b cross_b $p] [list $b straight_b $n]] \
     w $w lines {straight_b cross_b} body vdda
 }
 
@@ -723,9 +757,12 @@ write_cell ota
 # Nets of the left blocks take spines left of the shared ones and nets of the right blocks right of them,
 # because the mirrored pairs run wires into the channel at the same heights.
 # Blocks without a mirror image get heights of their own for the same reason.
-# Each side's four plate and signal spines run in an order that is its own mirror image under the exchange of the
-# two halves (xa sumb suma xb, ya outn outp yb), so each plate couples to the signals of the other half as its twin
-# does; unused positions (gap_*) keep them 1.6 um from the shared spines and 2.4 um from the line inputs.
+# Each side's plate and signal spines run in an order that is its own mirror image under the exchange of the
+# two halves (xa shield sumb suma shield xb, ya outn outp yb), so each plate couples to the signals of the other half
+# as its twin does; unused positions (gap_*) keep them 1.6 um from the shared spines and 2.4 um from the line inputs.
+# A swap moves each X plate between the summing nodes, which differ by the op-amp offset, so any difference between
+# its couplings to suma and sumb turns that offset into charge at every swap. Grounded shields between the X plate
+# spines and the summing spines hold those couplings alike.
 set ports {inp inn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
   straight straight_b cross cross_b conn conn_b tovcm tovcm_b rst rst_b ib_ota ib_cmfb xa ya xb yb vdda vssa}
 new_cell core
@@ -733,7 +770,7 @@ set shared {vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 se
   straight straight_b cross cross_b conn conn_b tovcm tovcm_b rst rst_b ib_ota ib_cmfb cmc vdda vssa}
 set edge [channel 0 -1 [concat {gap_r0 ya outn outp yb gap_r1 gap_r2 inn} {rb bn vbnc vbcp bo tail foldp foldn ap an lp ln gp gn zp zn}]]
 set right [expr {$edge + 1.7}]
-set edge [channel -0.8 1 [concat [lreverse $shared] {gap_l0 xa sumb suma xb gap_l1 gap_l2 inp} {ra sensp refp sensn refn q}]]
+set edge [channel -0.8 1 [concat [lreverse $shared] {gap_l0 xa shield_l0 sumb suma shield_l1 xb gap_l1 gap_l2 inp} {ra sensp refp sensn refn q}]]
 set left [expr {$edge - 1.7}]
 
 ota $right 1 sumb suma outp outn cmc ib_ota
@@ -751,6 +788,8 @@ rtrim $left -1 inp suma ra
 set ycursor $base
 rtrim $right 1 inn sumb rb
 
+shield shield_l0 vssa {xa xb} {suma sumb}
+shield shield_l1 vssa {xa xb} {suma sumb}
 spines $ports
 write_cell core
 
