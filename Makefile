@@ -132,13 +132,20 @@ $(LAYOUT)/core.gds: layout/core.tcl | $(BUILD)
 
 # the core's extraction (capacitance only) with the parallel fingers of each device merged, which the correlator's
 # benches simulate; signoff checks that it matches the schematic and holds the extraction's capacitance
+# the blocks are extracted too, for the record of the plate and summing couplings and the loop bench's core wiring
 MERGED := $(BUILD)/merged
+CORE_BLOCKS := swap reset_switch ota cmfb rtrim
 
 merged: $(MERGED)/core.spice
 
-$(MERGED)/core.spice: $(LAYOUT)/core.gds tiscode/merge_parallel.py $(wildcard spice/*.spice)
-	signoff extract signoff/core.toml core > $(BUILD)/extract.log 2>&1 || { tail -n 20 $(BUILD)/extract.log; exit 1; }
+$(MERGED)/core.spice: $(LAYOUT)/core.gds tiscode/merge_parallel.py tiscode/couplings.py $(wildcard spice/*.spice)
+	signoff extract signoff/core.toml core $(CORE_BLOCKS) > $(BUILD)/extract.log 2>&1 || { tail -n 20 $(BUILD)/extract.log; exit 1; }
 	$(PYTHON) -m tiscode.merge_parallel $(BUILD)/extracted/core.spice $@
+	$(PYTHON) -m tiscode.couplings $(BUILD)/extracted/core.spice > $(MERGED)/couplings.txt
+	$(PYTHON) -m tiscode.couplings $(BUILD)/extracted/core.spice --loop-wiring --blocks $(BUILD)/extracted > $(MERGED)/loop_wiring.spice
+	cat $(MERGED)/couplings.txt
+	grep -E '^c[wc]_' benches/loop.sp | diff -q - $(MERGED)/loop_wiring.spice > /dev/null \
+	  || echo "note: the core wiring of benches/loop.sp differs from $(MERGED)/loop_wiring.spice"
 
 # picture for the documentation, committed
 layout-image: $(LAYOUT)/core.gds

@@ -64,27 +64,26 @@ vholdrb holdrb xb {offset*reset_on}
 * core wiring outside the blocks
 * Each value is the net's capacitance in the flat extraction of the drawn core less that inside the
 * extractions of its blocks. Couplings of 2 fF or more between these nets are kept as drawn, because the
-* pairs across the loop see them twice.
-cw_xa xa 0 17.2f
-cw_xb xb 0 28.6f
-cw_ya ya 0 39.0f
-cw_yb yb 0 27.6f
-cw_outp outp 0 11.8f
-cw_outn outn 0 14.1f
-cw_suma suma 0 20.0f
-cw_sumb sumb 0 25.5f
-cc_xa_xb xa xb 18.2f
-cc_xa_ya xa ya 40.3f
-cc_xa_yb xa yb 2.7f
-cc_xa_sumb xa sumb 13.2f
-cc_xb_ya xb ya 7.0f
-cc_xb_yb xb yb 41.9f
-cc_ya_yb ya yb 22.0f
-cc_ya_outp ya outp 2.7f
-cc_yb_outp yb outp 8.4f
-cc_yb_outn yb outn 2.4f
-cc_outp_outn outp outn 16.6f
-cc_suma_sumb suma sumb 25.1f
+* pairs across the loop see them twice. make merged writes these lines to build/merged/loop_wiring.spice
+* (python3 -m tiscode.couplings --loop-wiring).
+cw_xa xa 0 39.2f
+cw_xb xb 0 36.7f
+cw_ya ya 0 35.0f
+cw_yb yb 0 35.1f
+cw_outp outp 0 14.3f
+cw_outn outn 0 10.9f
+cw_suma suma 0 28.3f
+cw_sumb sumb 0 40.5f
+cc_xa_xb xa xb 5.3f
+cc_xa_ya xa ya 41.1f
+cc_xa_yb xa yb 2.8f
+cc_xb_ya xb ya 7.1f
+cc_xb_yb xb yb 41.7f
+cc_ya_yb ya yb 9.6f
+cc_ya_outn ya outn 14.8f
+cc_yb_outp yb outp 14.0f
+cc_outp_outn outp outn 19.9f
+cc_suma_sumb suma sumb 26.3f
 
 * plate route from the core to the latch, as in the correlator
 cr_xa xa 0 20f
