@@ -401,10 +401,10 @@ proc reset_switch {x0 dir} {
 proc swap {x0 dir a b p n} {
   global size
   lassign [dict get $size swap_nmos] w l
-  stacked nfet_01v8_lvt $l $x0 $dir [list [list $a straight $p] [list $a cross $n] [list $b straight $n] [list $b cross $p]] \
+  stacked nfet_01v8_lvt $l $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
     w $w lines {straight cross} body vssa
   lassign [dict get $size swap_pmos] w l
-  stacked pfet_01v8_lvt $l $x0 $dir [list [list $a cross_b $n] [list $a straight_b $p] [list $b cross_b $p] [list $b straight_b $n]] \
+  stacked pfet_01v8_lvt $l $x0 $dir [list [list $a straight_b $p] [list $a cross_b $n] [list $b straight_b $n] [list $b cross_b $p]] \
     w $w lines {straight_b cross_b} body vdda
 }
 
