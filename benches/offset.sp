@@ -1,8 +1,8 @@
-offset: residual input-referred offset, a zero-input period after a full-scale period
-* channel 7, the worst of the eight at zero input without mismatch, with the trim at code 7. Periods: +1 at 10 mV,
-* then zero. The zero-input period holds what the strobe, the latch's kickback and the reset after a full-scale
-* output leave behind. The gain is the difference of the two periods over the chip amplitude, so the held offset
-* drops out of it. The period after a negative full-scale one is left out to keep 60 runs inside CI's time.
+offset: residual input-referred offset, a zero-input period after a full-scale period of either sign
+* channel 7, the worst of the eight in the every-channel record at tt over seeds 1 to 10, with the trim at code 7.
+* Periods: full scale at 10 mV, +1 on odd seeds and -1 on even ones, then zero. The zero-input period holds what
+* the strobe, the latch's kickback and the reset after a full-scale output of either sign leave behind. The gain is
+* the difference of the two periods over the chip amplitude, so the held offset drops out of it.
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -18,6 +18,7 @@ offset: residual input-referred offset, a zero-input period after a full-scale p
 .param vdd=1.8
 .param ramp=0
 .param bias_delay=0
+.param sign=1
 .include ../benches/common.spice
 
 * trim code 7
@@ -30,11 +31,32 @@ vtrim3 trim3 0 0
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 
 .option klu
-* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
-.tran 0.5n 2608.4n 0 2n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
-.meas tran held_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=1327.4n
-.meas tran held_after_positive find par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)') at=2607.4n
-.meas tran gain param='(held_positive-held_after_positive)/10m'
-.meas tran offset_mv param='1000*held_after_positive/gain'
+
+.control
+* line sign from the seed
+let data = 1
+if $seed % 2 = 0
+  let data = -1
+  alterparam sign=-1
+  reset
+end
+
+* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
+tran 0.5n 2610.4n 0 2n
+
+* held output just before each strobe; a failed measure leaves its vector undefined, so nothing below is printed
+let held = v(xanalog.yb) - v(xanalog.xb) - v(xanalog.ya) + v(xanalog.xa)
+meas tran held_full find held at=1329.9n
+meas tran held_after_full find held at=2609.9n
+let gain = (held_full - held_after_full) / (10m * data)
+let offset_mv = 1000 * held_after_full / gain
+let held_full_mv = 1000 * held_full
+let held_after_full_mv = 1000 * held_after_full
+echo gain = $&gain
+echo offset_mv = $&offset_mv
+echo data = $&data
+echo held_full_mv = $&held_full_mv
+echo held_after_full_mv = $&held_after_full_mv
+.endc
 .end

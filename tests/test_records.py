@@ -97,7 +97,8 @@ def test_worst_margin_without_losses_is_near_full_chips():
     ideal = model.Parameters(72e3, 0.95e-12)
     found = records.worst_margin(ideal, 0)
     assert found["chips"] == pytest.approx(48 / 64)
-    assert found["margin"] == pytest.approx(0.75, abs=0.01)
+    # chip 0's 2.5 ns window takes about 0.04 from the 48 of 64 chips
+    assert found["margin"] == pytest.approx(0.707, abs=0.005)
     assert found["alone"] == pytest.approx(model.gain(ideal) * 5e-3)
     # brute force over both data, the pattern returned is the smallest
     for pattern in records.interferer_patterns(0):
@@ -179,8 +180,8 @@ def test_yield_summary_ranks_in_both_orders():
 def test_offset_per_volt_without_losses():
     ideal = model.Parameters(72e3, 0.95e-12)
     _, per_offset = records.pattern_outputs(ideal, 0, 5e-3)
-    # chip 0 of channel 0 is high and 2.5 ns short, so a positive offset leaves +2.5 ns of integration
-    assert per_offset == pytest.approx(ideal.rate * 2.5e-9)
+    # chip 0 of channel 0 is high and 12.5 ns short, so a positive offset leaves +12.5 ns of integration
+    assert per_offset == pytest.approx(ideal.rate * 12.5e-9)
 
 
 def test_offset_trials():

@@ -30,17 +30,17 @@ xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in
 
 
 def held_times(count):
-    """Just before each period's strobe, when the integration has stopped."""
-    return [CLOCK0 + (index + 1) * stimulus.PERIOD_NS - stimulus.CLOCK_NS / 2 - 0.1 for index in range(count)]
+    """Just before each period's strobe, after the swap into the boundary state."""
+    return [CLOCK0 + (index + 1) * stimulus.PERIOD_NS + stimulus.STROBE_RISE_NS - 0.1 for index in range(count)]
 
 
 def trim_points(trims, bit):
-    """0/1 points of one trim pin; a new code is applied in the middle of the reset that starts its period."""
+    """0/1 points of one trim pin; a new code is applied inside the reset that starts its period."""
     points = [(0.0, (trims[0] >> bit) & 1)]
     for index, trim in enumerate(trims[1:], start=1):
         level = (trim >> bit) & 1
         if level != points[-1][1]:
-            time = CLOCK0 + index * stimulus.PERIOD_NS + 1.0
+            time = CLOCK0 + index * stimulus.PERIOD_NS + stimulus.RESET_RISE_NS + 1.0
             points += [(time, points[-1][1]), (time + stimulus.LOGIC_EDGE_NS, level)]
     return points
 

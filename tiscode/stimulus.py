@@ -43,11 +43,23 @@ def line_points(periods, amplitude, clock0, delay=0.5):
     return steps(clock0 + delay, line_chips(periods, amplitude), CHIP_NS, EDGE_NS)
 
 
+# period boundary, ns from the rising edge of clock 0
+# the swap goes to BOUNDARY_STATE with the blank, so that the strobe and the reset see one swap state on every
+# channel and chip 0's state, taken after the reset has opened, makes the swap count of every period even.
+BOUNDARY_STATE = 0
+STROBE_RISE_NS = 0.0
+RESET_RISE_NS = 2.5
+RESET_FALL_NS = 10.0
+CHIP0_LOAD_NS = 12.5
+BOUNDARY_BLANK_FALL_NS = 15.0
+
+
 def control_points(channel_codes, clock0, skew=0.0):
     """Sequencer outputs (code, blank, reset, strobe, clear) as 0/1 points, one code list per period.
 
-    Code and blank are launched at falling edges; the reset, the strobe's fall and the end of chip 0's blank at
-    rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may.
+    Code and blank are launched at falling edges, so are the strobe's fall, the reset's rise and chip 0's code. The
+    strobe's rise, the reset's fall and the end of chip 0's blank are launched at rising edges. skew moves every code
+    edge earlier than the blank, as a routed sequencer may.
     """
     half = CLOCK_NS / 2
     wave = {name: [(0.0, 1 if name in ("blank", "reset", "clear") else 0)] for name in ("code", "blank", "reset", "strobe", "clear")}
@@ -62,16 +74,16 @@ def control_points(channel_codes, clock0, skew=0.0):
         start = clock0 + index * PERIOD_NS
         if index > 0:
             set_level("blank", start - half, 1)
-            set_level("strobe", start - half, 1)
-            set_level("strobe", start, 0)
-            set_level("reset", start, 1)
+            set_level("code", start - half - skew, BOUNDARY_STATE)
+            set_level("strobe", start + STROBE_RISE_NS, 1)
+            set_level("strobe", start + RESET_RISE_NS, 0)
+            set_level("reset", start + RESET_RISE_NS, 1)
+        set_level("reset", start + RESET_FALL_NS, 0)
         if chips is None:
-            set_level("reset", start + CLOCK_NS, 0)
-            set_level("blank", start + CLOCK_NS, 0)
+            set_level("blank", start + BOUNDARY_BLANK_FALL_NS, 0)
             break
-        set_level("code", start + half - skew, chips[0])
-        set_level("reset", start + CLOCK_NS, 0)
-        set_level("blank", start + CLOCK_NS, 0)
+        set_level("code", start + CHIP0_LOAD_NS - skew, chips[0])
+        set_level("blank", start + BOUNDARY_BLANK_FALL_NS, 0)
         for n in range(1, code.CHIPS):
             edge = start + n * CHIP_NS
             set_level("blank", edge - half, 1)
@@ -99,13 +111,13 @@ def decode_periods(channel, count, seed):
     return periods
 
 
-def offset_periods(channel):
-    """Full scale +1 on the wanted channel alone, then zero input.
+def offset_periods(channel, zero=False):
+    """Full scale +1 on the wanted channel alone, then zero input; with zero, zero input in both periods.
 
     The zero-input period follows a full-scale one, so that the strobe, the latch's kickback and the reset after a
     large held output are inside its offset; the difference of the two periods gives the gain.
     """
-    full = [1 if wanted == channel else 0 for wanted in range(code.CHANNELS)]
+    full = [1 if wanted == channel and not zero else 0 for wanted in range(code.CHANNELS)]
     return [full, [0] * code.CHANNELS]
 
 
@@ -146,9 +158,11 @@ def alpha_blank_held(wave, clock0):
     return wave
 
 
-def write_differential(out, points):
-    out.write(pwl("vlinep", "linep", "0", points, "0.5", str(VCM)) + "\n")
-    out.write(pwl("vlinen", "linen", "0", points, "-0.5", str(VCM)) + "\n")
+def write_differential(out, points, sign=""):
+    """The line about VCM; sign names a parameter that scales it, so that a deck can invert the line."""
+    scale = f"*{sign}" if sign else ""
+    out.write(pwl("vlinep", "linep", "0", points, "0.5" + scale, str(VCM)) + "\n")
+    out.write(pwl("vlinen", "linen", "0", points, "-0.5" + scale, str(VCM)) + "\n")
 
 
 def write_controls(out, codes, clock0, skew, blank_held=False):
@@ -169,6 +183,8 @@ def main(argv=None):
     parser.add_argument("--clock0", type=float, required=True, help="rising edge of clock 0 of the first period, ns")
     parser.add_argument("--skew", type=float, default=0.0, help="code ahead of blank, ns")
     parser.add_argument("--blank-held", action="store_true", help="alpha: no resistor connected during the swaps")
+    parser.add_argument("--zero", action="store_true", help="offset: zero input in both periods")
+    parser.add_argument("--sign", default="", help="offset: the deck parameter that scales the line")
     parser.add_argument("--out", type=argparse.FileType("w"), default=sys.stdout)
     args = parser.parse_args(argv)
     command = "python3 -m tiscode.stimulus " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -178,8 +194,8 @@ def main(argv=None):
         periods = decode_periods(args.channel, args.periods, args.seed)
         write_line(out, periods, args.amplitude, args.clock0, args.channel)
     elif args.case == "offset":
-        periods = offset_periods(args.channel)
-        write_differential(out, line_points(periods, args.amplitude, args.clock0))
+        periods = offset_periods(args.channel, args.zero)
+        write_differential(out, line_points(periods, args.amplitude, args.clock0), args.sign)
         write_controls(out, [channel_code(args.channel)] * len(periods), args.clock0, args.skew)
     elif args.case == "alpha":
         codes, line = alpha_case(args.amplitude)

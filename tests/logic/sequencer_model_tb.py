@@ -16,6 +16,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
 from tiscode import code, model
+from tiscode.stimulus import BOUNDARY_STATE
 
 CLOCKS = 256
 CLOCK_NS = 5.0
@@ -170,9 +171,11 @@ class Bench:
             zero = first + 2
             self.release_checks[2 * zero] = [("reset", 1, "reset must be high in clock 0"),
                                              ("blank", 1, "blank must be high in clock 0")]
-            self.release_checks[2 * zero + 1] = [("code", code.channel_chip(channel, 0),
-                                                  "code must take chip 0 at the falling edge in clock 0")]
-            self.release_checks[2 * zero + 2] = [("reset", 0, "reset must fall at the rising edge of clock 1")]
+            self.release_checks[2 * zero + 4] = [("reset", 0, "reset must fall at the rising edge of clock 2"),
+                                                 ("code", 0, "code must hold the boundary state until clock 2")]
+            self.release_checks[2 * zero + 5] = [("code", code.channel_chip(channel, 0),
+                                                  "code must take chip 0 at the falling edge in clock 2")]
+            self.release_checks[2 * zero + 6] = [("blank", 0, "blank must fall at the rising edge of clock 3")]
         self.latch = None
         self.latch_value = None
 
@@ -232,7 +235,7 @@ class Bench:
             self.checked += 1
             wanted = int(self.line.bits(decided)[self.plan.channels[decided]] > 0)
             if not self.strobed.get(decided):
-                self.fail(f"no strobe in clock 255 of period {decided}")
+                self.fail(f"no strobe at the end of period {decided}")
             if valid != 1:
                 self.fail(f"missing valid for period {decided} at {self.where(half)}")
             elif data != wanted:
@@ -257,14 +260,18 @@ class Bench:
     def check_strobe(self, half, second, clock, period, levels):
         strobe = levels["strobe"]
         if strobe == 1 and self.strobe_before != 1:
-            if not (second and clock == CLOCKS - 1):
+            decided = period - 1
+            if second or clock != 0:
                 self.fail(f"strobe rises at {self.where(half)}")
-            elif period in self.plan.channels:
-                self.strobed[period] = True
-                wanted = self.plan.channels[period]
-                expected = model.period_output(PARAMETERS, self.line.period_chips(period), wanted)
+            elif decided in self.plan.channels:
+                self.strobed[decided] = True
+                wanted = self.plan.channels[decided]
+                expected = model.period_output(PARAMETERS, self.line.period_chips(decided), wanted)
+                # chip 63 swaps into the boundary state with the held output on
+                if code.channel_chip(wanted, code.CHIPS - 1) != BOUNDARY_STATE:
+                    expected *= PARAMETERS.alpha
                 if abs(self.integrator.held - expected) > HELD_TOLERANCE:
-                    self.fail(f"held output {self.integrator.held * 1e3:.3f} mV at the strobe of period {period}, "
+                    self.fail(f"held output {self.integrator.held * 1e3:.3f} mV at the strobe of period {decided}, "
                               f"the model's period sum is {expected * 1e3:.3f} mV")
         self.strobe_before = strobe
 
