@@ -178,6 +178,31 @@ gain-search:
 	signoff sim $(RECORDS) gain_search --corner $(GAIN_CODE_CORNERS) --at temp=27 --at vdd=1.8 -j 3 --out $(BUILD)/records/gain_search
 	$(RECORD_COMMIT) > $(BUILD)/records/gain_search/commit
 
+# period memory, outside CI: five periods (+1, +1, -1, -1, +1) at every corner and crossing, without mismatch
+MEMORY := $(BUILD)/records/period_memory
+MEMORY_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ss_cold_low,ff_hot_high,ss_hot_high
+
+.PHONY: period-memory
+period-memory:
+	rm -rf $(MEMORY) && mkdir -p $(BUILD)/records
+	$(RECORD_COMMIT) > $(BUILD)/records/period_memory.commit
+	signoff sim $(RECORDS) period_memory --corner $(MEMORY_CORNERS) --samples 0 -j 3 --out $(MEMORY)
+	$(PYTHON) -m tiscode.period_memory --table $(MEMORY)/spec --commit "$$(cat $(BUILD)/records/period_memory.commit)" > $(BUILD)/records/period_memory.md
+	mv $(BUILD)/records/period_memory.md doc/period_memory.md
+
+# offset on every channel at tt, seeds 1 to 10, and the zero-after-zero case on one channel of each group, outside CI
+OFFSET_RECORD := $(BUILD)/records/offset
+OFFSET_CHANNELS := tt_channel3,tt_channel2,tt_channel0,tt_channel7,tt_channel1,tt_channel4,tt_channel5,tt_channel6
+OFFSET_ZERO := tt_zero_channel3,tt_zero_channel2,tt_zero_channel0,tt_zero_channel7
+
+.PHONY: offset-record
+offset-record:
+	rm -rf $(OFFSET_RECORD) && mkdir -p $(BUILD)/records
+	$(RECORD_COMMIT) > $(BUILD)/records/offset.commit
+	signoff sim $(RECORDS) offset_record --corner $(OFFSET_CHANNELS),$(OFFSET_ZERO) --samples 10 -j 3 --out $(OFFSET_RECORD)
+	$(PYTHON) -m tiscode.offset_table $(OFFSET_RECORD)/spec --commit "$$(cat $(BUILD)/records/offset.commit)" > $(BUILD)/records/offset.md
+	mv $(BUILD)/records/offset.md doc/offset_channels.md
+
 # model records, outside CI: linearity, decision margin and the source paper's offset test at each corner, and the
 # trimmed gain of drawn parts at tt, which needs the op-amp's mismatch run first; two cores at most
 MODEL_RECORDS := $(BUILD)/records/model

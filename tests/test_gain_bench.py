@@ -5,25 +5,26 @@ import pytest
 from tiscode import decks, gain_bench, measure
 
 
-def held_outputs(data, trims, gain_of_code, offset, gap):
-    """Held outputs of a run: signal, held offset, and half the repeated-to-alternating gap of the period before."""
+def held_outputs(data, trims, gain_of_code, offset, memory, opening=0.0):
+    """Held outputs of a run: signal, held offset and the memory of the period before; the opening period after the
+    clear reads low by its own share."""
     values, previous = [], 0.0
-    for bit, code in zip(data, trims):
+    for index, (bit, code) in enumerate(zip(data, trims)):
         signal = bit * decks.AMPLITUDE * gain_of_code[code]
-        values.append(signal + offset + gap / 2 * previous)
-        previous = signal
+        values.append(signal * (1 - opening if index == 0 else 1) + offset + memory * previous)
+        previous = values[-1]
     return values
 
 
-def fake_runs(monkeypatch, modelled, gain_of_code, offset, gap):
+def fake_runs(monkeypatch, modelled, gain_of_code, offset, memory):
     def procedure(folder, header, netlist):
         return measure.nearest(modelled, gain_bench.TARGET), modelled
 
     def held(folder, name, text, count):
         trims = [int(value) for value in re.search(r"trims \[([0-9, ]+)\]", text)[1].split(",")]
         data = [1] + [1 if index % 4 in (0, 3) else -1 for index in range(count - 1)] if name == "search" \
-            else [1, 1, -1, -1, 1][:count]
-        return held_outputs(data, trims, gain_of_code, offset, gap)
+            else [1, 1, -1, -1, -1, 1][:count]
+        return held_outputs(data, trims, gain_of_code, offset, memory)
 
     monkeypatch.setattr(gain_bench, "procedure", procedure)
     monkeypatch.setattr(decks, "held", held)
@@ -39,42 +40,51 @@ def environment(monkeypatch, tmp_path, temp):
 
 
 def test_the_untrimmed_pair_runs_at_27c_only_when_the_trim_moved():
-    assert gain_bench.trimmed_sequence(10, untrimmed=True) == ([1, 1, -1, -1, 1], [10, 10, 10, 7, 7])
-    assert gain_bench.trimmed_sequence(7, untrimmed=True) == ([1, 1, -1], [7, 7, 7])
-    assert gain_bench.trimmed_sequence(10, untrimmed=False) == ([1, 1, -1], [10, 10, 10])
+    assert gain_bench.trimmed_sequence(10, untrimmed=True) == ([1, 1, -1, -1, -1, 1], [10, 10, 10, 10, 7, 7])
+    assert gain_bench.trimmed_sequence(7, untrimmed=True) == ([1, 1, -1, -1], [7, 7, 7, 7])
+    assert gain_bench.trimmed_sequence(10, untrimmed=False) == ([1, 1, -1, -1], [10, 10, 10, 10])
 
 
 @pytest.mark.parametrize("offset", [2.8e-3, -2.8e-3])
-def test_figures_give_gain_offset_and_memory_apart(offset):
+@pytest.mark.parametrize("memory", [0.003, -0.003])
+def test_figures_give_gain_offset_and_memory_apart(offset, memory):
     gains = {10: 16.0, 7: 13.2}
-    data, trims = [1, 1, -1, -1, 1], [10, 10, 10, 7, 7]
-    gain, held_offset, memory, untrimmed = gain_bench.figures(held_outputs(data, trims, gains, offset, 0.02), data, trims)
-    assert gain == pytest.approx(16.0, rel=1e-9)
-    assert held_offset == pytest.approx(offset, rel=1e-9)
-    assert memory == pytest.approx(0.02, rel=1e-9)
-    # the untrimmed pair follows periods at the trimmed code, so the memory leaves half its gap times the gain change
-    assert untrimmed == pytest.approx(13.2 + 0.01 * (16.0 - 13.2) / 2, rel=1e-9)
+    data, trims = [1, 1, -1, -1, -1, 1], [10, 10, 10, 10, 7, 7]
+    values = held_outputs(data, trims, gains, offset, memory, opening=0.005)
+    gain, held_offset, found, untrimmed = gain_bench.figures(values, data, trims)
+    assert gain == pytest.approx(16.0, rel=1e-4)
+    assert held_offset == pytest.approx(offset, rel=1e-3)
+    assert found == pytest.approx(memory, rel=1e-9)
+    # the untrimmed pair follows periods at the trimmed code, so the memory leaves half its share of the gain change
+    assert untrimmed == pytest.approx(13.2 + memory * (16.0 - 13.2) / 2, rel=1e-4)
+
+
+def test_memory_does_not_read_the_opening_period():
+    data, trims = [1, 1, -1, -1], [7] * 4
+    low = gain_bench.figures(held_outputs(data, trims, {7: 16.0}, 1e-3, 0.003, opening=0.01), data, trims)
+    full = gain_bench.figures(held_outputs(data, trims, {7: 16.0}, 1e-3, 0.003), data, trims)
+    assert low[2] == pytest.approx(full[2], rel=1e-3) == pytest.approx(0.003, rel=1e-3)
 
 
 def test_figures_at_code_7_take_the_gain_as_untrimmed():
-    data, trims = [1, 1, -1], [7, 7, 7]
-    _, _, _, untrimmed = gain_bench.figures(held_outputs(data, trims, {7: 15.8}, 1e-3, 0.01), data, trims)
-    assert untrimmed == pytest.approx(15.8)
+    data, trims = [1, 1, -1, -1], [7] * 4
+    _, _, _, untrimmed = gain_bench.figures(held_outputs(data, trims, {7: 15.8}, 1e-3, 0.005), data, trims)
+    assert untrimmed == pytest.approx(15.8, rel=1e-4)
 
 
 def test_figures_refuse_a_short_or_inverted_run():
     with pytest.raises(measure.MeasureError):
-        gain_bench.figures([0.16, 0.16], [1, 1, -1], [7, 7, 7])
+        gain_bench.figures([0.16, 0.16, -0.16], [1, 1, -1, -1], [7] * 4)
     with pytest.raises(measure.MeasureError):
-        gain_bench.figures([-0.16, -0.16, 0.16], [-1, -1, 1], [7, 7, 7])
+        gain_bench.figures([-0.16, -0.16, 0.16, 0.16], [-1, -1, 1, 1], [7] * 4)
     with pytest.raises(measure.MeasureError):
         # a run whose second and third periods read the wrong way round has no positive gain
-        gain_bench.figures([0.16, -0.16, 0.16], [1, 1, -1], [7, 7, 7])
+        gain_bench.figures([0.16, -0.16, 0.16, -0.16], [1, 1, -1, -1], [7] * 4)
 
 
 def test_main_prints_the_procedure_code_and_its_gain(monkeypatch, capsys, tmp_path):
     gains = {code: 12 * 1.03 ** code for code in range(16)}
-    fake_runs(monkeypatch, [gains[code] * 1.005 for code in range(16)], gains, 2.8e-3, 0.02)
+    fake_runs(monkeypatch, [gains[code] * 1.005 for code in range(16)], gains, 2.8e-3, 0.003)
     environment(monkeypatch, tmp_path, 27)
     assert gain_bench.main([]) == 0
     values = measure.read_values(capsys.readouterr().out)
@@ -82,7 +92,7 @@ def test_main_prints_the_procedure_code_and_its_gain(monkeypatch, capsys, tmp_pa
     assert values["gain_model"] == pytest.approx(gains[10] * 1.005, rel=1e-4)
     assert values["gain"] == pytest.approx(gains[10], rel=1e-4)
     assert values["held_offset_mv"] == pytest.approx(2.8, rel=1e-3)
-    assert values["period_memory_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert values["period_memory_pct"] == pytest.approx(0.3, rel=1e-3)
     assert values["gain_untrimmed"] == pytest.approx(gains[7], rel=5e-3)
     environment(monkeypatch, tmp_path, 85)
     assert gain_bench.main([]) == 0

@@ -2,13 +2,13 @@
 supply and temperature.
 
 The trim procedure (tiscode/trim.py) measures the resistance of every code and the MIM capacitance, characterizes the
-integrator, and picks the code whose modelled gain is nearest to 16. The run then takes three periods at that code:
-+1, +1 and -1 on channel 0 at 10 mV chips. The gain is (H+ - H-) / (2 A) from the last two, which both follow a +1
-period, so that a held offset and the memory of the period before both drop out. The first period follows the clear,
-which holds nothing, so it gives the held offset, and its gap to the second the period memory. The first period after
-the clear holds more offset than a period in steady operation (doc/failures.md), so both of these figures also carry
-that difference; they gate nothing. At 27 C and 1.8 V a fourth and fifth period (-1, +1) at code 7 give the untrimmed
-gain, unless the trim is code 7.
+integrator, and picks the code whose modelled gain is nearest to 16. The run then takes four periods at that code:
++1, +1, -1 and -1 on channel 0 at 10 mV chips. The gain is (H+ - H-) / (2 A) from the second and third, which both
+follow a +1 period, so that a held offset and the memory of the period before both drop out. The period memory is
+the share of a period's held output carried into the next, from the third period (-1 after +1) against the fourth
+(-1 after -1), and the held offset comes from the fourth. The first period follows the clear and reads low, so it
+enters no figure. At 27 C and 1.8 V a fifth and sixth period (-1, +1) at code 7 give the untrimmed gain, unless the
+trim is code 7.
 
 With --search, the bench is the record of the transistor search instead: it measures the procedure's code and both
 neighbours at 27 C and 1.8 V and keeps the gain nearest to 16.
@@ -39,7 +39,7 @@ def procedure(folder, header, netlist):
 
 def trimmed_sequence(code, untrimmed):
     """Data and trims of the gain run."""
-    data, trims = [1, 1, -1], [code] * 3
+    data, trims = [1, 1, -1, -1], [code] * 4
     if untrimmed and code != DEFAULT_CODE:
         data, trims = data + [-1, 1], trims + [DEFAULT_CODE] * 2
     return data, trims
@@ -47,17 +47,17 @@ def trimmed_sequence(code, untrimmed):
 
 def figures(values, data, trims):
     """Gain, held offset, memory, and the untrimmed gain where the run has it, from a gain run's held outputs."""
-    if data[:3] != [1, 1, -1] or len(values) != len(data):
-        raise measure.MeasureError("a gain run starts +1, +1, -1 and has a held output for every period")
+    if data[:4] != [1, 1, -1, -1] or len(values) != len(data):
+        raise measure.MeasureError("a gain run starts +1, +1, -1, -1 and has a held output for every period")
     gain = measure.pair_gain(values[1], values[2], AMPLITUDE)
     if gain <= 0:
         raise measure.MeasureError(f"the gain reads {gain:.4g}")
-    offset = values[0] - gain * AMPLITUDE
-    # the second period holds m G A more than the first; repeated and alternating data then differ by 2 m G A
-    memory = 2 * (values[1] - values[0]) / (AMPLITUDE * gain)
+    # H(k) = d(k) G A + offset + m H(k - 1), so the like-sign fourth period holds m (H2 - H1) more than the third
+    memory = (values[2] - values[3]) / (values[1] - values[2])
+    offset = values[3] + gain * AMPLITUDE - memory * values[2]
     untrimmed = gain if trims[0] == DEFAULT_CODE else None
-    if len(data) == 5:
-        untrimmed = measure.pair_gain(values[4], values[3], AMPLITUDE)
+    if len(data) == 6:
+        untrimmed = measure.pair_gain(values[5], values[4], AMPLITUDE)
     return gain, offset, memory, untrimmed
 
 
