@@ -179,6 +179,7 @@ gain-search:
 	$(RECORD_COMMIT) > $(BUILD)/records/gain_search/commit
 
 # period memory, outside CI: five periods (+1, +1, -1, -1, +1) at every corner and crossing, without mismatch
+RECORD_JOBS ?= 3
 MEMORY := $(BUILD)/records/period_memory
 MEMORY_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ss_cold_low,ff_hot_high,ss_hot_high
 
@@ -186,7 +187,7 @@ MEMORY_CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ss_cold_low,ff_hot_high,ss_hot_hi
 period-memory:
 	rm -rf $(MEMORY) && mkdir -p $(BUILD)/records
 	$(RECORD_COMMIT) > $(BUILD)/records/period_memory.commit
-	signoff sim $(RECORDS) period_memory --corner $(MEMORY_CORNERS) --samples 0 -j 3 --out $(MEMORY)
+	signoff sim $(RECORDS) period_memory --corner $(MEMORY_CORNERS) --samples 0 -j $(RECORD_JOBS) --out $(MEMORY)
 	$(PYTHON) -m tiscode.period_memory --table $(MEMORY)/spec --commit "$$(cat $(BUILD)/records/period_memory.commit)" > $(BUILD)/records/period_memory.md
 	mv $(BUILD)/records/period_memory.md doc/period_memory.md
 
@@ -199,7 +200,7 @@ OFFSET_ZERO := tt_zero_channel3,tt_zero_channel2,tt_zero_channel0,tt_zero_channe
 offset-record:
 	rm -rf $(OFFSET_RECORD) && mkdir -p $(BUILD)/records
 	$(RECORD_COMMIT) > $(BUILD)/records/offset.commit
-	signoff sim $(RECORDS) offset_record --corner $(OFFSET_CHANNELS),$(OFFSET_ZERO) --samples 10 -j 3 --out $(OFFSET_RECORD)
+	signoff sim $(RECORDS) offset_record --corner $(OFFSET_CHANNELS),$(OFFSET_ZERO) --samples 10 -j $(RECORD_JOBS) --out $(OFFSET_RECORD)
 	$(PYTHON) -m tiscode.offset_table $(OFFSET_RECORD)/spec --commit "$$(cat $(BUILD)/records/offset.commit)" > $(BUILD)/records/offset.md
 	mv $(BUILD)/records/offset.md doc/offset_channels.md
 

@@ -43,12 +43,12 @@ if $seed % 2 = 0
 end
 
 * steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
-tran 0.5n 2610.4n 0 2n
+tran 0.5n 2613.4n 0 2n
 
 * held output just before each strobe; a failed measure leaves its vector undefined, so nothing below is printed
 let held = v(xanalog.yb) - v(xanalog.xb) - v(xanalog.ya) + v(xanalog.xa)
-meas tran held_full find held at=1329.9n
-meas tran held_after_full find held at=2609.9n
+meas tran held_full find held at=1332.4n
+meas tran held_after_full find held at=2612.4n
 let gain = (held_full - held_after_full) / (10m * data)
 let offset_mv = 1000 * held_after_full / gain
 let held_full_mv = 1000 * held_full

@@ -36,11 +36,11 @@ set_max_delay 2.5 -ignore_clock_latency -from [get_ports {chan[*]}]
 set_false_path -hold -from [get_ports {chan[*]}]
 
 # latch decision
-# the latch decides after the strobe rises at the rising edge of clock 0, within 5 ns at the slow corner
-set_input_delay {*}$outside -max 5.0 [get_ports decision]
-set_input_delay {*}$outside -min 0.5 [get_ports decision]
+# the latch decides after the strobe rises at the falling edge in clock 0, within 5 ns at the slow corner
+set_input_delay {*}$outside -clock_fall -max 5.0 [get_ports decision]
+set_input_delay {*}$outside -clock_fall -min 0.5 [get_ports decision]
 
-# timing exception: the data register takes decision only at the rising edge that starts clock 2, 10 ns
+# timing exception: the data register takes decision only at the rising edge that starts clock 2, 7.5 ns
 # after the strobe rise, so the setup check moves one period later and the hold check stays at the launch.
 set_multicycle_path 2 -setup -from [get_ports decision]
 set_multicycle_path 1 -hold -from [get_ports decision]
@@ -49,8 +49,8 @@ set_multicycle_path 1 -hold -from [get_ports decision]
 # code and blank leave on the falling edge and must reach the switches before the line edge at the next
 # rising edge. The output delay is the kit buf_4 and a switch turning off at the slow corner. switchdrv holds
 # the swap behind the blank on purpose, so the code gets the blank's budget and the flow bench holds the two
-# within 0.25 ns. The reset and the strobe leave on both edges, and what leaves on the rising edge must settle
-# before the next falling edge.
+# within 0.25 ns. reset and the strobe fall leave on the rising edge and must settle before the code moves at
+# the next falling edge.
 set_output_delay {*}$outside -max 0.7 [get_ports {code blank}]
 set_output_delay {*}$outside -min 0.0 [get_ports {code blank}]
 set_output_delay {*}$outside -clock_fall -max 0.7 [get_ports {reset strobe}]

@@ -37,8 +37,6 @@ module sequencer (
     logic       blank_edge;
     logic       blank_hold;
     logic       strobe_rise;
-    logic       reset_early;
-    logic       reset_late;
 
     // reset synchroniser
     // rst_n rising a setup time before rising edge E1, and a hold time after the edge before
@@ -91,38 +89,28 @@ module sequencer (
 
     // period boundary
     // the code leaves chip 63 for the boundary state (low) with the blank at the falling edge in clock 255, the
-    // strobe rises at clock 0, the reset shorts the capacitors from the falling edge in clock 0 to the rising edge of
-    // clock 2, chip 0's state is taken at the falling edge in clock 2 and its blank ends at clock 3. The strobe and the
-    // reset then see the same swap state on every channel, and every period integrates an even count of swaps.
-    // timing exception: reset_early, blank_hold and the strobe's fall are half-clock paths, like the code and blank.
+    // strobe rises a whole blank later at the falling edge in clock 0, the reset shorts the capacitors from clock 1 to
+    // clock 3, and the code leaves the boundary state for chip 1 at chip 1's own blank. chip 0 stays blanked. The
+    // strobe and the reset then see the same swap state on every channel, and every period integrates an even count
+    // of swaps.
+    // timing exception: launched from the rising edge in the middle of the boundary blank, so the strobe falls and
+    // the capacitors are shorted only after the latch has decided.
     always_ff @(posedge clk or negedge ready)
         if (!ready) begin
-            strobe_rise <= 1'b0;
-            reset_late  <= 1'b1;
-            blank_hold  <= 1'b1;
+            reset      <= 1'b1;
+            blank_hold <= 1'b1;
         end else begin
-            strobe_rise <= last_clock;
-            reset_late  <= count == 8'd0 || (reset_late && last_clock);
-            blank_hold  <= last_clock || count == 8'd0 || count == 8'd1;
+            reset      <= count == 8'd0 || count == 8'd1 || (reset && last_clock);
+            blank_hold <= last_clock || count == 8'd0 || count == 8'd1 || count == 8'd2;
         end
 
-    always_ff @(negedge clk or negedge ready)
-        if (!ready)
-            reset_early <= 1'b1;
-        else
-            reset_early <= count == 8'd0;
-
-    // reset_late is held from reset to clock 2 of the first period, so that reset_early falling in clock 255
-    // leaves no gap
-    assign reset = reset_early || reset_late;
-
     // code for the coming falling edge
-    // after the falling edge in clock c the code belongs to the chip that holds clock c + 1, except in clocks 255, 0
-    // and 1, where it holds the boundary state. the look-up is registered on the rising edge so that no logic sits in
+    // after the falling edge in clock c the code belongs to the chip that holds clock c + 1, except in clocks 255 to
+    // 2, where it holds the boundary state. the look-up is registered on the rising edge so that no logic sits in
     // the half-clock path. the look-up starts two clocks ahead, so that last_clock only selects a channel. chip_ahead
     // holds the chip for the falling edge two clocks on, and chip_codes holds that chip of every channel a clock
     // later. neither has a reset, because count held at 255 in reset gives chip 0.
-    assign boundary = count == 8'd254 || last_clock || count == 8'd0;
+    assign boundary = count == 8'd254 || last_clock || count == 8'd0 || count == 8'd1;
 
     always_ff @(posedge clk) begin
         chip_ahead <= count[7:2] + 6'd1;
@@ -136,28 +124,30 @@ module sequencer (
         else
             code_next <= !boundary && chip_codes[next_channel];
 
-    // code and blank
+    // code, blank and strobe rise
     // timing exception: launched from the falling edge half a clock before each line edge,
     // so the blank is centred on the line edge and the code moves at its start.
     always_ff @(negedge clk or negedge ready)
         if (!ready) begin
-            blank_edge <= 1'b1;
-            code       <= 1'b0;
+            blank_edge  <= 1'b1;
+            strobe_rise <= 1'b0;
+            code        <= 1'b0;
         end else begin
-            blank_edge <= count[1:0] == 2'd3;
-            code       <= code_next;
+            blank_edge  <= count[1:0] == 2'd3;
+            strobe_rise <= count == 8'd0;
+            code        <= code_next;
         end
 
     // blank_edge and blank_hold are both set in reset, so blank cannot glitch low while the flops are being forced.
-    // blank_hold stretches chip 0's blank from clock 0 to the rising edge of clock 3.
+    // blank_hold joins chip 0's blank to chip 1's, from clock 0 to the rising edge of clock 4.
     assign blank = blank_edge || blank_hold;
 
-    // the strobe falls as the reset rises, at the falling edge in clock 0
+    // the strobe falls with the reset at the rising edge of clock 1
     assign strobe = strobe_rise && !reset;
 
     // decision register
-    // timing exception: the latch output moves after the strobe rise at clock 0 and is sampled at
-    // clock 2, 10 ns later, so the path needs a multicycle constraint.
+    // timing exception: the latch output moves after the strobe rise at the falling edge in
+    // clock 0 and is sampled at clock 2, 7.5 ns later, so the path needs a multicycle constraint.
     always_ff @(posedge clk or negedge ready)
         if (!ready) begin
             data  <= 1'b0;

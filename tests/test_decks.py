@@ -7,15 +7,15 @@ def test_trim_changes_inside_the_reset_of_its_period():
     points = decks.trim_points([8, 8, 9, 7], 0)
     start = decks.CLOCK0 + 2 * stimulus.PERIOD_NS
     assert points[0] == (0.0, 0)
-    assert points[1:3] == [(start + 3.5, 0), (start + 3.5 + stimulus.LOGIC_EDGE_NS, 1)]
+    assert points[1:3] == [(start + 6.0, 0), (start + 6.0 + stimulus.LOGIC_EDGE_NS, 1)]
     assert points[-1][1] == 1
     later = start + stimulus.PERIOD_NS
-    assert decks.trim_points([8, 8, 9, 7], 3) == [(0.0, 1), (later + 3.5, 1), (pytest.approx(later + 3.6), 0)]
+    assert decks.trim_points([8, 8, 9, 7], 3) == [(0.0, 1), (later + 6.0, 1), (pytest.approx(later + 6.1), 0)]
 
 
-def test_held_times_fall_just_before_each_strobe_at_clock_0():
+def test_held_times_fall_just_before_each_strobe():
     times = decks.held_times(2)
-    assert times == [pytest.approx(decks.CLOCK0 + 1280 - 0.1), pytest.approx(decks.CLOCK0 + 2560 - 0.1)]
+    assert times == [pytest.approx(decks.CLOCK0 + 1280 + 2.4), pytest.approx(decks.CLOCK0 + 2560 + 2.4)]
 
 
 def test_gain_deck_sets_its_temperature_and_supply():

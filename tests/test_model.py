@@ -9,9 +9,9 @@ def sixteen():
     return model.Parameters(model.INTEGRATION_S / (16 * capacitance), capacitance)
 
 
-def test_windows_add_up_to_947_5_ns():
-    assert model.INTEGRATION_S == pytest.approx(947.5e-9)
-    assert model.WINDOWS_S[0] == pytest.approx(2.5e-9) and model.WINDOWS_S[1] == pytest.approx(15e-9)
+def test_windows_add_up_to_945_ns():
+    assert model.INTEGRATION_S == pytest.approx(945e-9)
+    assert model.WINDOWS_S[0] == 0 and model.WINDOWS_S[1] == pytest.approx(15e-9)
 
 
 def test_gain_is_16_from_r_cf_and_the_windows():
@@ -45,8 +45,8 @@ def test_alpha_decays_the_held_output_once_a_transition():
 
 def test_a_balanced_window_leaves_no_offset_and_chip_0_leaves_its_share():
     parameters = model.Parameters(sixteen().resistance, sixteen().capacitance, offset=20e-3)
-    # chip 0 integrates 12.5 ns less, so 20 mV x 12.5 / 947.5 is left, with the sign of chip 0's code
-    expected = 20e-3 * 12.5 / 947.5 * code.signs(0)[0]
+    # chip 0 is blanked, so 20 mV x 15 / 945 is left, with the sign of chip 0's code
+    expected = 20e-3 * 15 / 945 * code.signs(0)[0]
     assert model.residual_offset(parameters, 0) == pytest.approx(expected, rel=1e-9)
     for channel in range(code.CHANNELS):
         assert abs(model.residual_offset(parameters, channel)) == pytest.approx(abs(expected), rel=1e-9)
@@ -64,13 +64,15 @@ def test_seven_interferers_add_their_full_chip_correlations():
     parameters = sixteen()
     worst = code.worst_pattern(0, 1)
     output = model.period_output(parameters, model.line_chips(worst, 5e-3), 0)
-    # 48 of 64 chips of the wanted output are left; chip 0's short window moves it by under 5%
-    assert output == pytest.approx(16 * 5e-3 * 48 / 64, rel=0.05)
+    # the code's own correlation of the line, less chip 0's, over 63 windows of 15 ns
+    chips = code.margin(0, worst) - model.line_chips(worst, 1.0)[0] * code.signs(0)[0]
+    assert chips == 50
+    assert output == pytest.approx(16 * 5e-3 * chips * 15 / 945, rel=1e-9)
 
 
 def test_noise_of_the_resistors_alone():
     parameters = model.Parameters(72e3, 0.812e-12)
-    # 2 x 4 k T R over 2 x 947.5 ns at 27 C is about 35 uV
+    # 2 x 4 k T R over 2 x 945 ns at 27 C is about 35 uV
     assert model.input_noise(parameters) == pytest.approx(35.3e-6, rel=0.01)
     louder = model.Parameters(72e3, 0.812e-12, amplifier_noise=20e-9)
     assert model.input_noise(louder) > model.input_noise(parameters)
@@ -93,13 +95,13 @@ def test_integrator_follows_the_period_model():
     signs = code.signs(3)
     integrator = model.Integrator(parameters)
     step = 2.5e-9
-    # chip 0: reset from the first half clock to the fourth, the code low until the sixth, one half clock of window;
-    # then blanks of one clock around every chip edge, as the sequencer drives it
+    # chip 0 blanked, with the reset from its third half clock to its sixth and the code low; then blanks of one
+    # clock around every chip edge, as the sequencer drives it
     for n in range(code.CHIPS):
         for half in range(8):
-            blank = half in (0, 7) if n else half != 6
-            reset = n == 0 and half in (1, 2, 3)
-            high = signs[n] > 0 and (n > 0 or half >= 5)
+            blank = half in (0, 7) if n else True
+            reset = n == 0 and half in (2, 3, 4, 5)
+            high = signs[n] > 0 and n > 0
             integrator.step(step, line[n], high, blank, reset, False)
     # the swap into the low boundary state keeps alpha of the held output, then the strobe
     integrator.step(step, 0.0, False, True, False, False)

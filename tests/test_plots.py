@@ -21,7 +21,7 @@ def test_running_held_climbs_by_each_window_on_a_lone_channel():
     held = plots.running_held(sixteen(), line, 0)
     assert len(held) == code.CHIPS
     for n, value in enumerate(held):
-        assert value == pytest.approx(0.16 * (2.5 + 15 * n) / 947.5)
+        assert value == pytest.approx(0.16 * 15 * n / 945)
     assert held[-1] == pytest.approx(0.16)
 
 

@@ -97,8 +97,8 @@ def test_worst_margin_without_losses_is_near_full_chips():
     ideal = model.Parameters(72e3, 0.95e-12)
     found = records.worst_margin(ideal, 0)
     assert found["chips"] == pytest.approx(48 / 64)
-    # chip 0's 2.5 ns window takes about 0.04 from the 48 of 64 chips
-    assert found["margin"] == pytest.approx(0.707, abs=0.005)
+    # 44 of the 63 integrated chips once chip 0 is blanked
+    assert found["margin"] == pytest.approx(44 / 63, rel=1e-9)
     assert found["alone"] == pytest.approx(model.gain(ideal) * 5e-3)
     # brute force over both data, the pattern returned is the smallest
     for pattern in records.interferer_patterns(0):
@@ -180,8 +180,8 @@ def test_yield_summary_ranks_in_both_orders():
 def test_offset_per_volt_without_losses():
     ideal = model.Parameters(72e3, 0.95e-12)
     _, per_offset = records.pattern_outputs(ideal, 0, 5e-3)
-    # chip 0 of channel 0 is high and 12.5 ns short, so a positive offset leaves +12.5 ns of integration
-    assert per_offset == pytest.approx(ideal.rate * 12.5e-9)
+    # chip 0 of channel 0 is high and blanked, so a positive offset leaves +15 ns of integration
+    assert per_offset == pytest.approx(ideal.rate * 15e-9)
 
 
 def test_offset_trials():
@@ -189,10 +189,11 @@ def test_offset_trials():
     assert without == with_offset
     assert records.overlap(without, with_offset, -1.6, 1.6, 160) == pytest.approx(1.0)
     assert records.largest_quantile_shift(without, with_offset) == 0
-    assert records.smallest_margin(without, bits) > 0.7
+    assert records.smallest_margin(without, bits) > 0.69
     assert records.offset_trials(TYPICAL, 50, 5, 10e-3)[1] == records.offset_trials(TYPICAL, 50, 5, 10e-3)[1]
     alone = [1.0 if bit == 1 else -1.0 for bit in bits]
-    assert all(abs(value - ideal) < 0.3 for value, ideal in zip(without, alone))
+    # the worst interferers take 19 of the 63 integrated chips
+    assert all(abs(value - ideal) <= 19 / 63 + 1e-9 for value, ideal in zip(without, alone))
 
 
 def test_histogram_overlap_and_quantiles():

@@ -17,29 +17,27 @@ def edges(points):
 
 
 def test_blank_is_centred_on_each_line_edge_but_chip_zero():
-    wave = stimulus.control_points([stimulus.channel_code(0)], 100.0)
+    wave = stimulus.control_points([stimulus.channel_code(0)] * 2, 100.0)
     blank = edges(wave["blank"])
     # chip 5's line edge is at 100 + 5 * 20 = 200 ns
     assert (197.5, 1) in blank and (202.5, -1) in blank
-    # chip 0 of the next period: 2.5 ns before the edge to 15 ns after it
-    assert (1377.5, 1) in blank and (1395.0, -1) in blank
-    assert level_at(wave["blank"], 1390.0) == 1
+    # chip 0 of the next period is blanked from 2.5 ns before its edge to the end of chip 1's blank
+    assert (1377.5, 1) in blank and (1402.5, -1) in blank
+    assert all(level_at(wave["blank"], time) == 1 for time in (1378.0, 1390.0, 1399.0, 1402.0))
 
 
-def test_code_moves_at_the_blank_start_and_chip_zero_after_the_reset():
+def test_code_holds_the_boundary_state_from_the_blank_start_to_chip_one():
     chips = stimulus.channel_code(3)
-    assert chips[63] == 1 and chips[0] == 0
+    assert chips[63] == 1 and chips[1] == 1
     wave = stimulus.control_points([chips] * 2, 100.0)
     assert level_at(wave["code"], 205.0) == chips[5]
     assert level_at(wave["code"], 196.0) == chips[4]
-    # chip 63 leaves for the low boundary state with the blank, before the strobe
+    # chip 63 leaves for the low boundary state with the blank, a whole blank before the strobe
     assert level_at(wave["code"], 1377.0) == 1 and level_at(wave["code"], 1378.0) == 0
-    # chip 0 is taken at the falling edge in clock 2, after the reset has opened, with the blank still high
-    first = stimulus.channel_code(0)
-    wave = stimulus.control_points([first] * 2, 100.0)
-    assert (1392.5, 1) in edges(wave["code"])
-    assert level_at(wave["reset"], 1392.0) == 0 and level_at(wave["blank"], 1393.0) == 1
-    assert level_at(wave["code"], 1389.0) == 0
+    assert level_at(wave["code"], 1397.0) == 0
+    # chip 1 is taken at its own blank, after the reset has opened
+    assert (1397.5, 1) in edges(wave["code"])
+    assert level_at(wave["reset"], 1396.0) == 0
 
 
 def test_skew_moves_the_code_ahead_of_the_blank():
@@ -50,11 +48,11 @@ def test_skew_moves_the_code_ahead_of_the_blank():
 
 def test_strobe_and_reset_at_the_period_boundary():
     wave = stimulus.control_points([stimulus.channel_code(0)] * 2, 100.0)
-    assert edges(wave["strobe"])[:2] == [(1380.0, 1), (1382.5, -1)]
-    assert (1382.5, 1) in edges(wave["reset"]) and (1390.0, -1) in edges(wave["reset"])
-    assert level_at(wave["strobe"], 1385.0) == 0
+    assert edges(wave["strobe"])[:2] == [(1382.5, 1), (1385.0, -1)]
+    assert (1385.0, 1) in edges(wave["reset"]) and (1395.0, -1) in edges(wave["reset"])
+    assert level_at(wave["strobe"], 1390.0) == 0
     # the first period opens from the clear with the reset already high
-    assert edges(wave["reset"])[0] == (110.0, -1)
+    assert edges(wave["reset"])[0] == (115.0, -1)
 
 
 def test_every_channel_integrates_an_even_count_of_swaps_between_reset_and_strobe():

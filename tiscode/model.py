@@ -14,8 +14,8 @@ from . import code
 CLOCK_S = 5e-9
 CHIP_S = 4 * CLOCK_S
 BLANK_S = CLOCK_S
-# chip 0 integrates from the end of the boundary blank, 15 ns after its line edge, to chip 1's blank
-WINDOWS_S = (CHIP_S - BLANK_S / 2 - 3 * CLOCK_S,) + (CHIP_S - BLANK_S,) * (code.CHIPS - 1)
+# chip 0 carries the period boundary and is blanked whole
+WINDOWS_S = (0.0,) + (CHIP_S - BLANK_S,) * (code.CHIPS - 1)
 INTEGRATION_S = sum(WINDOWS_S)
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15

@@ -44,22 +44,20 @@ def line_points(periods, amplitude, clock0, delay=0.5):
 
 
 # period boundary, ns from the rising edge of clock 0
-# the swap goes to BOUNDARY_STATE with the blank, so that the strobe and the reset see one swap state on every
-# channel and chip 0's state, taken after the reset has opened, makes the swap count of every period even.
+# the swap goes to BOUNDARY_STATE with the blank and settles for a whole blank before the strobe, so that the strobe
+# and the reset see one swap state on every channel. chip 0 is blanked, and the swap leaves the boundary state only
+# for chip 1, after the reset has opened, so that every period integrates an even count of swaps.
 BOUNDARY_STATE = 0
-STROBE_RISE_NS = 0.0
-RESET_RISE_NS = 2.5
-RESET_FALL_NS = 10.0
-CHIP0_LOAD_NS = 12.5
-BOUNDARY_BLANK_FALL_NS = 15.0
+STROBE_RISE_NS = 2.5
+RESET_RISE_NS = 5.0
+RESET_FALL_NS = 15.0
 
 
 def control_points(channel_codes, clock0, skew=0.0):
     """Sequencer outputs (code, blank, reset, strobe, clear) as 0/1 points, one code list per period.
 
-    Code and blank are launched at falling edges, so are the strobe's fall, the reset's rise and chip 0's code. The
-    strobe's rise, the reset's fall and the end of chip 0's blank are launched at rising edges. skew moves every code
-    edge earlier than the blank, as a routed sequencer may.
+    Code and blank are launched at falling edges, and so is the strobe's rise. The reset and the strobe's fall are
+    launched at rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may.
     """
     half = CLOCK_NS / 2
     wave = {name: [(0.0, 1 if name in ("blank", "reset", "clear") else 0)] for name in ("code", "blank", "reset", "strobe", "clear")}
@@ -80,10 +78,7 @@ def control_points(channel_codes, clock0, skew=0.0):
             set_level("reset", start + RESET_RISE_NS, 1)
         set_level("reset", start + RESET_FALL_NS, 0)
         if chips is None:
-            set_level("blank", start + BOUNDARY_BLANK_FALL_NS, 0)
             break
-        set_level("code", start + CHIP0_LOAD_NS - skew, chips[0])
-        set_level("blank", start + BOUNDARY_BLANK_FALL_NS, 0)
         for n in range(1, code.CHIPS):
             edge = start + n * CHIP_NS
             set_level("blank", edge - half, 1)

@@ -171,11 +171,11 @@ class Bench:
             zero = first + 2
             self.release_checks[2 * zero] = [("reset", 1, "reset must be high in clock 0"),
                                              ("blank", 1, "blank must be high in clock 0")]
-            self.release_checks[2 * zero + 4] = [("reset", 0, "reset must fall at the rising edge of clock 2"),
-                                                 ("code", 0, "code must hold the boundary state until clock 2")]
-            self.release_checks[2 * zero + 5] = [("code", code.channel_chip(channel, 0),
-                                                  "code must take chip 0 at the falling edge in clock 2")]
-            self.release_checks[2 * zero + 6] = [("blank", 0, "blank must fall at the rising edge of clock 3")]
+            self.release_checks[2 * zero + 6] = [("reset", 0, "reset must fall at the rising edge of clock 3"),
+                                                 ("code", 0, "code must hold the boundary state until clock 3")]
+            self.release_checks[2 * zero + 7] = [("code", code.channel_chip(channel, 1),
+                                                  "code must take chip 1 at the falling edge in clock 3")]
+            self.release_checks[2 * zero + 9] = [("blank", 0, "blank must fall at the falling edge in clock 4")]
         self.latch = None
         self.latch_value = None
 
@@ -261,7 +261,7 @@ class Bench:
         strobe = levels["strobe"]
         if strobe == 1 and self.strobe_before != 1:
             decided = period - 1
-            if second or clock != 0:
+            if not second or clock != 0:
                 self.fail(f"strobe rises at {self.where(half)}")
             elif decided in self.plan.channels:
                 self.strobed[decided] = True

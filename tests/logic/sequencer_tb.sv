@@ -187,15 +187,15 @@ module sequencer_tb;
         clock = rise - start;
         channel = channel_of(start);
         expected.clear = 1'b0;
-        // boundary: strobe in clock 0, reset from the falling edge in clock 0 to clock 2, chip 0 from the falling edge
-        // in clock 2, blank to clock 3; the code holds the low boundary state from the falling edge in clock 255
-        expected.reset = clock == 1 || (clock == 0 && (second_half || start == zero_edge));
-        expected.blank = clock <= 2 || (second_half ? clock % 4 == 3 : clock % 4 == 0);
-        expected.strobe = !second_half && clock == 0 && start > zero_edge;
+        // boundary: the code holds the low boundary state from the falling edge in clock 255 to chip 1's, the
+        // strobe rises at the falling edge in clock 0, the reset runs from clock 1 to clock 3, chip 0 is blanked
+        expected.reset = clock == 1 || clock == 2 || (clock == 0 && start == zero_edge);
+        expected.blank = clock <= 3 || (second_half ? clock % 4 == 3 : clock % 4 == 0);
+        expected.strobe = second_half && clock == 0 && start > zero_edge;
         if (second_half)
-            expected.code = clock == CLOCKS - 1 || clock <= 1 ? 1'b0 : code_bit(channel, chip_after_fall(clock));
+            expected.code = clock == CLOCKS - 1 || clock <= 2 ? 1'b0 : code_bit(channel, chip_after_fall(clock));
         else
-            expected.code = clock <= 2 ? 1'b0 : code_bit(channel, chip_after_fall(clock - 1));
+            expected.code = clock <= 3 ? 1'b0 : code_bit(channel, chip_after_fall(clock - 1));
         expected.valid = clock == 2 && start > zero_edge && !chan_moved(start - CLOCKS);
         expected.data = expected_data;
         return expected;
@@ -279,7 +279,7 @@ module sequencer_tb;
     endtask
 
     task automatic check_code(int start, int channel);
-        for (int n = 0; n < 64; n++) begin
+        for (int n = 1; n < 64; n++) begin
             wait_clock(start, 4 * n + 2);
             #3.0;
             expect_that($sformatf("code bits of channel %0d", channel),
@@ -312,7 +312,7 @@ module sequencer_tb;
             realtime line, offset;
             int      chip;
             int      key;
-            if (history_at[j] <= rise_at[start + 3] || history_at[j] > rise_at[start + CLOCKS - 1])
+            if (history_at[j] <= rise_at[start + 4] || history_at[j] > rise_at[start + CLOCKS - 1])
                 continue;
             if (history_output[j] > BLANK_OUTPUT)
                 continue;
@@ -360,15 +360,15 @@ module sequencer_tb;
         #3.0;
         expect_that("release rule", reset === 1'b1 && blank === 1'b1,
                     "reset and blank must hold through clock 0");
-        wait_clock(first_start, 4);
+        wait_clock(first_start, 5);
         expect_that("release rule", first_edge_after(CLEAR_OUTPUT, 1'b0, 0.0) == rise_at[released_edge + 1],
                     "clear must fall at E1 + 1");
-        expect_that("release rule", first_edge_after(CODE_OUTPUT, 1'b1, 0.0) == fall_at[released_edge + 4],
-                    "code must take chip 0 at the falling edge after E1 + 4");
-        expect_that("release rule", first_edge_after(RESET_OUTPUT, 1'b0, 0.0) == rise_at[released_edge + 4],
-                    "reset must fall at E1 + 4");
-        expect_that("release rule", first_edge_after(BLANK_OUTPUT, 1'b0, 0.0) == rise_at[released_edge + 5],
-                    "blank must fall at E1 + 5");
+        expect_that("release rule", first_edge_after(CODE_OUTPUT, 1'b1, 0.0) == fall_at[released_edge + 5],
+                    "code must take chip 1 at the falling edge after E1 + 5");
+        expect_that("release rule", first_edge_after(RESET_OUTPUT, 1'b0, 0.0) == rise_at[released_edge + 5],
+                    "reset must fall at E1 + 5");
+        expect_that("release rule", first_edge_after(BLANK_OUTPUT, 1'b0, 0.0) == fall_at[released_edge + 6],
+                    "blank must fall at the falling edge after E1 + 6");
         check_valid("no valid for the first period", first_start, 1'b0, -1);
         check_valid("first valid in the second period", first_start + CLOCKS, 1'b1,
                     first_start);
