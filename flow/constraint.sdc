@@ -36,7 +36,7 @@ set_max_delay 2.5 -ignore_clock_latency -from [get_ports {chan[*]}]
 set_false_path -hold -from [get_ports {chan[*]}]
 
 # latch decision
-# the latch decides after the strobe rises at the falling edge in clock 255, within 5 ns at the slow corner
+# the latch decides after the strobe rises at the falling edge in clock 0, within 5 ns at the slow corner
 set_input_delay {*}$outside -clock_fall -max 5.0 [get_ports decision]
 set_input_delay {*}$outside -clock_fall -min 0.5 [get_ports decision]
 
