@@ -32,7 +32,7 @@ def test_forced_steps_fall_inside_each_periods_reset():
     assert levels == [0.0, 0.0, offset_leak.FORCED, offset_leak.FORCED, -offset_leak.FORCED]
     for index, time in ((1, points[1][0]), (2, points[3][0])):
         start = decks.CLOCK0 + index * stimulus.PERIOD_NS
-        assert start < time < start + stimulus.CLOCK_NS
+        assert start + stimulus.RESET_RISE_NS < time < start + stimulus.RESET_FALL_NS - stimulus.EDGE_NS
 
 
 def test_schematic_core_moves_the_op_amps_first_input():

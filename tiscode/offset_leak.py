@@ -21,7 +21,7 @@ def forced_points():
     levels = [0.0, FORCED, -FORCED]
     points = [(0.0, levels[0])]
     for index in range(1, PERIODS):
-        time = decks.CLOCK0 + index * stimulus.PERIOD_NS + STEP_NS
+        time = decks.CLOCK0 + index * stimulus.PERIOD_NS + stimulus.RESET_RISE_NS + STEP_NS
         points += [(time, levels[index - 1]), (time + stimulus.EDGE_NS, levels[index])]
     return points
 
