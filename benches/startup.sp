@@ -3,6 +3,8 @@ startup: output common mode after the supply ramp and after the outputs are forc
 * first period at 2.5 us; from 1.5 us to 1.6 us the ota outputs and the summing nodes are tied to vdda
 * settling is read before the first period starts, whose reset release moves the common mode on its own; the
 * common mode 90 ns into that period is printed beside it
+* the supply current and the common-mode error are averaged over the last 100 ns before the forcing and before
+* the first period, with the reset held
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -41,10 +43,15 @@ sforcesb vdda xanalog.xcore.sumb force 0 forcing
 .option klu
 * steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
 .tran 0.5n 2600n 0 2n
-.save v(xanalog.xcore.outp) v(xanalog.xcore.outn)
+.save v(xanalog.xcore.outp) v(xanalog.xcore.outn) i(vdda)
 .meas tran forced_level max par('(v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2') from=1.55u to=1.6u
 .meas tran ramp_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=0.5u to=1.5u
 .meas tran forced_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=1.6u to=2.45u
 .meas tran first_period_cm_mv find par('1000*((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)') at=2.59u
+.meas tran cm_ramp_mv avg par('1000*((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)') from=1.4u to=1.5u
+.meas tran cm_forced_mv avg par('1000*((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)') from=2.35u to=2.45u
+.meas tran cm_error_mv param='abs(cm_ramp_mv) > abs(cm_forced_mv) ? cm_ramp_mv : cm_forced_mv'
+.meas tran supply_ua avg par('-1e6*i(vdda)') from=1.4u to=1.5u
+.meas tran supply_forced_ua avg par('-1e6*i(vdda)') from=2.35u to=2.45u
 .meas tran settle_ns param='max(ramp_settled-1u, forced_settled-1.6u)/1n'
 .end

@@ -13,29 +13,34 @@ set size {
   blank_pmos    {2 0.35}
   cmfb_tail     {32 2 4}
   cmfb_pair     {12 1 2}
-  cmfb_degen    {0.35 20}
+  cmfb_degen    {0.35 8}
   cmfb_diode    {4 0.5}
   ota_tail      {160 2 20}
   ota_ref       {16 2 2}
   ota_refc      {8 2 1}
   ota_load      {64 2 8}
+  ota_bfn       {16 2 2}
   ota_bcp       {0.42 2}
   ota_pair      {30 0.5 6}
   ota_pcasc     {12 0.5 2}
-  ota_bop       {2.14 0.5}
-  ota_pout      {30 0.5 3}
-  ota_pseudo    {0.42 10}
+  ota_pout      {60 0.5 4}
+  ota_pc        {3 0.5}
+  ota_fp        {8 0.35 2}
+  ota_fpc       {4 0.35}
   ota_bn        {2 0.5}
   ota_bcn       {1 0.5}
-  ota_bon       {8 0.5}
+  ota_bfp       {2 0.5}
   ota_bnc       {0.42 2}
   ota_fix       {4 0.5 1}
   ota_sink      {14 0.5 2}
   ota_ncasc     {8 0.5 1}
-  ota_nout      {20 0.5 2}
+  ota_nout      {45 0.5 4}
+  ota_fn        {24 0.5 2}
+  ota_fnc       {12 0.5}
+  ota_nc        {2.25 0.5}
   ota_cb        {20 20}
   ota_cc        {13 13}
-  ota_rz        {0.69 4}
+  ota_rz        {0.69 3}
 }
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -610,12 +615,21 @@ proc cmfb {x0 dir outp outn cmc ibp} {
 }
 
 # op-amp
+# the floating class-ab control brings spines of its own, placed between the channel and the rows
 proc ota {x0 dir inp inn outp outn cmc ibp} {
-  global size ycursor
+  global size ycursor spine
+  set x [expr {$x0 - $dir * 1.7}]
+  foreach net {vbfn vbfp pc nc} {
+    if {![dict exists $spine $net]} {
+      dict set spine $net $x
+      set x [expr {$x + $dir * 0.8}]
+      set x0 [expr {$x0 + $dir * 0.8}]
+    }
+  }
 
   # nmos bias, folding sinks, cascodes and outputs
   set l [lindex [dict get $size ota_bn] 1]
-  stacked nfet_01v8 $l $x0 $dir [concat [units_of ota_bn vssa bn bn] [units_of ota_bcn vssa bn vbcp] [units_of ota_bon vssa bn bo]] \
+  stacked nfet_01v8 $l $x0 $dir [concat [units_of ota_bn vssa bn bn] [units_of ota_bcn vssa bn vbcp] [units_of ota_bfp vssa bn vbfp]] \
     lines bn body vssa outer 1
   set l [lindex [dict get $size ota_bnc] 1]
   stacked nfet_01v8 $l $x0 $dir [units_of ota_bnc vssa vbnc vbnc] lines vbnc body vssa outer 1
@@ -629,7 +643,15 @@ proc ota {x0 dir inp inn outp outn cmc ibp} {
   lassign [dict get $size ota_nout] w l
   set units [centroid [units_of ota_nout vssa ap $outp] [units_of ota_nout vssa an $outn]]
   set w [lindex $units 0 3]
-  stacked nfet_01v8 $l $x0 $dir [concat [list [dummy vssa $w]] $units [list [dummy vssa $w]]] lines {ap an} body vssa
+  stacked nfet_01v8_lvt $l $x0 $dir [concat [list [dummy vssa $w]] $units [list [dummy vssa $w]]] lines {ap an} body vssa
+
+  # floating nmos pair and its stack
+  lassign [dict get $size ota_fn] w l
+  set units [centroid [units_of ota_fn ap vbfn gp] [units_of ota_fn an vbfn gn]]
+  set w [lindex $units 0 3]
+  stacked nfet_01v8_lvt $l $x0 $dir [concat [list [dummy vssa $w]] $units [list [dummy vssa $w]]] lines vbfn body vssa
+  set l [lindex [dict get $size ota_nc] 1]
+  stacked nfet_01v8_lvt $l $x0 $dir [concat [units_of ota_nc vssa nc nc] [units_of ota_fnc nc vbfn vbfn]] lines {nc vbfn} body vssa
 
   # pmos tail, references and loads, all on ibp
   lassign [dict get $size ota_tail] w l
@@ -637,7 +659,7 @@ proc ota {x0 dir inp inn outp outn cmc ibp} {
   set w [lindex $units 0 3]
   stacked pfet_01v8_lvt $l $x0 $dir [concat [list [dummy vdda $w]] $units [list [dummy vdda $w]]] lines [list $ibp] body vdda
   set units [concat [units_of ota_ref vdda $ibp $ibp] [units_of ota_ref vdda $ibp bn] [units_of ota_refc vdda $ibp vbnc] \
-    [centroid [units_of ota_load vdda $ibp lp] [units_of ota_load vdda $ibp ln]]]
+    [units_of ota_bfn vdda $ibp vbfn] [centroid [units_of ota_load vdda $ibp lp] [units_of ota_load vdda $ibp ln]]]
   set w [lindex $units 0 3]
   stacked pfet_01v8_lvt $l $x0 $dir [concat [list [dummy vdda $w]] $units [list [dummy vdda $w]]] lines [list $ibp] body vdda
   set l [lindex [dict get $size ota_bcp] 1]
@@ -650,21 +672,25 @@ proc ota {x0 dir inp inn outp outn cmc ibp} {
   stacked pfet_01v8_lvt $l $x0 $dir [concat [list [dummy tail $w]] $units [list [dummy tail $w]]] \
     lines [list $inp $inn] body tail gap 1.5
 
-  # pmos cascodes, output reference and outputs
+  # pmos cascodes, output stack and outputs
   set l [lindex [dict get $size ota_pcasc] 1]
-  stacked pfet_01v8_lvt $l $x0 $dir [centroid [units_of ota_pcasc lp vbcp ap] [units_of ota_pcasc ln vbcp an]] \
+  stacked pfet_01v8_lvt $l $x0 $dir [centroid [units_of ota_pcasc lp vbcp gp] [units_of ota_pcasc ln vbcp gn]] \
     lines vbcp body vdda gap 1.5
-  set l [lindex [dict get $size ota_bop] 1]
-  stacked pfet_01v8_lvt $l $x0 $dir [units_of ota_bop vdda bo bo] lines bo body vdda
+  set l [lindex [dict get $size ota_pc] 1]
+  stacked pfet_01v8_lvt $l $x0 $dir [units_of ota_pc vdda pc pc] lines pc body vdda
+  set l [lindex [dict get $size ota_fpc] 1]
+  stacked pfet_01v8_lvt $l $x0 $dir [units_of ota_fpc pc vbfp vbfp] lines vbfp body pc
   lassign [dict get $size ota_pout] w l
   set units [centroid [units_of ota_pout vdda gp $outp] [units_of ota_pout vdda gn $outn]]
   set w [lindex $units 0 3]
   stacked pfet_01v8_lvt $l $x0 $dir [concat [list [dummy vdda $w]] $units [list [dummy vdda $w]]] lines {gp gn} body vdda
 
-  # gate pseudo-resistors in a well on bo
-  set l [lindex [dict get $size ota_pseudo] 1]
-  stacked pfet_01v8_lvt $l $x0 $dir [concat [units_of ota_pseudo bo vssa gp] [units_of ota_pseudo bo vssa gn]] \
-    lines vssa body bo outer 1 gap 1.5
+  # floating pmos pair, each half in a well on its own source
+  lassign [dict get $size ota_fp] w l units
+  set w [expr {double($w) / $units}]
+  set row [concat [list [list gp gp gp $w gp]] [lrepeat $units [list gp vbfp ap $w gp]] {gap gap gap} \
+    [lrepeat $units [list gn vbfp an $w gn]] [list [list gn gn gn $w gn]]]
+  stacked pfet_01v8_lvt $l $x0 $dir $row lines vbfp gap 1.5
 
   lassign [dict get $size ota_rz] w l
   resistors $x0 $dir [list zp ap $w $l zn an $w $l]

@@ -11,14 +11,14 @@ xtailrn refn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 
 
 * The output-side devices are pmos, so outputs stuck at vdda cut them off and cmc falls
 * to zero, which releases the fold nodes of the ota whatever its input pair does.
-* Each pair is degenerated to about half its gm, which keeps the common-mode loop
-* near 100 mhz and clear of the cmc pole.
+* A light degeneration keeps each pair linear over the swing while leaving most of its gm,
+* because the loop's dc gain sets how far a fold-current error moves the output common mode.
 xsensp cmc outp sensp sensp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ l=1 for linearity over +/-0.1 v, wide for headroom at 1.62 v cold
 xrefp q vcm refp refp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsensp
 xsensn cmc outn sensn sensn sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsensp
 xrefn q vcm refn refn sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsensp
-xdegp sensp refp vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
-xdegn sensn refn vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ matched to xdegp
+xdegp sensp refp vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ about 8 kohm
+xdegn sensn refn vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ matched to xdegp
 
 * Any ratio error between this diode and the ota fold sinks shifts the output common mode
 * by about 5 mv per percent, so its l matches the sinks and w is exactly 2/7 of theirs.

@@ -14,8 +14,6 @@ xbpc vbnc ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=1
 xbnc vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode puts the fold nodes about 0.23 v up
 xbcn vbcp bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 ua for the pmos cascode bias
 xbcp vbcp vbcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode gives the loads about 0.5 v of vsd
-xbon bo bn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 ua for the output reference, which lifts the output pole above the reset-configuration crossover
-xbop bo bo vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.14 l=0.5 ad=0.62 as=0.62 pd=4.86 ps=4.86 $ 1/14 of the output pmos, same l
 
 * input pair
 xtail tail ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 ua, wide for vsd headroom at 1.62 v cold
@@ -37,25 +35,38 @@ xncp ap vbnc foldp vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 xncn an vbnc foldn vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xncp
 xloadp lp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 40 ua load sets the rising slew of the first stage
 xloadn ln ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matched to xloadp
-xpcp ap vbcp lp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode for first-stage gain
-xpcn an vbcp ln vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xpcp
+xpcp gp vbcp lp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode for first-stage gain, into the pmos output gate
+xpcn gn vbcp ln vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xpcp
 
-* class-ab output, nmos driven directly, pmos through cb
-xnoutp outp ap vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.55 ma at rest, which keeps the output pole clear of the loop crossover in reset
-xnoutn outn an vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xnoutp
-xpoutp outp gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 0.55 ma at rest set by xbop, several ma peak
-xpoutn outn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xpoutp
+* class-ab output with a floating control
+* The branch current runs from gp to ap through xfp and xfn, whose gates sit on diode stacks
+* copying the output devices, so the loops xpout-xfp and xnout-xfn set the quiescent current
+* to 20 times the stack current. xfp sits in a well on its own source and both pmos kinds are
+* lvt, with l=0.35 on the floating pair, to keep the stacks clear of the rails at 1.62 v cold.
+xfpp ap vbfp gp gp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice xfpc; narrow, so the pmos loop's vsd error moves the quiescent current less
+xfpn an vbfp gn gn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xfpp
+xfnp gp vbfn ap vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twice xfnc, wide for gm
+xfnn gn vbfn an vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to xfnp
+xnoutp outp ap vssa vssa sky130_fd_pr__nfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ about 0.2 ma at rest, 20 times xnc
+xnoutn outn an vssa vssa sky130_fd_pr__nfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ matched to xnoutp
+xpoutp outp gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 20 times xpc, l=0.5 for its vsd error against the copy
+xpoutn outn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to xpoutp
+* The gates are tied by the floating pair at dc and by cb above a few mhz; cb charges through
+* the pair in about 2 ns.
 xcbp ap gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, about four times the pmos gate
 xcbn an gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matched to xcbp
 
-* The pmos gates are held at the bias through 0.3 to 2 megohm over the corners, so the
-* coupling corner sits below 1 mhz and the quiescent current recovers within a few us.
-xrbp gp vssa bo bo sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ triode pseudo-resistor
-xrbn gn vssa bo bo sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xrbp
+* floating control bias, 10 ua a stack
+xbfn vbfn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 ua into the nmos stack
+xfnc vbfn vbfn nc vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xfnp
+xnc nc nc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.5 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ copy of xnoutp
+xbfp vbfp bn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua out of the pmos stack
+xfpc vbfp vbfp pc pc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xfpp
+xpc pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xpoutp
 
 * miller compensation
 xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pf; a larger cc slows the flip at ss cold and costs alpha
 xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matched to xccp
-xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=4 $ about 2.4 kohm, left-half-plane zero near the output pole
-xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=4 $ matched to xrzp
+xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=3 $ about 1.8 kohm, left-half-plane zero near the output pole
+xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=3 $ matched to xrzp
 .ends ota
