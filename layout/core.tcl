@@ -23,7 +23,7 @@ set size {
   ota_bcp       {0.42 2}
   ota_pair      {30 0.5 6}
   ota_pcasc     {12 0.5 2}
-  ota_pout      {60 0.5 4}
+  ota_pout      {60 0.5 6}
   ota_pc        {3 0.5}
   ota_fp        {8 0.35 2}
   ota_fpc       {4 0.35}
@@ -34,12 +34,12 @@ set size {
   ota_fix       {4 0.5 1}
   ota_sink      {14 0.5 2}
   ota_ncasc     {8 0.5 1}
-  ota_nout      {45 0.5 4}
+  ota_nout      {45 0.5 5}
   ota_fn        {24 0.5 2}
   ota_fnc       {12 0.5}
   ota_nc        {2.25 0.5}
   ota_cb        {20 20}
-  ota_cc        {13 13}
+  ota_cc        {15 15}
   ota_rz        {0.69 3}
 }
 

@@ -65,8 +65,8 @@ xfpc vbfp vbfp pc pc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 xpc pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xpoutp
 
 * miller compensation
-xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pf; a larger cc slows the flip at ss cold and costs alpha
-xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matched to xccp
+xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.47 pf; a larger cc slows the flip at ss cold and costs alpha
+xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matched to xccp
 xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=3 $ about 1.8 kohm, left-half-plane zero near the output pole
 xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=3 $ matched to xrzp
 .ends ota
