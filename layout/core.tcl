@@ -14,7 +14,10 @@ set size {
   cmfb_tail     {32 2 4}
   cmfb_pair     {12 1 2}
   cmfb_degen    {0.35 8}
-  cmfb_diode    {4 0.5}
+  cmfb_diode    {3.88 0.5}
+  cmfb_casc     {4 0.5}
+  cmfb_bcp      {16 2 2}
+  cmfb_bcn      {0.42 2}
   ota_tail      {160 2 20}
   ota_ref       {16 2 2}
   ota_refc      {8 2 1}
@@ -24,22 +27,22 @@ set size {
   ota_pair      {30 0.5 6}
   ota_pcasc     {12 0.5 2}
   ota_pout      {60 0.5 6}
-  ota_pc        {3 0.5}
+  ota_pc        {1.5 0.5}
   ota_fp        {8 0.35 2}
   ota_fpc       {4 0.35}
-  ota_bn        {2 0.5}
-  ota_bcn       {1 0.5}
-  ota_bfp       {2 0.5}
+  ota_bn        {4 0.5}
+  ota_bcn       {2 0.5}
+  ota_bfp       {4 0.5}
   ota_bnc       {0.42 2}
-  ota_fix       {4 0.5 1}
-  ota_sink      {14 0.5 2}
+  ota_fix       {8 0.5 2}
+  ota_sink      {14 0.5 4}
   ota_ncasc     {8 0.5 1}
   ota_nout      {45 0.5 5}
   ota_fn        {24 0.5 2}
   ota_fnc       {12 0.5}
-  ota_nc        {2.25 0.5}
-  ota_cb        {20 20}
-  ota_cc        {15 15}
+  ota_nc        {1.125 0.5}
+  ota_cb        {28 28}
+  ota_cc        {14 14}
   ota_rz        {0.69 3}
 }
 
@@ -570,7 +573,15 @@ proc capacitors {x0 dir list} {
 
 # common-mode feedback
 proc cmfb {x0 dir outp outn cmc ibp} {
-  global size
+  global size spine
+  set x [expr {$x0 - $dir * 1.7}]
+  foreach net {cmd vbc} {
+    if {![dict exists $spine $net]} {
+      dict set spine $net $x
+      set x [expr {$x + $dir * 0.8}]
+      set x0 [expr {$x0 + $dir * 0.8}]
+    }
+  }
 
   # bias diode and the four tails share one row, interleaved
   lassign [dict get $size cmfb_tail] w l units
@@ -583,6 +594,7 @@ proc cmfb {x0 dir outp outn cmc ibp} {
       lappend row [string map [list ibp $ibp] $unit]
     }
   }
+  foreach unit [units_of cmfb_bcp vdda $ibp vbc] { lappend row [lrange $unit 0 2] }
   lappend row {vdda vdda vdda}
   stacked pfet_01v8_lvt $l $x0 $dir $row w $w lines [list $ibp] body vdda
 
@@ -610,8 +622,13 @@ proc cmfb {x0 dir outp outn cmc ibp} {
   lassign [dict get $size cmfb_degen] w l
   resistors $x0 $dir [list sensp refp $w $l sensn refn $w $l]
 
+  # cascoded diode, its drain held at the ota fold-node voltage
   lassign [dict get $size cmfb_diode] w l
-  stacked nfet_01v8 $l $x0 $dir [list [list vssa $cmc $cmc] {vssa q q}] w $w lines [list $cmc q] body vssa
+  stacked nfet_01v8 $l $x0 $dir [list [list vssa $cmc cmd] {vssa q q}] w $w lines [list $cmc q] body vssa
+  lassign [dict get $size cmfb_casc] w l
+  stacked nfet_01v8 $l $x0 $dir [list [list cmd vbc $cmc]] w $w lines vbc body vssa
+  lassign [dict get $size cmfb_bcn] w l
+  stacked nfet_01v8 $l $x0 $dir [list {vssa vbc vbc}] w $w lines vbc body vssa outer 1
 }
 
 # op-amp

@@ -21,7 +21,14 @@ xdegp sensp refp vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ about 8 kohm
 xdegn sensn refn vssa sky130_fd_pr__res_high_po w=0.35 l=8 $ matched to xdegp
 
 * Any ratio error between this diode and the ota fold sinks shifts the output common mode
-* by about 5 mv per percent, so its l matches the sinks and w is exactly 2/7 of theirs.
-xdiode cmc cmc vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua, 2/7 of the ota fold sink
-xdump q q vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the drain voltage of xdiode
+* by about 5 mv per percent. The cascode holds the diode drain at the fold-node voltage, so the
+* diode and the sinks see the same vds at every corner; its l matches the sinks and w is 2/7 of
+* theirs less 3%, which makes up for the fixed sinks, whose vds stays well under that of their reference.
+xdiode cmd cmc vssa vssa sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.125 as=1.125 pd=8.34 ps=8.34 $ 20 ua
+xcasc cmc vbc cmd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the ota fold cascode at half its current
+xdump q q vssa vssa sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.125 as=1.125 pd=8.34 ps=8.34 $ matches the gate voltage of xdiode
+
+* cascode bias, as the ota's
+xbcp vbc ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 ua
+xbcn vbc vbc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to the ota's xbnc
 .ends cmfb
