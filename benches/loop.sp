@@ -68,22 +68,22 @@ vholdrb holdrb xb {offset*reset_on}
 * (python3 -m tiscode.couplings --loop-wiring).
 cw_xa xa 0 39.2f
 cw_xb xb 0 36.7f
-cw_ya ya 0 35.0f
-cw_yb yb 0 35.2f
-cw_outp outp 0 14.4f
-cw_outn outn 0 10.9f
-cw_suma suma 0 28.5f
-cw_sumb sumb 0 40.4f
+cw_ya ya 0 34.9f
+cw_yb yb 0 35.1f
+cw_outp outp 0 14.1f
+cw_outn outn 0 10.7f
+cw_suma suma 0 29.8f
+cw_sumb sumb 0 41.8f
 cc_xa_xb xa xb 5.3f
 cc_xa_ya xa ya 41.1f
 cc_xa_yb xa yb 2.8f
 cc_xb_ya xb ya 7.1f
 cc_xb_yb xb yb 41.7f
 cc_ya_yb ya yb 9.6f
-cc_ya_outn ya outn 14.8f
-cc_yb_outp yb outp 14.0f
-cc_outp_outn outp outn 19.9f
-cc_suma_sumb suma sumb 26.4f
+cc_ya_outn ya outn 14.7f
+cc_yb_outp yb outp 13.9f
+cc_outp_outn outp outn 20.0f
+cc_suma_sumb suma sumb 28.8f
 
 * plate route from the core to the latch, as in the correlator
 cr_xa xa 0 20f
