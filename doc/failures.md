@@ -103,3 +103,21 @@ Once the power bench's netlist came from the flow's routed design, `make all` no
 
 ## sequencer: code look-up too slow at the slow corner
 The routed sequencer missed setup by 1.10 ns at ss_n40C_1v60 on the code look-up (the channel mux, the index adder and the 64-entry chip mux into one register, after a 1.34 ns set-flop clock to output). The look-up now runs two clocks ahead, the flow maps no set flops and buffers the ports with buf_2, and setup holds by 0.220 ns (291e67a). The sequencer's power rose with its 14 more flops, and narrower clock-tree buffers brought the whole circuit's power to 3.692 mW (R10).
+
+## layout: X plates coupled to the other half's summing node
+The plate and summing spines ran in the order xa sumb suma xb over the whole height of the core, so each X plate ran beside the other half's summing node: the extraction gave xa-suma 4.7 fF against xa-sumb 15.2 fF, and xb-suma 17.1 fF against xb-sumb 4.5 fF. A swap moves each plate from one summing node to the other, which differ by the op-amp offset, so the swap no longer cancelled it: 10 mV forced in series with the op-amp input moved the residual offset of channel 7 by 0.048 mV per mV at tt (5924a1e). Grounded vssa shields between the plate spines and the summing spines alone left xa at 4.9 fF to suma against 2.2 fF to sumb, because xa's track in the swap rows ran beside suma's all the way into the channel. The swap rows now put a and b on the outer tracks with p and n between them in opposite orders in the nmos and pmos rows, and the two plates differ by 0.32 and 0.19 fF; the same forced run gives 0.0044 mV per mV (d372368).
+
+## ota: floating class-AB stacks on the rails at ss_cold
+The first floating class-AB control, with a regular nmos output and l = 0.5 um floating pmos, needed 1.35 V or more for the gate stacks on a 1.62 V supply at ss, -40 C, and both stacks starved. The output nmos is lvt and the floating pmos is l = 0.35 um in a well on its own source, at a lower current density.
+
+## ota: quiescent current spreads with the short pmos
+The output stage's quiescent current a side, from an operating point on the schematics, is 435 uA at tt, 293 uA at ss_cold (-33%) and 509 uA at ff_hot (1cb7a85). The pmos stack (xpc, xfpc) needs about 1.46 V of the 1.62 V supply at ss_cold, so the floating pair keeps only 0.1 to 0.16 V and the short pmos copies sit at another drain voltage than the output. Longer floating devices, lower current density, shorter or wider output devices and copies at the output's drain voltage were tried on the schematics, and none came within 20%. It is listed in signoff/pending.
+
+## ota: Miller capacitor against the reset configuration's margin
+With the output at about 0.2 mA a side, Cc of 13 x 13 um gave alpha 0.99837 on the extracted core at tt but pm_dm 45.2 deg in the reset configuration at ss_cold, and Cc of 15 x 15 um gave 63.5 deg at tt but alpha 0.99532. Cc now is 14 x 14 um with the output at 40 times the stack current (about 0.44 mA a side at tt), which gives pm_dm 58.2 deg at ss_cold and alpha 0.99696 to 0.99728 at the three corners. Loads of 60 uA with sinks of 90 uA, cascode compensation into the fold node (27 to 33 deg), and the fixed sinks at l = 2 um (54.5 deg at ss_cold) were dropped.
+
+## ota: output fingers far from their tap
+The 15 um pmos output fingers broke the latch-up tap distance (LU.3) in Magic's full rules. They are now drawn as 10 um fingers.
+
+## cmfb: model width bins under the common mode
+The ota's fold sinks (one w = 14 um device in the schematic, w = 7 um fingers in the extraction) and the cmfb diode (w = 4 um) fall in different model width bins, which puts up to 9% of ratio error between them. The uncascoded diode hid it. With the diode cascoded to the fold-node voltage, the sinks are drawn as four fingers of 3.5 um and the diode at 3.88 um, and only extracted start-up runs are used for the common-mode figure. A diode of 4.1 um moved the error the wrong way (-11.6 to -21.8 mV) and left the start-up row unmeasured at ff_hot.
