@@ -60,7 +60,7 @@ test-logic: $(BUILD)/sequencer_tb.vvp
 # stimuli in tests/cases, written by the seeded generator
 stimuli:
 	$(PYTHON) -m tiscode.stimulus alpha --clock0 50 --amplitude 0.04 --skew 0.25 --out tests/cases/alpha_stimulus.spice
-	$(PYTHON) -m tiscode.stimulus offset --channel 7 --amplitude 0.01 --clock0 50 --sign sign --out tests/cases/offset_stimulus.spice
+	$(PYTHON) -m tiscode.stimulus offset --channel 6 --amplitude 0.01 --clock0 50 --sign sign --out tests/cases/offset_stimulus.spice
 	$(PYTHON) -m tiscode.stimulus controls --clock0 2500 --periods 1 --out tests/cases/startup_controls.spice
 	$(PYTHON) -m tiscode.stimulus decode --channel 0 --periods 4 --seed 1 --amplitude 0.005 --clock0 115 --out tests/cases/decode_stimulus.spice
 
