@@ -36,13 +36,19 @@ def test_alpha_decays_the_held_output_once_a_transition():
     parameters = model.Parameters(sixteen().resistance, sixteen().capacitance, alpha=0.99)
     signs = code.signs(0)
     kept = model.transitions_after(signs)
-    assert kept[-1] == 0
-    assert kept[0] == sum(first != second for first, second in zip(signs, signs[1:]))
-    # a charge left on chip 0 alone comes out decayed by alpha to the number of transitions after it
+    assert signs[-1] == model.BOUNDARY_SIGN and kept[-1] == 0
+    assert kept[1] == sum(first != second for first, second in zip(signs[1:], signs[2:]))
+    # a charge left on chip 1 alone comes out decayed by alpha to the number of transitions after it
     line = [0.0] * code.CHIPS
-    line[0] = signs[0] * 10e-3
-    expected = 10e-3 * model.WINDOWS_S[0] * parameters.rate * 0.99 ** kept[0]
+    line[1] = signs[1] * 10e-3
+    expected = 10e-3 * model.WINDOWS_S[1] * parameters.rate * 0.99 ** kept[1]
     assert model.period_output(parameters, line, 0) == pytest.approx(expected)
+    # a channel whose chip 63 is high swaps once more, into the boundary state, before the strobe
+    high = code.signs(3)
+    assert high[-1] != model.BOUNDARY_SIGN and model.transitions_after(high)[-1] == 1
+    line = [0.0] * code.CHIPS
+    line[63] = high[63] * 10e-3
+    assert model.period_output(parameters, line, 3) == pytest.approx(10e-3 * model.WINDOWS_S[63] * parameters.rate * 0.99)
 
 
 def test_a_balanced_window_leaves_no_offset_and_chip_0_leaves_its_share():
@@ -109,7 +115,7 @@ def test_integrator_follows_the_period_model():
     integrator.step(step, 0.0, False, True, False, False)
     integrator.step(step, 0.0, False, True, False, True)
     assert signs[-1] > 0
-    assert integrator.held == pytest.approx(parameters.alpha * model.period_output(parameters, line, 3), rel=1e-9)
+    assert integrator.held == pytest.approx(model.period_output(parameters, line, 3), rel=1e-9)
     assert integrator.decision == 0
 
 

@@ -10,9 +10,9 @@ import os
 import pathlib
 import sys
 
-from . import measure
+from . import measure, model
 
-PERIOD = 957.5e-9
+PERIOD = model.INTEGRATION_S
 SPLIT = 10 / PERIOD
 GAIN = 16.0
 

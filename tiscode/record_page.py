@@ -8,7 +8,7 @@ import json
 import pathlib
 import sys
 
-from . import code, decks, records, records_bench
+from . import code, decks, model, records, records_bench
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TABLE_AMPLITUDES = (5e-3, 10e-3, 20e-3, 30e-3, 40e-3)
@@ -276,8 +276,9 @@ def page(corners, trimmed, offsets, commit, image):
     for name, (margin, wanted, data, chips) in worst.items():
         out.append(f"At {name} the worst is {margin:.4f} on channel {wanted}, with data {data} on channels 0 to 7.")
     out.append("")
-    out.append("Chip 0 integrates 12.5 ns against 15 ns and every code transition keeps alpha of the held output, so the "
-               "chips late in the period weigh more than the early ones. The interferers' cross-correlation is then no "
+    out.append(f"Chip 0 integrates {1e9 * model.WINDOWS_S[0]:g} ns against {1e9 * model.WINDOWS_S[1]:g} ns and every code "
+               "transition keeps alpha of the held output, so the chips late in the period weigh more than the early ones. "
+               "The interferers' cross-correlation is then no "
                f"longer exactly 0, 4 or 8 chips, and the worst margin moves from 0.75 to {lowest[0]:.4f}.\n")
 
     out.append("## Trimmed gain of drawn parts\n")
@@ -338,10 +339,11 @@ def page(corners, trimmed, offsets, commit, image):
     out.append("")
     out.append("![normalised output at tt with and without op-amp offset](model_records_offset.png)\n")
     residual = need(paper, "residual_per_offset")[0]
+    imbalance = (model.WINDOWS_S[1] - model.WINDOWS_S[0]) / model.INTEGRATION_S
     out.append("Without offset the output takes one value for each data pattern, so the histogram is a set of lines. The "
                "offset spreads each line by the residual per volt of offset times the offset, and the overlap falls by that "
                "spreading rather than by any shift of the distribution as a whole. At tt the residual is "
-               f"{residual / (2.5 / 957.5):.1f} times the 2.5/957.5 that the short chip 0 leaves alone, because alpha weighs "
+               f"{residual / imbalance:.1f} times the {imbalance:.4f} that chip 0's short window leaves alone, because alpha weighs "
                "the chips late in the period more than the early ones, and the high and low chips of the code are not "
                "spread evenly over the period. "
                + ("The smallest margin stays positive at every corner, and no period decides wrongly, so the offset "
