@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, and a review of the drawn core cases 28 to 31. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,23 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - serious
      - None yet; the offset bench keeps the period after a full-scale one, and the offset row is open (signoff/pending).
      - offset bench with the zero-input period first, ss_cold, 20 seeds (signoff sim, commit 48ac242)
+   * - 28
+     - The class-AB output's pmos gates were held at bo through a pmos pseudo-resistor whose gate sat at vssa. At ss, -40 C bo is 0.47 V, under that device's threshold, and the pseudo-resistor is hundreds of megohms (676 MOhm in a DC run of the device alone), so the output stage's quiescent current was set by history: after the start-up bench's supply ramp the analog part drew 470 uA at ss_cold and 711 uA after the outputs had been forced, against 1.35 mA a side from an operating point.
+     - serious
+     - A floating class-AB control (a floating nmos and pmos pair between each side's output gates, biased by two diode stacks that copy the output devices at 1 : 40) sets the quiescent current at DC; cb stays as an AC bypass that charges through the floating pair in about 2 ns. The output stage runs at about 0.44 mA a side at tt, and the analog part draws 2.14 mW at tt against 3.16 mW before.
+     - start-up bench on the extracted core from the supply ramp, supply_ua after the ramp and after the forcing at commit 1cb7a85: tt 1187.0, ss_cold 858.4, ff_hot 1364.7 uA, alike before and after the forcing; loop and alpha rows at every corner (README); the quiescent current's spread over the corners (-33% at ss_cold) is open in signoff/pending
+   * - 29
+     - The offset row ran one channel, 7, and the residual depended on the code's chips at the period boundary: chip 0's state was loaded inside the reset, so channels whose chip 63 and chip 0 differ integrated an odd count of swaps (1.78 to 1.90 mV on channels 1, 3 and 6 at tt over ten seeds, against 0.83 to 1.21 mV on the others), and what remained followed the swap state in which the strobe and the reset fell.
+     - serious
+     - The swap goes to the low state with the blank half a clock before clock 0, the strobe rises a whole blank later, the reset shorts the capacitors for 10 ns from clock 1, and the code leaves the boundary state only for chip 1, at chip 1's own blank. Every channel strobes and resets in one swap state and integrates an even count of swaps; chip 0 is blanked whole, which leaves 15/945 of the op-amp offset with chip 0's sign. The offset bench alternates the sign of its full-scale period with the seed and runs the worst channel.
+     - every-channel offset record at tt over seeds 1 to 10 on the new boundary at commit 4c01bef, before the layout repair of row 31 (doc/offset_channels.md); the offset row in CI on the chosen channel, 20 seeds at each corner (README); the sequencer's benches and flow rows on the new timing
+   * - 30
+     - The output common mode sat 22 to 25 mV under vcm at ff, 85 C, 1.62 V on the extracted core, because the common-mode loop had little DC gain, so the start-up row's 20 mV band was never re-entered there.
+     - moderate
+     - The cmfb diode is cascoded to the fold-node voltage by its own cascode bias, so its drain follows the fold sinks', and its degeneration fell from 20 to 8 kOhm. The sinks are drawn as fingers in the diode's model width bin.
+     - start-up bench on the extracted core at commit 1cb7a85, cm_error_mv: tt +0.87, ss_cold -10.54, ff_hot +9.24, ff_hot_low +3.88, ss_cold_low -9.67, ff_hot_high +10.10, ss_hot_high +0.60 mV; ss_cold and ff_hot_high stay just outside 10 mV and are listed in signoff/pending
+   * - 31
+     - Each X plate coupled to the two summing nodes unequally (xa-suma 4.7 fF against xa-sumb 15.2 fF, xb-sumb 4.5 fF against xb-suma 17.1 fF), so each swap turned the op-amp offset into charge: 10 mV forced in series with the op-amp's input moved the residual of channel 7 by 0.048 mV per mV on the extracted core at tt, against 0.0077 on the schematics.
+     - serious
+     - Grounded shields between the plate spines and the summing spines, and the swap rows' tracks in opposite orders in the nmos and pmos rows, so that each plate runs beside each summing node alike. ``make merged`` prints the couplings (tiscode/couplings.py).
+     - extraction at commit d372368: xa 3.51 / 3.19 fF, xb 2.89 / 3.07 fF to suma / sumb; the same forced run 0.0044 mV per mV (signoff sim of a copy of the offset deck); the model bench's forced-offset run prints offset_slope and offset_rejection at every corner in CI (README)

@@ -16,11 +16,13 @@ The code is the m-sequence a[n+6] = a[n] xor a[n+5] started from six ones, with 
 
 Each side's string carries the line through R into a summing node of the op-amp. Between the summing nodes and the op-amp outputs sit the two capacitors Cf_a and Cf_b, whose plates are joined by two swap networks: X on the summing-node side, Y on the output side. When the code is high the networks are straight and when it is low they are crossed, so every chip adds s v t / (R Cf) to the difference of the two capacitors' voltages, where s is the code's sign, v the line and t the chip's window.
 
-A swap makes the class-AB outputs flip, and the summing nodes move while the loop recovers. Each string is therefore steered to vcm for 5 ns around every chip edge (the blank), and the swap happens at the start of the blank. A chip integrates for 15 ns, chip 0 for 12.5 ns, 957.5 ns a period.
+A swap makes the class-AB outputs flip, and the summing nodes move while the loop recovers. Each string is therefore steered to vcm for 5 ns around every chip edge (the blank), and the swap happens at the start of the blank. A chip integrates for 15 ns. Chip 0 carries the period boundary and is not integrated, so a period integrates 63 chips, 945 ns.
 
 ### Period boundary and readout
 
-Chip 0's blank is half a clock longer. At its start the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge in the middle of the blank the strobe falls and the reset shorts each capacitor plate to plate for one clock. At the end of the blank the reset opens, the code moves to chip 0's state and the next period starts. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
+Half a clock before clock 0 the blank rises and the swap goes to the boundary state (crossed, as for a low chip) whatever chip 63 was, so every channel strobes and resets in the same state. A whole blank later, at the falling edge in clock 0, the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge of clock 1 the strobe falls and the reset shorts each capacitor plate to plate for two clocks. The code leaves the boundary state for chip 1 at chip 1's own blank, with the capacitors empty and the strings still blanked, so every channel integrates an even count of swaps between the reset and the next strobe. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
+
+Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. The swap state at the strobe also differs from chip 63's on channels whose chip 63 is high: their held output has had 5 ns to settle after that swap and reads about 4% under its value before it, which moves the latch's signal but not the offset figure.
 
 While rst_n is low, the latch is cleared and both blank switches of each string hold the summing nodes at vcm.
 
@@ -47,10 +49,11 @@ While rst_n is low, the latch is cleared and both blank switches of each string 
 | Clock | 5 ns, 200 MHz |
 | Chip | 4 clocks, 20 ns; chip n of the line occupies clocks 4n to 4n+3, its edges at rising clock edges plus the transmitters' delay (at most 2.5 ns) |
 | Period | 64 chips, 256 clocks, 1.28 us |
-| Blank | 5 ns around each chip edge, from the falling edge before it to the falling edge after it; 7.5 ns at chip 0 |
-| Integration window | 15 ns a chip, 12.5 ns for chip 0, 957.5 ns a period |
-| Strobe | from the falling edge in clock 255 to the rising edge of clock 0 (2.5 ns) |
-| Reset | clock 0, plate to plate |
+| Blank | 5 ns around each chip edge, from the falling edge before it to the falling edge after it; at the period boundary from the falling edge in clock 255 to the falling edge in clock 4 (25 ns), which covers chip 0 |
+| Integration window | 15 ns a chip for chips 1 to 63, none for chip 0, 945 ns a period |
+| Boundary swap | to the crossed state at the falling edge in clock 255; to chip 1's state at the falling edge in clock 3 |
+| Strobe | from the falling edge in clock 0 to the rising edge of clock 1 (2.5 ns), a whole blank after the boundary swap |
+| Reset | clocks 1 and 2, plate to plate (10 ns) |
 | Code to blank skew | under 0.25 ns at the sequencer's outputs (flow row) |
 | Release | clock 0 of the first period after reset is the second rising edge after E1, the first rising edge that samples rst_n high; rst_n must rise at least 1 ns before E1 and at least 1 ns after the edge before it |
 | First decision | the first valid pulse carries the first whole period after reset |
@@ -113,7 +116,7 @@ The model (tiscode/model.py) is the period's held output as a sum over the 64 ch
 
 H = sum over n of s_n (v_n - vos) t_n w / (R Cf) x alpha^(T_n)
 
-where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, 12.5 ns for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain: with alpha = 1 it is vos x 2.5 / 957.5, and alpha weights the late chips more, which leaves about 1.1% of vos (doc/model_records.md). The noise over one period is sqrt((8 k T R + en^2) / (2 x 957.5 ns)) for the two resistors and an op-amp density en. The record `make model-noise` takes R at code 7 from the string measurement and en from a .noise run of the op-amp with its cmfb and bias in unity-gain feedback (the extracted op-amp and cmfb), as the rms density from 1 to 100 MHz:
+where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, none for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n up to the strobe, the swap into the boundary state included. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain plus a leak L vos: with alpha = 1 and no leak it is vos x 15 / 945 with the sign of chip 0, and alpha weights the late chips more. The leak L is what the swaps and the period boundary leave beside the windows, and the model takes it from a run at the same corner with 10 mV forced in series with the op-amp's input (tiscode/offset_leak.py), so that the model's residual offset equals the transistors' slope on channel 0 there. The model bench prints that slope as offset_slope and its inverse as offset_rejection. The noise over one period is sqrt((8 k T R + en^2) / (2 x 945 ns)) for the two resistors and an op-amp density en. The record `make model-noise` takes R at code 7 from the string measurement and en from a .noise run of the op-amp with its cmfb and bias in unity-gain feedback (the extracted op-amp and cmfb), as the rms density from 1 to 100 MHz:
 
 | Corner | en | Resistors alone | Model |
 |---|---|---|---|

@@ -33,7 +33,7 @@ With the table's top at 95.5 kOhm the measured gain of code 15 at ss_cold, 27 C,
 The deck that measures R for the search's first estimate left its capacitor node floating, so the operating point failed and silently became a transient one, and the resistances came out non-monotonic. A 1 GOhm resistor across the capacitor gives the node its DC path.
 
 ## gain: period memory from the reset (open)
-Like-sign periods after opposite ones differ by 0.53% at ss_cold (27 C, 1.8 V) and 0.48% at ff_hot (85 C, 1.62 V), against an aim of 0.3%. With the strobe held low the memory rose to 0.74%, so the latch kickback is not the cause, and with the reset (and chip 0's blank) lengthened from 5 to 10 ns it fell to 0.02%. The five-nanosecond plate-to-plate reset does not settle the summing nodes at the slow and the hot corners. A longer reset moves the sequencer's timing and chip 0's window, and is listed in signoff/pending.
+Like-sign periods after opposite ones differed by 0.53% at ss_cold (27 C, 1.8 V) and 0.48% at ff_hot (85 C, 1.62 V) on the schematics, against an aim of 0.3%, and lengthening the reset from 5 to 10 ns brought it to 0.02%. On the extracted core the five-period record (+1, +1, -1, -1, +1) gave 0.560% at ss_cold and 3.185% at tt with the 5 ns reset, 0.097% and 0.910% with 7.5 ns, and -0.027% and -0.538% with the 10 ns reset of the present boundary (commit 4c01bef). At tt half the chip amplitude doubled the figure to -1.077% and a strobe held low left +0.303%, so a part that does not scale with the signal comes with the latch's decision and survives the reset. Replacing the class-AB pseudo-resistors of that op-amp by 1 GOhm gave 0.863% against 0.910%. The tt part is open in signoff/pending.
 
 ## latch: input area above the budget
 Four input devices of 20 um2 gave 14.6 mV of latch offset at 3 sigma with the kit's lvt pmos mismatch, so each device is 100/0.5 um. The plates then carry about 80 fF in precharge and 0.4 pF while the strobe is high, and the loop bench runs with that load.
@@ -121,3 +121,16 @@ The 15 um pmos output fingers broke the latch-up tap distance (LU.3) in Magic's 
 
 ## cmfb: model width bins under the common mode
 The ota's fold sinks (one w = 14 um device in the schematic, w = 7 um fingers in the extraction) and the cmfb diode (w = 4 um) fall in different model width bins, which puts up to 9% of ratio error between them. The uncascoded diode hid it. With the diode cascoded to the fold-node voltage, the sinks are drawn as four fingers of 3.5 um and the diode at 3.88 um, and only extracted start-up runs are used for the common-mode figure. A diode of 4.1 um moved the error the wrong way (-11.6 to -21.8 mV) and left the start-up row unmeasured at ff_hot.
+
+## sequencer: odd swap counts at the period boundary
+Chip 0's code was loaded inside the reset, so channels whose chip 63 and chip 0 differ swapped while the capacitors were shorted and integrated 31 swaps, and the residual offset at tt over ten seeds read 1.78 to 1.90 mV on channels 1, 3 and 6 against 0.83 to 1.21 mV on the others. The swap now goes to the low state with the blank before the strobe, and the code leaves that state only for chip 1, after the reset has opened, so every channel strobes and resets in one state and integrates an even count of swaps.
+
+## sequencer: strobe too soon after the boundary swap
+The first fixed boundary strobed 2.5 ns after the swap into the low state (commit 87b88af). On channels whose chip 63 is high the held reading dips to 59% of its value about 0.7 ns after that swap, and the latch read it at about 69% (gain 10.65 against 15.4 on channel 3 at tt). The strobe now rises a whole blank after the swap, the reset runs 10 ns from clock 1, and chip 0 is blanked whole; the reading at the strobe on those channels is 4.3% under its value before the swap.
+
+## offset: chip 0 blanked leaves 1.6% of the op-amp offset
+With chip 0 blanked the code integrates 31 chips of one sign and 32 of the other, and the op-amp offset leaves 15/945 of itself with the sign of chip 0's code (0.30 mV at 3 sigma of a 19 mV offset), against 2.5/957.5 before. On the layout with unequal plate couplings this added to the leak on channels whose chip 0 is low and subtracted on the others, and the every-channel record at tt read 1.23 to 1.33 mV against 0.78 to 0.92 mV (commit 4c01bef). Blanking chips 1, 53 and 58 as well would balance every channel, at 45 ns of the period and about 4.8% of gain, which the trim string cannot absorb. On the shielded core the worst channel reads well inside the row (README).
+
+## trim: chip 0 blanked moved the codes off 16
+Blanking chip 0 lowered every gain by about 1.3%, and the trim procedure then chose code 1 at ff_hot, where the extracted core gave 16.423 at 27 C and 1.8 V against the row's 16.32, because the model reads 1.6% low there and code 0 and code 1 straddle 16. The string's pieces were shortened by about 1.1% (82.87 kOhm / 1.038^c in all, tiscode/trim_table.py lengths), which puts the procedure's codes at ff_hot, tt and ss_cold on 0, 8 and 15.
+
