@@ -1,6 +1,7 @@
 offset: residual input-referred offset, a zero-input period after a full-scale period of either sign
 * channel 6 with the trim at code 7. The every-channel record (make offset-record) at tt over seeds 1 to 10 read
-* channel 6 worst at 1.334 mV, with channels 1, 3 and 7, whose chip 0 is also low, within 0.11 mV of it.
+* channel 6 worst, and on the shielded core with the DC-biased op-amp channel 6 still read worst of channels 0, 6
+* and 7 over the same seeds.
 * Periods: full scale at 10 mV, +1 on odd seeds and -1 on even ones, then zero. The zero-input period holds what
 * the strobe, the latch's kickback and the reset after a full-scale output of either sign leave behind. The gain is
 * the difference of the two periods over the chip amplitude, so the held offset drops out of it.
