@@ -35,7 +35,7 @@ While rst_n is low, the latch is cleared and both blank switches of each string 
 | inp, inn | input | Shared line, common mode vcm, up to +/-40 mV differential, source impedance up to 1 kOhm per side |
 | vcm | input | Line and output common mode, 0.6 V (0.55 to 0.65 V) |
 | ibias | input | Bias reference, 10 uA into an nmos diode |
-| trim0 to trim3 | input | Static gain trim code, 0 to 15; the gain rises by about 3.6% a code |
+| trim0 to trim3 | input | Static gain trim code, 0 to 15; the gain rises by about 3.6% a code, and by about 1.7% from code 0 to code 1 |
 | clk | input | 200 MHz, four clocks a chip |
 | rst_n | input | Reset, active low, asserted asynchronously |
 | chan0 to chan2 | input | Wanted channel, synchronised and taken at clock 0 of each period |
