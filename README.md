@@ -1,6 +1,6 @@
 # tiscode-correlator
 
-An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset sums to zero over the 32 high and 32 low chips. A StrongARM latch reads the voltage across each capacitor at the end of every 1.28 us period and a synthesised sequencer registers the sign as `data`.
+An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset cancels over the high and low chips. Chip 0 carries the period boundary and is not integrated: the swap goes to one fixed state before the strobe, the latch reads the voltage across each capacitor a whole blank later, the reset shorts both capacitors for 10 ns, and the code returns only for chip 1, so every channel ends a period alike and integrates an even count of swaps. A synthesised sequencer makes the code and the timing and registers the latch's sign as `data`. The op-amp's class-AB output is biased at DC by a floating pair.
 
 ```
  inp --[rtrim]--[blank]--+--[swap X]--+--Cf_a--+--[swap Y]--+-- ota outputs -- cmfb
