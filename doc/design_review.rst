@@ -135,7 +135,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
    * - 23
      - On the extracted core the residual offset spreads three to four times wider than on the schematics, because the op-amp offset leaves charge on the plates' and summing nodes' wiring at every code transition.
      - serious
-     - The plate and summing spines were put in an order that is its own mirror image, which evened the couplings but not the spread; the cure, a compact core with short plate wires, is open (signoff/pending).
+     - The plate and summing spines were put in an order that is its own mirror image, which evened the couplings but not the spread. The shields of row 31 and the period boundary of row 29 then brought the offset row inside its limit at every corner; a compact core with short plate wires remains the cure for the spread that is left.
      - offset bench at tt over four seeds: -0.090 to 0.051 mV on the schematics, 0.148 to 0.571 mV on the extracted core; 0.092 to 0.319 mV with the plates' wiring capacitance removed from the extraction (signoff sim and hand runs of the same decks, commit 6e74b31); the offset row over 20 seeds is in the README
    * - 24
      - The model's window, taken from blanked chips of a steady line with no swap, read 1.038 at tt, and its output of one period with seven interferers came out 1.3 to 1.6% over the extracted core's, enough to move the trim by a code where two codes lie near 16 (tt, codes 7 and 8).
@@ -155,7 +155,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
    * - 27
      - The first period after the clear holds more offset than a period after a full-scale one: 1.160 mV against 1.025 mV at ss_cold over 20 seeds.
      - serious
-     - None yet; the offset bench keeps the period after a full-scale one, and the offset row is open (signoff/pending).
+     - The offset bench keeps the period after a full-scale one, of either sign with the seed, and the gain bench takes no figure from the first period after the clear. With the boundary of row 29 the zero-after-zero record reads the first period about as the second (doc/offset_channels.md, commit 4c01bef).
      - offset bench with the zero-input period first, ss_cold, 20 seeds (signoff sim, commit 48ac242)
    * - 28
      - The class-AB output's pmos gates were held at bo through a pmos pseudo-resistor whose gate sat at vssa. At ss, -40 C bo is 0.47 V, under that device's threshold, and the pseudo-resistor is hundreds of megohms (676 MOhm in a DC run of the device alone), so the output stage's quiescent current was set by history: after the start-up bench's supply ramp the analog part drew 470 uA at ss_cold and 711 uA after the outputs had been forced, against 1.35 mA a side from an operating point.
