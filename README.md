@@ -92,6 +92,8 @@ While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=s
 | `make model-records` | doc/model_records.md, the model's linearity, decision margin, trimmed gain of 1,000 drawn parts and the source design's offset test |
 | `make period-wave` | one period's held output at tt beside the model, for the datasheet's plot |
 | `make datasheet-plots` | doc/datasheet_*.png from the records above |
+| `make offset-record` | doc/offset_channels.md, the offset bench on every channel at tt over seeds 1 to 10, and zero input in both periods on one channel of each chip-63 and chip-0 group |
+| `make period-memory` | doc/period_memory.md, five periods (+1, +1, -1, -1, +1) on channel 0: the share of a period carried into the next from the pairs after the opening period, and the opening period's deficit |
 
 ## Layout
 
