@@ -139,7 +139,8 @@ The source design ran at 2.5 V in 0.25 um at 200 Mcps and dissipated 0.6 mW (its
 | Latch reads across each capacitor | The summing nodes differ by the op-amp offset, so ya - yb carries s vos. Comparing (ya - xa) with (yb - xb) with two input pairs gives the held charge alone |
 | Plate-to-plate reset | Shorting each capacitor empties it in a switch time constant whatever the op-amp does; a reset through the op-amp would need about 70 degrees of phase margin to settle in one clock |
 | 4-bit trim string per side | R Cf spreads by +28% and -25% over the kit's corners, against the +/-2% gain row, and res_high_po drifts about 500 ppm/K |
-| 50 Mcps, 64 chips, 1.28 us periods | The rate that the specification sets, four clocks of 200 MHz a chip; chip 0 carries the period boundary and integrates 2.5 ns less |
+| 50 Mcps, 64 chips, 1.28 us periods | The rate that the specification sets, four clocks of 200 MHz a chip; chip 0 carries the period boundary (the swap into one fixed state, the strobe and a 10 ns reset) and is not integrated |
+| Floating class-AB output | A class-AB control coupled through a capacitor and a pseudo-resistor held its quiescent current only as long as the pseudo-resistor conducted, and at ss, -40 C its gate sat under threshold; the floating pair's stacks set the current at DC |
 
 ## Plots
 
@@ -157,4 +158,4 @@ The held output of the extracted core in the last plot is the raw voltage across
 
 ## Open items
 
-The items listed in signoff/pending are open, each with its best figure: the offset row on the extracted core (1.025 mV at ss_cold and 1.003 mV at ff_hot against 1 mV in R10), the period memory, the op-amp's flip settling at the slow corner, the crossings, the alpha budget, the offset after a negative full-scale period and CI's run time.
+The items listed in signoff/pending are open, each with its best figure: the period memory at tt, the op-amp's flip settling at the slow corner, the crossings, the alpha budget, CI's run time, the output stage's quiescent current over the corners, the output common mode, the analog power, the op-amp's own offset, the offset rejection on channel 0 and the spread of the offset between channels.
