@@ -16,7 +16,6 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
 from tiscode import code, model
-from tiscode.stimulus import BOUNDARY_STATE
 
 CLOCKS = 256
 CLOCK_NS = 5.0
@@ -266,10 +265,8 @@ class Bench:
             elif decided in self.plan.channels:
                 self.strobed[decided] = True
                 wanted = self.plan.channels[decided]
+                # the period sum takes in the swap from chip 63 into the boundary state
                 expected = model.period_output(PARAMETERS, self.line.period_chips(decided), wanted)
-                # chip 63 swaps into the boundary state with the held output on
-                if code.channel_chip(wanted, code.CHIPS - 1) != BOUNDARY_STATE:
-                    expected *= PARAMETERS.alpha
                 if abs(self.integrator.held - expected) > HELD_TOLERANCE:
                     self.fail(f"held output {self.integrator.held * 1e3:.3f} mV at the strobe of period {decided}, "
                               f"the model's period sum is {expected * 1e3:.3f} mV")
