@@ -3,8 +3,8 @@
 The model's parameters come from block runs at the bench's corner, supply and temperature (tiscode/trim.py): the
 resistance of every code, and the characterization of the integrator at code 7, which gives Cf as the integrator sees
 it, the window and alpha, and a run with an offset forced at the op-amp's input (tiscode/offset_leak.py), which
-gives the residual offset that the model adds to its window imbalance. The transistor run carries three periods of channel 0 among seven interferers at 5 mV each,
-the worst pattern for +1, the same again, then every bit inverted. The correlation output is half the difference of
+gives the residual offset that the model adds to its window imbalance. The transistor run carries three periods of
+channel 0 among seven interferers at 5 mV each, the worst pattern for +1, the same again, then every bit inverted. The correlation output is half the difference of
 the last two, which both follow a +1 period, so the held offset and the period memory drop out of it as they do from
 the model's.
 
