@@ -3,11 +3,14 @@
 
 .subckt cmfb outp outn vcm cmc ibp vdda vssa
 
-xbp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 ua diode, wide for tail headroom, l=2 so the tails track it over their vsd range
-xtailsp sensp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 ua per device, vsd 0.2 v left at 1.62 v cold
-xtailrp refp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xtailsp
-xtailsn sensn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xtailsp
-xtailrn refn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xtailsp
+* The tails' vsd runs from 0.2 v at ss cold to 0.9 v at ff hot, and a percent of tail current error moves the
+* output common mode by about 1.4 mv, so the tails and their diode are long. At l=4 their gates charged too
+* slowly from the 10 ua bias after the supply ramp.
+xbp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ua diode, wide for tail headroom, l=3 so the tails track it over their vsd range
+xtailsp sensp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ua per device, vsd 0.2 v left at 1.62 v cold
+xtailrp refp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xtailsp
+xtailsn sensn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xtailsp
+xtailrn refn ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xtailsp
 
 * The output-side devices are pmos, so outputs stuck at vdda cut them off and cmc falls
 * to zero, which releases the fold nodes of the ota whatever its input pair does.
@@ -29,6 +32,6 @@ xcasc cmc vbc cmd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xdump q q vssa vssa sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.125 as=1.125 pd=8.34 ps=8.34 $ matches the gate voltage of xdiode
 
 * cascode bias, as the ota's
-xbcp vbc ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 ua
+xbcp vbc ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 5 ua
 xbcn vbc vbc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to the ota's xbnc
 .ends cmfb
