@@ -617,22 +617,20 @@ proc cmfb {x0 dir outp outn cmc ibp} {
     }
   }
 
-  # bias diode and the four tails interleaved over two rows, a cascode bias unit in each
+  # bias diode and the four tails share one row, interleaved
   lassign [dict get $size cmfb_tail] w l units
   set w [expr {double($w) / $units}]
-  set half [expr {$units / 2}]
-  foreach first [list 0 $half] bias [units_of cmfb_bcp vdda $ibp vbc] {
-    set row [list {vdda vdda vdda}]
-    for {set i $first} {$i < $first + $half} {incr i} {
-      set order [list [list vdda $ibp $ibp] {vdda ibp sensp} {vdda ibp refp} {vdda ibp sensn} {vdda ibp refn}]
-      set shift [expr {$i % 5}]
-      foreach unit [concat [lrange $order $shift end] [lrange $order 0 [expr {$shift - 1}]]] {
-        lappend row [string map [list ibp $ibp] $unit]
-      }
+  set row [list {vdda vdda vdda}]
+  for {set i 0} {$i < $units} {incr i} {
+    set order [list [list vdda $ibp $ibp] {vdda ibp sensp} {vdda ibp refp} {vdda ibp sensn} {vdda ibp refn}]
+    set shift [expr {$i % 5}]
+    foreach unit [concat [lrange $order $shift end] [lrange $order 0 [expr {$shift - 1}]]] {
+      lappend row [string map [list ibp $ibp] $unit]
     }
-    lappend row [lrange $bias 0 2] {vdda vdda vdda}
-    stacked pfet_01v8_lvt $l $x0 $dir $row w $w lines [list $ibp] body vdda
   }
+  foreach unit [units_of cmfb_bcp vdda $ibp vbc] { lappend row [lrange $unit 0 2] }
+  lappend row {vdda vdda vdda}
+  stacked pfet_01v8_lvt $l $x0 $dir $row w $w lines [list $ibp] body vdda
 
   # each pair common-centroid over two rows, every device in a well on its own source
   lassign [dict get $size cmfb_pair] w l units
