@@ -4,8 +4,8 @@
 .subckt cmfb outp outn vcm cmc ibp vdda vssa
 
 * The tails' vsd runs from 0.2 v at ss cold to 0.9 v at ff hot, and a percent of tail current error moves the
-* output common mode by about 1.4 mv, so the tails and their diode are long. At l=4 their gates charged too
-* slowly from the 10 ua bias after the supply ramp.
+* output common mode by about 1.4 mv, so the tails and their diode are long. Keep l at 3 or less, because the
+* 10 ua bias must charge their gates within 300 ns of the supply ramp.
 xbp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ua diode, wide for tail headroom, l=3 so the tails track it over their vsd range
 xtailsp sensp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ua per device, vsd 0.2 v left at 1.62 v cold
 xtailrp refp ibp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xtailsp
