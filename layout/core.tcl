@@ -11,12 +11,12 @@ set size {
   trim_switch   {2 0.15}
   blank_nmos    {4 0.15}
   blank_pmos    {2 0.35}
-  cmfb_tail     {32 2 4}
+  cmfb_tail     {48 3 4}
   cmfb_pair     {12 1 2}
   cmfb_degen    {0.35 8}
   cmfb_diode    {3.88 0.5}
   cmfb_casc     {4 0.5}
-  cmfb_bcp      {16 2 2}
+  cmfb_bcp      {24 3 2}
   cmfb_bcn      {0.42 2}
   ota_tail      {160 2 20}
   ota_ref       {16 2 2}
