@@ -133,3 +133,12 @@ With chip 0 blanked the code integrates 31 chips of one sign and 32 of the other
 
 ## trim: chip 0 blanked moved the codes off 16
 Blanking chip 0 lowered every gain by about 1.3%, and the trim procedure then chose code 1 at ff_hot, where the extracted core gave 16.423 at 27 C and 1.8 V against the row's 16.32, because the model reads 1.6% low there and codes 0 and 1 straddle 16 (signoff run of commit 4c52fbf). Shortening the whole string by 1.1% put the procedure on codes 0, 8 and 15 at ff_hot, tt and ss_cold (15.995, 16.215 and 16.239), but ss_cold's code 15 reads 17.17 at -40 C and 1.98 V with the old string, and 1% more takes it past the 17.28 of gain_pvt. The last piece of the string (tap 1 to tap 0) is now 1.88 um in place of 5.39 um, which raises code 0 alone by about 2% and leaves every other code as it was.
+
+## cmfb: tail current following the supply
+The start-up bench's settled common mode read -10.54 mV at ss_cold and +10.10 mV at ff_hot_high (05b535a). Most of it was the cmfb tails, not the fold sinks: their vsd runs from 0.2 V at ss_cold to 0.9 V at ff_hot, and with l = 2 um their current moved by about 7% each way, at about 1.4 mV of common mode a percent. Tails of l = 4 um held the DC error to 3.5 mV, but their gate area on the 10 uA bias settled too slowly after the supply ramp, and the ramp reading at ss_cold was -20.9 mV. l = 4 um at w = 32 um read -6.7 mV at ss_cold for want of headroom. The tails and their diode are now l = 3 um at w = 48 um in one interleaved row (two rows made the core 20 um taller and cost 0.5 deg of pm_dm at ss_cold), and the error is -5.2 to +6.1 mV over every corner and crossing (27339a5).
+
+## ota: input offset against the phase margin and alpha
+The op-amp's own offset is 15.9 mV at 3 sigma over 20 seeds at tt; the pair alone gives 11.9 mV, the fold sinks 3.2, the fixed sinks 1.5 and the loads 1.0 mV sigma, so 8 mV needs at least 2.2 times the pair's area. A pair of 60/1 um read pm_dm 46.6/46.2/43.3 deg at tt/ss_cold/ff_hot, and the same pair with Cc of 16 x 16 um brought pm_dm back to 58.4 deg or more but alpha fell to 0.99070 to 0.99203. Fold sinks in strong inversion (four 1.75/1 um, cmfb diode 1.94/1 um) read 13.6 mV but pm_cm fell to 48.1 deg at ss_cold_low, because the cmc pole follows the diode's gm. A pair of six 5/1 um with sinks of four 2.5/0.75 um read 12.4 mV, but the tail went into triode at ss_cold and the common mode moved by up to 15.6 mV. These ran on the block extractions in a scratch copy; the pair, sinks and loads are unchanged. About 100 fF more on the summing nodes costs 1.75 deg of pm_dm at ss_cold and 50 fF more on the fold nodes 3.4 deg, which a compact core with lighter plates can give back.
+
+## ota: quiescent current and power against the reset configuration's margin
+Halving the floating pmos pair's current density moved the ss_cold quiescent current from 290 to 291 uA, and even ideal 10 uA stack currents leave ss_cold 28% under tt, because the stack copies sit at their own gate voltage while the outputs sit at 0.6 V and 1.0 to 1.4 V of vsd; at ss_cold the floating pmos carries 4.4 of its 40 uA. An output ratio of 30 in place of 40 gave 1.76 mW at tt and a ratio of 20 gave 1.40 mW, but pm_dm fell by 3.0 and 7.3 deg at ss_cold. A narrower pmos copy saved 80 to 110 uA at up to 2.2 deg of pm_dm. Copies that see the outputs' drain voltage need another control circuit; the sizes are unchanged and both aims stand in signoff/pending.
