@@ -15,6 +15,9 @@ CLOCK0 = 50.0
 SKEW = 0.25
 HELD = "par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)')"
 
+# max step 0.1 ns: the reset switches and the plates have modes far faster than the 1 to 2 ns steps ngspice takes
+# otherwise, the trapezoidal rule keeps them ringing undamped, and the reset's opening freezes that error into the
+# capacitors as a false period memory (0.95% at ss_cold and 1.98 V, against 0.12% at 0.1 and 0.13% at 0.05 ns)
 TESTBENCH = """
 .param vdd={vdd}
 .param ramp=0
@@ -22,7 +25,7 @@ TESTBENCH = """
 .include "{root}/benches/common.spice"
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 .option klu
-.tran 0.5n {stop}n 0 2n
+.tran 0.5n {stop}n 0 0.1n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)
 {measures}
 .end
