@@ -29,3 +29,9 @@ def test_a_missing_period_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(decks, "run", lambda folder, name, text: {"held0": 0.16, "held1": -0.16})
     with pytest.raises(measure.MeasureError):
         decks.held(tmp_path, "own", "", 4)
+
+
+def test_gain_deck_holds_the_step_through_the_reset():
+    text = decks.gain_deck(".temp 27\n", "cells.spice", [1, -1], [7, 7], 1.8, 27)
+    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
+    assert len(tran) == 5 and float(tran[4].rstrip("n")) <= 0.1
