@@ -45,7 +45,8 @@ if $seed % 2 = 0
 end
 
 * steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
-tran 0.5n 2613.4n 0 2n
+* steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
+tran 0.5n 2613.4n 0 0.1n
 
 * held output just before each strobe; a failed measure leaves its vector undefined, so nothing below is printed
 let held = v(xanalog.yb) - v(xanalog.xb) - v(xanalog.ya) + v(xanalog.xa)

@@ -42,7 +42,8 @@ sforcesb vdda xanalog.xcore.sumb force 0 forcing
 
 .option klu
 * steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
-.tran 0.5n 2600n 0 2n
+* steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
+.tran 0.5n 2600n 0 0.1n
 .save v(xanalog.xcore.outp) v(xanalog.xcore.outn) i(vdda)
 .meas tran forced_level max par('(v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2') from=1.55u to=1.6u
 .meas tran ramp_settled when par('abs((v(xanalog.xcore.outp)+v(xanalog.xcore.outn))/2-0.6)')=0.02 cross=last from=0.5u to=1.5u
