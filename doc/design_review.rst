@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, and a review of the drawn core cases 28 to 31. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, and the benches' time step case 32. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -166,14 +166,19 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - The offset row ran one channel, 7, and the residual depended on the code's chips at the period boundary: chip 0's state was loaded inside the reset, so channels whose chip 63 and chip 0 differ integrated an odd count of swaps (1.78 to 1.90 mV on channels 1, 3 and 6 at tt over ten seeds, against 0.83 to 1.21 mV on the others), and what remained followed the swap state in which the strobe and the reset fell.
      - serious
      - The swap goes to the low state with the blank half a clock before clock 0, the strobe rises a whole blank later, the reset shorts the capacitors for 10 ns from clock 1, and the code leaves the boundary state only for chip 1, at chip 1's own blank. Every channel strobes and resets in one swap state and integrates an even count of swaps; chip 0 is blanked whole, which leaves 15/945 of the op-amp offset with chip 0's sign. The offset bench alternates the sign of its full-scale period with the seed and runs the worst channel.
-     - every-channel offset record at tt over seeds 1 to 10 on the new boundary at commit 4c01bef, before the layout repair of row 31 (doc/offset_channels.md); the offset row in CI on the chosen channel, 20 seeds at each corner (README); the sequencer's benches and flow rows on the new timing
+     - every-channel offset record at tt over seeds 1 to 10 (``make offset-record``, doc/offset_channels.md) at commit 05b535a, with the layout repair of row 31: 0.479 to 0.735 mV, means +0.150 to +0.186 mV on every channel, sigma 0.098 to 0.188 mV (1.228 to 1.334 and 0.783 to 0.921 mV at commit 4c01bef, before that repair); the offset row in CI on channel 6, the worst, 20 seeds at each corner (README); the sequencer's benches and flow rows on the new timing
    * - 30
      - The output common mode sat 22 to 25 mV under vcm at ff, 85 C, 1.62 V on the extracted core, because the common-mode loop had little DC gain, so the start-up row's 20 mV band was never re-entered there.
      - moderate
-     - The cmfb diode is cascoded to the fold-node voltage by its own cascode bias, so its drain follows the fold sinks', and its degeneration fell from 20 to 8 kOhm. The sinks are drawn as fingers in the diode's model width bin.
-     - start-up bench on the extracted core at commit 1cb7a85, cm_error_mv: tt +0.87, ss_cold -10.54, ff_hot +9.24, ff_hot_low +3.88, ss_cold_low -9.67, ff_hot_high +10.10, ss_hot_high +0.60 mV; ss_cold and ff_hot_high stay just outside 10 mV and are listed in signoff/pending
+     - The cmfb diode is cascoded to the fold-node voltage by its own cascode bias, so its drain follows the fold sinks', and its degeneration fell from 20 to 8 kOhm. The sinks are drawn as fingers in the diode's model width bin. The cmfb tails and their diode are l = 3 um, because with l = 2 um their current followed their vsd (0.2 V at ss_cold to 0.9 V at ff_hot) by about 7% each way.
+     - start-up bench on the extracted core, cm_error_mv at commit 1cb7a85: tt +0.87, ss_cold -10.54, ff_hot +9.24, ff_hot_low +3.88, ss_cold_low -9.67, ff_hot_high +10.10, ss_hot_high +0.60 mV; at commit 27339a5 (signoff sim at each corner and crossing): +1.31, -5.20, +5.56, +2.81, -4.77, +6.10, +2.15 mV, with pm_cm 63.2 deg or more
    * - 31
      - Each X plate coupled to the two summing nodes unequally (xa-suma 4.7 fF against xa-sumb 15.2 fF, xb-sumb 4.5 fF against xb-suma 17.1 fF), so each swap turned the op-amp offset into charge: 10 mV forced in series with the op-amp's input moved the residual of channel 7 by 0.048 mV per mV on the extracted core at tt, against 0.0077 on the schematics.
      - serious
      - Grounded shields between the plate spines and the summing spines, and the swap rows' tracks in opposite orders in the nmos and pmos rows, so that each plate runs beside each summing node alike. ``make merged`` prints the couplings (tiscode/couplings.py).
      - extraction at commit d372368: xa 3.51 / 3.19 fF, xb 2.89 / 3.07 fF to suma / sumb; the same forced run 0.0044 mV per mV (signoff sim of a copy of the offset deck); the model bench's forced-offset run prints offset_slope and offset_rejection at every corner in CI (README)
+   * - 32
+     - The benches let ngspice take steps of up to 2 ns, and the trapezoidal rule kept the reset switches' and plates' fast modes ringing from step to step; the reset's opening froze that ringing into Cf, which read as period memory (+0.453% at ss_cold in the five-period record, 0.92% in the gain bench at ss_cold, -40 C, 1.98 V) and moved alpha and the held offset.
+     - serious
+     - Every transient bench that integrates holds its step to 0.1 ns; 0.05 ns gives the same figures. The gear method, a damped trapezoidal rule and fine steps only around the control edges were tried and missed the converged figures.
+     - five-period record and gain bench decks at 2, 0.25, 0.1 and 0.05 ns (signoff sim, commit 0913d7b and copies): +0.951%, -0.123%, +0.118% and +0.130% at ss_cold, -40 C, 1.98 V; alpha at ss_cold 0.99742 at 2 ns and 0.99687 at 0.1 ns (signoff sim); ``make period-memory`` at every corner and crossing (doc/period_memory.md)

@@ -142,3 +142,9 @@ The op-amp's own offset is 15.9 mV at 3 sigma over 20 seeds at tt; the pair alon
 
 ## ota: quiescent current and power against the reset configuration's margin
 Halving the floating pmos pair's current density moved the ss_cold quiescent current from 290 to 291 uA, and even ideal 10 uA stack currents leave ss_cold 28% under tt, because the stack copies sit at their own gate voltage while the outputs sit at 0.6 V and 1.0 to 1.4 V of vsd; at ss_cold the floating pmos carries 4.4 of its 40 uA. An output ratio of 30 in place of 40 gave 1.76 mW at tt and a ratio of 20 gave 1.40 mW, but pm_dm fell by 3.0 and 7.3 deg at ss_cold. A narrower pmos copy saved 80 to 110 uA at up to 2.2 deg of pm_dm. Copies that see the outputs' drain voltage need another control circuit; the sizes are unchanged and both aims stand in signoff/pending.
+
+## benches: period memory from the simulator's time step
+The benches let ngspice take steps of up to 2 ns, and inside the reset it took 1.0 to 1.6 ns, against time constants of tens of picoseconds in the reset switches and plates. The trapezoidal rule keeps such modes flipping sign from step to step without decay, and the reset's opening froze whatever value they had into Cf. The five-period record read +0.453% at ss_cold and -0.287% at ff_hot_high (05b535a), and the gain bench 0.92% at ss_cold, -40 C, 1.98 V; with steps of 0.1 ns the same decks read -0.016% and +0.118%, and 0.05 ns gave +0.130%. The earlier readings of a latch part that survived the reset, and of the 10 ns reset removing the ss_cold part, were this error. Steps of 0.25 ns, the gear method (-0.130% at 2 ns, -0.197% at 0.25 ns), a damped trapezoidal rule (xmu 0.4: -0.252% in the gain bench at ss_cold, -40 C, 1.98 V) and 0.1 ns steps only around each control edge (1.146% there) all missed the converged figure. Every transient bench that integrates now holds its step to 0.1 ns, which also moved alpha at ss_cold from 0.99742 to 0.99687 and the gain at ss_cold, -40 C, 1.98 V from 17.170 to 16.995, and roughly doubles the benches' run time.
+
+## sequencer: strobe ahead of the reset
+With the step at 0.1 ns the remaining memory, about 0.12% at ss_cold, -40 C, 1.98 V, scales with the held signal and goes with the strobe held low, so it comes from the latch. The strobe falling 2.5 ns before a shorter reset (7.5 to 15 ns) read -0.68%, because the latch's precharge kick lands on Cf with less reset left to remove it, and a fall 1 ns before the reset read -0.13% and needs an edge the 5 ns clock does not have. The strobe still falls with the reset's rise.
