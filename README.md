@@ -101,18 +101,18 @@ While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=s
 
 The integrator core is drawn in Magic by one script, layout/core.tcl, which places the kit's devices and draws every wire. `make layout` writes each block (ota, cmfb, swap, reset_switch, rtrim and the capacitor array) as its own cell and then the core into build/layout/. The op-amp input pair is laid out A B B A with dummies, each cmfb pair is common-centroid over two rows with dummies, Cf_a and Cf_b are eight 10 x 10 um MIM units in the pattern A B B A / B A A B with their top plates on the X side, the two strings sit side by side at the same height, and the X and Y swap networks are mirrored about the central channel. The spines of the plates and summing nodes run in an order that is its own mirror image under the exchange of the two halves (xa, shield, sumb, suma, shield, xb on one side, ya outn outp yb on the other), so each plate couples to the other half's signals as its twin does. A swap moves each X plate from one summing node to the other, which differ by the op-amp offset, so any difference between a plate's couplings to suma and sumb turns that offset into charge at every swap. Grounded metal3 shields therefore run between the X plate spines and the summing spines, tied to vssa wherever a vssa feed passes under them, and the swap rows carry a and b on their outer tracks with p and n between them in opposite orders in the nmos and pmos rows. Every size is one line in the table at the top of the script.
 
-`make merged` prints the core-level wiring of the extraction (tiscode/couplings.py) into build/merged/couplings.txt, and writes the loop bench's core wiring lines into build/merged/loop_wiring.spice. The extraction of the layout at commit 48869e9 gives (fF):
+`make merged` prints the core-level wiring of the extraction (tiscode/couplings.py) into build/merged/couplings.txt, and writes the loop bench's core wiring lines into build/merged/loop_wiring.spice. The extraction of the layout at commit 27339a5, whose core is 241.6 x 461.9 um (111,592 um2), gives (fF):
 
 | Net or pair | a side | b side |
 |---|---|---|
 | xa / xb to suma | 3.51 | 2.89 |
 | xa / xb to sumb | 3.19 | 3.07 |
-| xa / xb total | 100.4 | 106.6 |
-| ya / yb total | 121.0 | 117.7 |
-| suma / sumb total | 81.4 | 92.5 |
-| outp / outn total | 152.4 | 148.8 |
+| xa / xb total | 101.0 | 107.2 |
+| ya / yb total | 121.6 | 118.3 |
+| suma / sumb total | 82.2 | 93.3 |
+| outp / outn total | 153.1 | 149.5 |
 
-Before the shields (commit 5924a1e) xa coupled to suma and sumb by 4.71 and 15.20 fF and xb by 17.14 and 4.46 fF.
+Before the shields (commit 5924a1e) xa coupled to suma and sumb by 4.71 and 15.20 fF and xb by 17.14 and 4.46 fF. The longer cmfb tails of commit f76f74b widened the core from 99,406 um2.
 
 ![core layout](doc/core_layout.png)
 
