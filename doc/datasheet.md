@@ -90,6 +90,14 @@ Every row of the specification, with its worst figure at each corner from the cl
 
 The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model row compares the model's output of one period, channel 0 among seven interferers at 5 mV, with the extracted core's at code 7.
 
+| Figure | Value | Run |
+|---|---|---|
+| Period memory, share of a period's held output carried into the next | at most 0.116% in size at every corner and crossing (ff_hot_high) | `make period-memory`, doc/period_memory.md, commit 046cdf0 |
+| Output common mode after the supply ramp, from vcm | -5.20 to +6.10 mV over every corner and crossing | start-up bench (signoff sim) at commit 27339a5 |
+| Offset on every channel at tt, abs(mean) + 3 sigma over ten seeds | 0.479 to 0.735 mV (channel 6 the worst) | `make offset-record`, doc/offset_channels.md, commit 05b535a |
+
+Every transient bench holds ngspice's time step to 0.1 ns. With 2 ns steps the trapezoidal rule left the reset and swap switches ringing, which read as up to 0.95% of period memory and moved alpha at ss_cold from 0.99687 to 0.99742.
+
 ## Trim procedure
 
 The gain of a part is set by R Cf, which the process spreads by +28% and -25% between the slow and fast corners. Each part is trimmed once on the test floor:
@@ -158,4 +166,4 @@ The held output of the extracted core in the last plot is the raw voltage across
 
 ## Open items
 
-The items listed in signoff/pending are open, each with its best figure: the period memory at tt, the op-amp's flip settling at the slow corner, the crossings, the alpha budget, CI's run time, the output stage's quiescent current over the corners, the output common mode, the analog power, the op-amp's own offset, the offset rejection on channel 0 and the spread of the offset between channels.
+The items listed in signoff/pending are open, each with its best figure: the op-amp's flip settling at the slow corner, the crossings (alpha at ff_hot_high, pm_dm at the low-supply crossings, the offset and gain_pvt at ff_hot_high), the alpha budget, CI's run time, the output stage's quiescent current over the corners, the analog power, the op-amp's own offset, the offset rejection on channel 0 and the spread of the offset between channels.
