@@ -27,8 +27,8 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
 | ff_hot_high | loop | ugf=6.9589e+07..1.6106e+08, phase=-107.23..-86.953, pm_cm_deg=80.308..82.337, pm_dm_deg=72.767..93.047 | pm_dm, met on the schematic: 72.7667 deg (at least 55) at ff_hot_high; 6 values from 72.767 to 93.047<br>pm_cm, met on the schematic: 80.30789 deg (at least 55) at ff_hot_high; 6 values from 80.308 to 82.337 | 05b535a |
 | ff_hot_high | startup | forced_level=1.8605, ramp_settled=1.324e-06, forced_settled=1.6478e-06, first_period_cm_mv=8.0213, cm_ramp_mv=10.102, cm_forced_mv=9.417, cm_error_mv=10.102, supply_ua=1365.3, supply_forced_ua=1366.9, settle_ns=323.96 | startup, met on the schematic: 323.957 ns (at most 1280) at ff_hot_high | 05b535a |
 | ff_hot_high | latch | none | latch_offset, met on the schematic: 10.64799 mV (at least -15, at most 15) at ff_hot_high, 3sigma of 20 samples; 2 values from -10.248 to 10.648 | 05b535a |
-| ff_hot_high | offset | none | offset, missed on the schematic: 1.08163 mV (at least -1, at most 1) at ff_hot_high, 3sigma of 3 samples; 2 values from -1.0726 to 1.0816, 2 outside<br>run failed, exit 1 | 05b535a |
-| ff_hot_high | gain | none | gain_27c, missed on the schematic: 14.669 (at least 15.68, at most 16.32) at ff_hot_high temp=85.0 vdd=1.98<br>gain_pvt, missed on the schematic: 14.669 (at least 14.72, at most 17.28) at ff_hot_high temp=85.0 vdd=1.98<br>gain_untrimmed, not measured: 1 of 1 runs gave no value: at ff_hot_high temp=85.0 vdd=1.98, no line 'gain_untrimmed = number' was printed (only: trim_code, gain_model, gain, held_offset_mv, period_memory_pct); see build/signoff/crossings.sim.gain/spec/gain/ff_hot_high_temp_85.0_vdd_1.98/command.log<br>run failed, exit 1 | 05b535a |
+| ff_hot_high | offset | none | offset, met on the schematic: 0.5114196 mV (at least -1, at most 1) at ff_hot_high, 3sigma of 3 samples; 2 values from 0.10539 to 0.51142 | 9902832 |
+| ff_hot_high | gain | none | gain_27c, missed on the schematic: 14.607 (at least 15.68, at most 16.32) at ff_hot_high temp=85.0 vdd=1.98<br>gain_pvt, missed on the schematic: 14.607 (at least 14.72, at most 17.28) at ff_hot_high temp=85.0 vdd=1.98<br>gain_untrimmed, not measured: 1 of 1 runs gave no value: at ff_hot_high temp=85.0 vdd=1.98, no line 'gain_untrimmed = number' was printed (only: trim_code, gain_model, gain, held_offset_mv, period_memory_pct); see build/signoff/crossings.sim.gain/spec/gain/ff_hot_high_temp_85.0_vdd_1.98/command.log<br>run failed, exit 1 | 9902832 |
 | ss_hot_high | alpha | positive_before=0.11768, positive_after=0.10381, negative_before=-0.117, negative_after=-0.09833, alpha=0.99535 | alpha, met on the schematic: 0.995347 (at least 0.995) at ss_hot_high | bc48a49 |
 | ss_hot_high | loop | ugf=7.6086e+07..1.2464e+08, phase=-119.66..-99.122, pm_cm_deg=79.052..80.878, pm_dm_deg=60.344..80.309 | pm_dm, met on the schematic: 60.3439 deg (at least 55) at ss_hot_high; 6 values from 60.344 to 80.309<br>pm_cm, met on the schematic: 79.0517 deg (at least 55) at ss_hot_high; 6 values from 79.052 to 80.878 | 05b535a |
 | ss_hot_high | startup | forced_level=1.5514, ramp_settled=1.3047e-06, forced_settled=1.6493e-06, first_period_cm_mv=0.11416, cm_ramp_mv=0.59745, cm_forced_mv=-0.019108, cm_error_mv=0.59745, supply_ua=1079.2, supply_forced_ua=1080.5, settle_ns=304.71 | startup, met on the schematic: 304.713 ns (at most 1280) at ss_hot_high | 05b535a |
