@@ -166,4 +166,4 @@ The held output of the extracted core in the last plot is the raw voltage across
 
 ## Open items
 
-The items listed in signoff/pending are open, each with its best figure: the op-amp's flip settling at the slow corner, the crossings (alpha at ff_hot_high, pm_dm at the low-supply crossings, the offset and gain_pvt at ff_hot_high), the alpha budget, CI's run time, the output stage's quiescent current over the corners, the analog power, the op-amp's own offset, the offset rejection on channel 0 and the spread of the offset between channels.
+The items listed in signoff/pending are open, each with its best figure: the op-amp's flip settling at the slow corner, the crossings (alpha at ff_hot_high, pm_dm at the low-supply crossings, gain_pvt at ff_hot_high), the alpha budget, CI's run time, the output stage's quiescent current over the corners, the analog power, the op-amp's own offset, the offset rejection on channel 0 and the spread of the offset between channels.
