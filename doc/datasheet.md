@@ -95,6 +95,8 @@ The extracted core is the integrator core (strings, swaps, capacitors, reset swi
 | Period memory, share of a period's held output carried into the next | at most 0.116% in size at every corner and crossing (ff_hot_high) | `make period-memory`, doc/period_memory.md, commit 046cdf0 |
 | Output common mode after the supply ramp, from vcm | -5.20 to +6.10 mV over every corner and crossing | start-up bench (signoff sim) at commit 27339a5 |
 | Offset on every channel at tt, abs(mean) + 3 sigma over ten seeds | 0.479 to 0.735 mV (channel 6 the worst) | `make offset-record`, doc/offset_channels.md, commit 05b535a |
+| Analog supply current at tt after the supply ramp | 1187 uA (2.14 mW), 862 uA at ss_cold, 1361 uA at ff_hot | start-up bench (signoff sim) at commit 27339a5 |
+| Supply power at tt by block, op-amp in the reset configuration | ota 1.98 mW (1.102 mA), cmfb 0.10 mW (0.056 mA), bias 0.02 mW (the 10 uA reference) | operating point of the schematics with a supply each, hand run at commit 4eff512 |
 
 Every transient bench holds ngspice's time step to 0.1 ns. With 2 ns steps the trapezoidal rule left the reset and swap switches ringing, which read as up to 0.95% of period memory and moved alpha at ss_cold from 0.99687 to 0.99742.
 
