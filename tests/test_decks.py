@@ -35,3 +35,11 @@ def test_gain_deck_holds_the_step_through_the_reset():
     text = decks.gain_deck(".temp 27\n", "cells.spice", [1, -1], [7, 7], 1.8, 27)
     tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
     assert len(tran) == 5 and float(tran[4].rstrip("n")) <= 0.1
+
+
+@pytest.mark.parametrize("bench", ["alpha", "alpha_blanked", "decode", "offset", "startup"])
+def test_integrating_benches_hold_the_step(bench):
+    text = (decks.ROOT / "benches" / f"{bench}.sp").read_text()
+    tran = [line.split() for line in text.splitlines() if line.lstrip(".").startswith("tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 5
+    assert float(tran[0][4].rstrip("n")) <= 0.1
