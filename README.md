@@ -46,6 +46,7 @@ The rows of the specification from the clean-clone CI run R13, the worst figure 
 
 | Run | What was run | Commit |
 |---|---|---|
+| R14 | The same `.ci/run` after the decode bench's time-out was raised to 60 minutes: core and correlator SIGNOFF PASS, every planted fault caught, pytest 247 passed, exit 0 after 2777 s on 8 cores; the table of rows is identical to R13 | 4eff512 |
 | R13 | `.ci/run` in a clean clone beside ../shared with an empty HOME, after the longer cmfb tails and the 0.1 ns time step: the build, the sequencer's timing testbench (30 passed), pytest (247 passed), and `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/correlator.toml (SIGNOFF PASS, spec 17 of 17, the model, Miller and channel-shift faults caught) side by side; exit 0 after 2714 s on 8 cores | 9902832 |
 | R12c | The same `.ci/run` at the commit after the logic bench's fix: exit 0 after 3825 s; its log and figures were not kept | 05b535a |
 | R12 | `.ci/run` in a clean clone beside ../shared with an empty HOME, after the shields, the new period boundary, the DC-biased class-AB output and the short last trim step: the build, the sequencer's timing testbench (30 passed), pytest (246 passed), and `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/correlator.toml (SIGNOFF FAIL on logic_bench alone, 39 failures, so the channel-shift fault could not be judged; the model and Miller faults were caught) side by side; exit 2 after 3475 s on 8 cores | f7e6bbd |
