@@ -28,7 +28,6 @@ vtrim3 trim3 0 0
 xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in reset_in strobe_in clear_in decision correlator_analog
 
 .option klu
-* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
 * steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
 .tran 0.5n 2290n 0 0.1n
 .save v(xanalog.xa) v(xanalog.ya) v(xanalog.xb) v(xanalog.yb)

@@ -45,7 +45,6 @@ xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_l blank_l r
 .option klu
 .control
 save data valid
-* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
 * steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
 tran 0.5n 5251n 0 0.1n
 wrdata decode_waves.txt v(data) v(valid)

@@ -44,7 +44,6 @@ if $seed % 2 = 0
   reset
 end
 
-* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
 * steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
 tran 0.5n 2613.4n 0 0.1n
 

@@ -41,7 +41,6 @@ sforcesa vdda xanalog.xcore.suma force 0 forcing
 sforcesb vdda xanalog.xcore.sumb force 0 forcing
 
 .option klu
-* steps of at most 2 ns, a thirtieth of R Cf; the error control sets them shorter at every edge
 * steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
 .tran 0.5n 2600n 0 0.1n
 .save v(xanalog.xcore.outp) v(xanalog.xcore.outn) i(vdda)
