@@ -31,15 +31,18 @@ def test_a_missing_period_fails(monkeypatch, tmp_path):
         decks.held(tmp_path, "own", "", 4)
 
 
+def max_step_ns(text):
+    """The maximum step of the deck's one transient line, which must give all four values."""
+    tran = [line.split() for line in text.splitlines() if line.lstrip(".").startswith("tran ")]
+    assert len(tran) == 1 and len(tran[0]) == 5
+    return float(tran[0][4].rstrip("n"))
+
+
 def test_gain_deck_holds_the_step_through_the_reset():
     text = decks.gain_deck(".temp 27\n", "cells.spice", [1, -1], [7, 7], 1.8, 27)
-    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
-    assert len(tran) == 5 and float(tran[4].rstrip("n")) <= 0.1
+    assert max_step_ns(text) <= 0.1
 
 
 @pytest.mark.parametrize("bench", ["alpha", "alpha_blanked", "decode", "offset", "startup"])
 def test_integrating_benches_hold_the_step(bench):
-    text = (decks.ROOT / "benches" / f"{bench}.sp").read_text()
-    tran = [line.split() for line in text.splitlines() if line.lstrip(".").startswith("tran ")]
-    assert len(tran) == 1 and len(tran[0]) == 5
-    assert float(tran[0][4].rstrip("n")) <= 0.1
+    assert max_step_ns((decks.ROOT / "benches" / f"{bench}.sp").read_text()) <= 0.1
