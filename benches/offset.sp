@@ -1,7 +1,6 @@
 offset: residual input-referred offset, a zero-input period after a full-scale period of either sign
 * channel 6 with the trim at code 7. The every-channel record (make offset-record) at tt over seeds 1 to 10 read
-* channel 6 worst, and on the shielded core with the DC-biased op-amp channel 6 still read worst of channels 0, 6
-* and 7 over the same seeds.
+* channel 6 highest with the 2 ns time step; with the 0.1 ns step channel 0 reads higher, so channel 6 is not the worst.
 * Periods: full scale at 10 mV, +1 on odd seeds and -1 on even ones, then zero. The zero-input period holds what
 * the strobe, the latch's kickback and the reset after a full-scale output of either sign leave behind. The gain is
 * the difference of the two periods over the chip amplitude, so the held offset drops out of it.

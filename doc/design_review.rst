@@ -166,7 +166,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - The offset row ran one channel, 7, and the residual depended on the code's chips at the period boundary: chip 0's state was loaded inside the reset, so channels whose chip 63 and chip 0 differ integrated an odd count of swaps (1.78 to 1.90 mV on channels 1, 3 and 6 at tt over ten seeds, against 0.83 to 1.21 mV on the others), and what remained followed the swap state in which the strobe and the reset fell.
      - serious
      - The swap goes to the low state with the blank half a clock before clock 0, the strobe rises a whole blank later, the reset shorts the capacitors for 10 ns from clock 1, and the code leaves the boundary state only for chip 1, at chip 1's own blank. Every channel strobes and resets in one swap state and integrates an even count of swaps; chip 0 is blanked whole, which leaves 15/945 of the op-amp offset with chip 0's sign. The offset bench alternates the sign of its full-scale period with the seed and runs the worst channel.
-     - every-channel offset record at tt over seeds 1 to 10 (``make offset-record``, doc/offset_channels.md) at commit 05b535a, with the layout repair of row 31: 0.479 to 0.735 mV, means +0.150 to +0.186 mV on every channel, sigma 0.098 to 0.188 mV (1.228 to 1.334 and 0.783 to 0.921 mV at commit 4c01bef, before that repair); the offset row in CI on channel 6, the worst, 20 seeds at each corner (README); the sequencer's benches and flow rows on the new timing
+     - every-channel offset record at tt over seeds 1 to 10 (``make offset-record``, doc/offset_channels.md) at commit 05b535a, with the layout repair of row 31: 0.479 to 0.735 mV, means +0.150 to +0.186 mV on every channel, sigma 0.098 to 0.188 mV (1.228 to 1.334 and 0.783 to 0.921 mV at commit 4c01bef, before that repair); the offset row in CI on channel 6, highest in that record at the 2 ns step (channel 0 reads higher at 0.1 ns), 20 seeds at each corner (README); the sequencer's benches and flow rows on the new timing
    * - 30
      - The output common mode sat 22 to 25 mV under vcm at ff, 85 C, 1.62 V on the extracted core, because the common-mode loop had little DC gain, so the start-up row's 20 mV band was never re-entered there.
      - moderate

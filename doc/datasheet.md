@@ -10,7 +10,7 @@ The technique is that of the source design, Shimizu et al., "Low power analog ma
 
 ### Code and channels
 
-The code is the m-sequence a[n+6] = a[n] xor a[n+5] started from six ones, with one low chip appended, so chip 0 is the most significant bit of 0xFD59BB49C5E51840. Channel k (0 to 7) sends chip n of a period as code[(n + 8k) mod 64] times its data bit. Over full chips the correlation of two channels of this set is 0, 4 or 8 of 64, so seven equal interferers take at most 16/64 of the wanted output. Transmitters are chip- and period-synchronous with the receiver's clock; code acquisition is outside this IP.
+The code is the m-sequence a[n+6] = a[n] xor a[n+5] started from six ones, with one low chip appended, so chip 0 is the most significant bit of 0xFD59BB49C5E51840. Channel k (0 to 7) sends chip n of a period as code[(n + 8k) mod 64] times its data bit. Chip 0 is not integrated, and over the 63 integrated chips the magnitudes of a channel's correlations with the seven others sum to 19 or 21 of 63, so seven equal interferers take at most 21/63 of the wanted output, on channels 1, 2, 4 and 7 (tiscode/code.py). Transmitters are chip- and period-synchronous with the receiver's clock; code acquisition is outside this IP.
 
 ### Integration
 
@@ -22,7 +22,7 @@ A swap makes the class-AB outputs flip, and the summing nodes move while the loo
 
 Half a clock before clock 0 the blank rises and the swap goes to the boundary state (crossed, as for a low chip) whatever chip 63 was, so every channel strobes and resets in the same state. A whole blank later, at the falling edge in clock 0, the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge of clock 1 the strobe falls and the reset shorts each capacitor plate to plate for two clocks. The code leaves the boundary state for chip 1 at chip 1's own blank, with the capacitors empty and the strings still blanked, so every channel integrates an even count of swaps between the reset and the next strobe. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
 
-Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. The swap state at the strobe also differs from chip 63's on channels whose chip 63 is high: their held output has had 5 ns to settle after that swap and reads about 4% under its value before it, which moves the latch's signal but not the offset figure.
+Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. The swap state at the strobe also differs from chip 63's on channels whose chip 63 is high (channels 1 to 6). On those channels the op-amp outputs flip at that swap and have not settled when the latch reads, so the held output reads lower at the strobe than before the swap and the gain rows fail there. The gain rows are met on channel 0, the channel that the gain bench runs. The offset figure is not moved, because the latch reads across the capacitors.
 
 While rst_n is low, the latch is cleared and both blank switches of each string hold the summing nodes at vcm.
 
@@ -92,9 +92,9 @@ The extracted core is the integrator core (strings, swaps, capacitors, reset swi
 
 | Figure | Value | Run |
 |---|---|---|
-| Period memory, share of a period's held output carried into the next | at most 0.116% in size at every corner and crossing (ff_hot_high) | `make period-memory`, doc/period_memory.md, commit 046cdf0 |
+| Period memory, share of a period's held output carried into the next, at 10 mV chips and trim code 7 | at most 0.116% in size at every corner and crossing (ff_hot_high); the share is larger at the line's full scale of 40 mV | `make period-memory`, doc/period_memory.md, commit 046cdf0 |
 | Output common mode after the supply ramp, from vcm | -5.20 to +6.10 mV over every corner and crossing | start-up bench (signoff sim) at commit 27339a5 |
-| Offset on every channel at tt, abs(mean) + 3 sigma over ten seeds | 0.479 to 0.735 mV (channel 6 the worst) | `make offset-record`, doc/offset_channels.md, commit 05b535a |
+| Offset on every channel at tt, abs(mean) + 3 sigma over ten seeds, with the 2 ns time step | 0.479 to 0.735 mV (channel 6 highest); with the 0.1 ns step channel 0 reads higher than channel 6 | `make offset-record`, doc/offset_channels.md, commit 05b535a |
 | Analog supply current at tt after the supply ramp | 1187 uA (2.14 mW), 862 uA at ss_cold, 1361 uA at ff_hot | start-up bench (signoff sim) at commit 27339a5 |
 | Supply power at tt by block, op-amp in the reset configuration | ota 1.98 mW (1.102 mA), cmfb 0.10 mW (0.056 mA), bias 0.02 mW (the 10 uA reference) | operating point of the schematics with a supply each, hand run at commit 4eff512 |
 

@@ -129,7 +129,7 @@ Chip 0's code was loaded inside the reset, so channels whose chip 63 and chip 0 
 The first fixed boundary strobed 2.5 ns after the swap into the low state (commit 87b88af). On channels whose chip 63 is high the held reading dips to 59% of its value about 0.7 ns after that swap, and the latch read it at about 69% (gain 10.65 against 15.4 on channel 3 at tt). The strobe now rises a whole blank after the swap, the reset runs 10 ns from clock 1, and chip 0 is blanked whole; the reading at the strobe on those channels is 4.3% under its value before the swap.
 
 ## offset: chip 0 blanked leaves 1.6% of the op-amp offset
-With chip 0 blanked the code integrates 31 chips of one sign and 32 of the other, and the op-amp offset leaves 15/945 of itself with the sign of chip 0's code (0.30 mV at 3 sigma of a 19 mV offset), against 2.5/957.5 before. On the layout with unequal plate couplings this added to the leak on channels whose chip 0 is low and subtracted on the others, and the every-channel record at tt read 1.23 to 1.33 mV against 0.78 to 0.92 mV (commit 4c01bef). Blanking chips 1, 53 and 58 as well would balance every channel, at 45 ns of the period and about 4.8% of gain, which the trim string cannot absorb. On the shielded core the worst channel reads well inside the row (README).
+With chip 0 blanked the code integrates 31 chips of one sign and 32 of the other, and the op-amp offset leaves 15/945 of itself with the sign of chip 0's code (0.30 mV at 3 sigma of a 19 mV offset), against 2.5/957.5 before. On the layout with unequal plate couplings this added to the leak on channels whose chip 0 is low and subtracted on the others, and the every-channel record at tt read 1.23 to 1.33 mV against 0.78 to 0.92 mV (commit 4c01bef). Blanking chips 1, 53 and 58 as well would balance every channel, at 45 ns of the period and about 4.8% of gain, which the trim string cannot absorb. On the shielded core channel 6, the offset row's channel, reads well inside the row (README).
 
 ## trim: chip 0 blanked moved the codes off 16
 Blanking chip 0 lowered every gain by about 1.3%, and the trim procedure then chose code 1 at ff_hot, where the extracted core gave 16.423 at 27 C and 1.8 V against the row's 16.32, because the model reads 1.6% low there and codes 0 and 1 straddle 16 (signoff run of commit 4c52fbf). Shortening the whole string by 1.1% put the procedure on codes 0, 8 and 15 at ff_hot, tt and ss_cold (15.995, 16.215 and 16.239), but ss_cold's code 15 reads 17.17 at -40 C and 1.98 V with the old string, and 1% more takes it past the 17.28 of gain_pvt. The last piece of the string (tap 1 to tap 0) is now 1.88 um in place of 5.39 um, which raises code 0 alone by about 2% and leaves every other code as it was.
