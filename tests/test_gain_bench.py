@@ -139,3 +139,35 @@ def test_search_pairs_follow_a_like_sign_period():
     assert trims == [6, 6, 6, 7, 7, 8, 8]
     for pair in (0, 1, 2):
         assert data[2 * pair] == data[2 * pair + 1]
+
+
+def test_main_runs_the_worst_channel_unless_the_corner_names_one(monkeypatch, capsys, tmp_path):
+    gains = {code: 12 * 1.03 ** code for code in range(16)}
+    fake_runs(monkeypatch, [gains[code] for code in range(16)], gains, 0.0, 0.0)
+    titles = []
+    held = decks.held
+    monkeypatch.setattr(decks, "held", lambda folder, name, text, count: titles.append(text.splitlines()[0]) or held(folder, name, text, count))
+    environment(monkeypatch, tmp_path, 27)
+    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
+    assert gain_bench.main([]) == 0
+    assert measure.read_values(capsys.readouterr().out)["channel"] == gain_bench.WORST_CHANNEL
+    assert titles[-1].startswith(f"* channel {gain_bench.WORST_CHANNEL} ")
+    monkeypatch.setenv("SIGNOFF_CHANNEL", "5")
+    assert gain_bench.main([]) == 0
+    assert measure.read_values(capsys.readouterr().out)["channel"] == 5
+    assert titles[-1].startswith("* channel 5 ")
+
+
+@pytest.mark.parametrize("channel", ["8", "-1", "one"])
+def test_main_refuses_a_channel_outside_the_set(monkeypatch, tmp_path, channel):
+    environment(monkeypatch, tmp_path, 27)
+    monkeypatch.setenv("SIGNOFF_CHANNEL", channel)
+    with pytest.raises((measure.MeasureError, ValueError)):
+        gain_bench.main([])
+
+
+def test_gain_deck_puts_the_data_on_the_wanted_channel_alone():
+    text = decks.gain_deck(".temp 27\n", "cells.spice", [1, -1], [7, 7], 1.8, 27, wanted=3)
+    periods = [[bit if channel == 3 else 0 for channel in range(8)] for bit in (1, -1)]
+    assert text == decks.periods_deck(".temp 27\n", "cells.spice", periods, [7, 7], 1.8, 27, 3)
+    assert text != decks.gain_deck(".temp 27\n", "cells.spice", [1, -1], [7, 7], 1.8, 27, wanted=0)

@@ -78,10 +78,10 @@ def periods_deck(header, netlist, periods, trims, vdd, temp, wanted=0, amplitude
     return analog_deck(title, header, netlist, out.getvalue(), vdd, temp, held_times(len(periods))[-1] + 1, held_measures(len(periods)))
 
 
-def gain_deck(header, netlist, data, trims, vdd, temp):
-    """Periods with data (+1, -1 or 0) on channel 0 alone."""
-    periods = [[bit if channel == 0 else 0 for channel in range(code.CHANNELS)] for bit in data]
-    return periods_deck(header, netlist, periods, trims, vdd, temp)
+def gain_deck(header, netlist, data, trims, vdd, temp, wanted=0):
+    """Periods with data (+1, -1 or 0) on the wanted channel alone."""
+    periods = [[bit if channel == wanted else 0 for channel in range(code.CHANNELS)] for bit in data]
+    return periods_deck(header, netlist, periods, trims, vdd, temp, wanted)
 
 
 def run(folder, name, text):

@@ -3,7 +3,8 @@ supply and temperature.
 
 The trim procedure (tiscode/trim.py) measures the resistance of every code and the MIM capacitance, characterizes the
 integrator, and picks the code whose modelled gain is nearest to 16. The run then takes four periods at that code:
-+1, +1, -1 and -1 on channel 0 at 10 mV chips. The gain is (H+ - H-) / (2 A) from the second and third, which both
++1, +1, -1 and -1 at 10 mV chips on channel 1, a channel whose chip 63 is high, or on the channel that the corner's
+channel parameter names. Each held output is read just before the strobe, where the latch reads it. The gain is (H+ - H-) / (2 A) from the second and third, which both
 follow a +1 period, so that a held offset and the memory of the period before both drop out. The period memory is
 the share of a period's held output carried into the next, from the third period (-1 after +1) against the fourth
 (-1 after -1), and the held offset comes from the fourth. The first period follows the clear and reads low, so it
@@ -13,8 +14,9 @@ trim is code 7.
 With --search, the bench is the record of the transistor search instead: it measures the procedure's code and both
 neighbours at 27 C and 1.8 V and keeps the gain nearest to 16.
 
-Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP,
-and prints gain, held_offset_mv, period_memory_pct, trim_code and gain_model, and gain_untrimmed at 27 C and 1.8 V.
+Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and
+SIGNOFF_CHANNEL where the corner sets it, and prints channel, gain, held_offset_mv, period_memory_pct, trim_code and
+gain_model, and gain_untrimmed at 27 C and 1.8 V.
 """
 
 import argparse
@@ -29,6 +31,7 @@ TARGET = trim.TARGET
 DEFAULT_CODE = decks.DEFAULT_CODE
 CODES = decks.CODES
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27.0
+WORST_CHANNEL = 1
 
 
 def procedure(folder, header, netlist):
@@ -100,6 +103,9 @@ def main(argv=None):
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    wanted = int(os.environ.get("SIGNOFF_CHANNEL", WORST_CHANNEL))
+    if not 0 <= wanted < decks.code.CHANNELS:
+        raise measure.MeasureError(f"channel {wanted} is not one of 0 to {decks.code.CHANNELS - 1}")
 
     code, modelled = procedure(folder, header, netlist)
     print(f"trim_code = {code}")
@@ -117,8 +123,9 @@ def main(argv=None):
         return 0
 
     data, trims = trimmed_sequence(code, untrimmed=vdd == SEARCH_VDD and temp == SEARCH_TEMP)
-    values = decks.held(folder, "gain", decks.gain_deck(header, netlist, data, trims, vdd, temp), len(data))
+    values = decks.held(folder, "gain", decks.gain_deck(header, netlist, data, trims, vdd, temp, wanted), len(data))
     gain, offset, memory, untrimmed = figures(values, data, trims)
+    print(f"channel = {wanted}")
     print(f"gain = {gain:.5g}")
     print(f"held_offset_mv = {1000 * offset:.4g}")
     print(f"period_memory_pct = {100 * memory:.4g}")
@@ -130,6 +137,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, KeyError, OSError) as error:
+    except (measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"gain bench failed: {error}", file=sys.stderr)
         sys.exit(1)
