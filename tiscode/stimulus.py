@@ -44,10 +44,9 @@ def line_points(periods, amplitude, clock0, delay=0.5):
 
 
 # period boundary, ns from the rising edge of clock 0
-# the swap goes to BOUNDARY_STATE with the blank and settles for a whole blank before the strobe, so that the strobe
-# and the reset see one swap state on every channel. chip 0 is blanked, and the swap leaves the boundary state only
-# for chip 1, after the reset has opened, so that every period integrates an even count of swaps.
-BOUNDARY_STATE = 0
+# the code holds chip 63's state through chip 0's blank, the strobe and the reset, so nothing moves before the latch
+# reads. chip 0 is blanked, and the code moves to chip 1's state only after the reset has opened, so every period
+# starts and ends in chip 63's state and integrates an even count of swaps.
 STROBE_RISE_NS = 2.5
 RESET_RISE_NS = 5.0
 RESET_FALL_NS = 15.0
@@ -57,10 +56,12 @@ def control_points(channel_codes, clock0, skew=0.0):
     """Sequencer outputs (code, blank, reset, strobe, clear) as 0/1 points, one code list per period.
 
     Code and blank are launched at falling edges, and so is the strobe's rise. The reset and the strobe's fall are
-    launched at rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may.
+    launched at rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may. The code
+    starts in the first period's chip 63 state, as if a period of the same channel had gone before.
     """
     half = CLOCK_NS / 2
-    wave = {name: [(0.0, 1 if name in ("blank", "reset", "clear") else 0)] for name in ("code", "blank", "reset", "strobe", "clear")}
+    first = {"code": channel_codes[0][-1] if channel_codes else 0, "blank": 1, "reset": 1, "clear": 1}
+    wave = {name: [(0.0, first.get(name, 0))] for name in ("code", "blank", "reset", "strobe", "clear")}
 
     def set_level(name, time, level):
         last_time, last_level = wave[name][-1]
@@ -72,7 +73,6 @@ def control_points(channel_codes, clock0, skew=0.0):
         start = clock0 + index * PERIOD_NS
         if index > 0:
             set_level("blank", start - half, 1)
-            set_level("code", start - half - skew, BOUNDARY_STATE)
             set_level("strobe", start + STROBE_RISE_NS, 1)
             set_level("strobe", start + RESET_RISE_NS, 0)
             set_level("reset", start + RESET_RISE_NS, 1)
