@@ -36,19 +36,21 @@ def test_alpha_decays_the_held_output_once_a_transition():
     parameters = model.Parameters(sixteen().resistance, sixteen().capacitance, alpha=0.99)
     signs = code.signs(0)
     kept = model.transitions_after(signs)
-    assert signs[-1] == model.BOUNDARY_SIGN and kept[-1] == 0
+    assert kept[-1] == 0
     assert kept[1] == sum(first != second for first, second in zip(signs[1:], signs[2:]))
     # a charge left on chip 1 alone comes out decayed by alpha to the number of transitions after it
     line = [0.0] * code.CHIPS
     line[1] = signs[1] * 10e-3
     expected = 10e-3 * model.WINDOWS_S[1] * parameters.rate * 0.99 ** kept[1]
     assert model.period_output(parameters, line, 0) == pytest.approx(expected)
-    # a channel whose chip 63 is high swaps once more, into the boundary state, before the strobe
-    high = code.signs(3)
-    assert high[-1] != model.BOUNDARY_SIGN and model.transitions_after(high)[-1] == 1
-    line = [0.0] * code.CHIPS
-    line[63] = high[63] * 10e-3
-    assert model.period_output(parameters, line, 3) == pytest.approx(10e-3 * model.WINDOWS_S[63] * parameters.rate * 0.99)
+    # the code holds chip 63's state to the strobe, so chip 63 keeps its whole charge whatever its sign
+    for channel in (0, 3):
+        signs = code.signs(channel)
+        assert model.transitions_after(signs)[-1] == 0
+        line = [0.0] * code.CHIPS
+        line[63] = signs[63] * 10e-3
+        assert model.period_output(parameters, line, channel) == pytest.approx(10e-3 * model.WINDOWS_S[63] * parameters.rate)
+    assert code.signs(3)[63] > 0 > code.signs(0)[63]
 
 
 def test_a_balanced_window_leaves_no_offset_and_chip_0_leaves_its_share():
@@ -103,17 +105,17 @@ def test_integrator_follows_the_period_model():
     signs = code.signs(3)
     integrator = model.Integrator(parameters)
     step = 2.5e-9
-    # chip 0 blanked, with the reset from its third half clock to its sixth and the code low; then blanks of one
+    # chip 0 blanked in chip 63's state, with the reset from its third half clock to its sixth; then blanks of one
     # clock around every chip edge, as the sequencer drives it
     for n in range(code.CHIPS):
         for half in range(8):
             blank = half in (0, 7) if n else True
             reset = n == 0 and half in (2, 3, 4, 5)
-            high = signs[n] > 0 and n > 0
+            high = signs[n if n else -1] > 0
             integrator.step(step, line[n], high, blank, reset, False)
-    # the swap into the low boundary state keeps alpha of the held output, then the strobe
-    integrator.step(step, 0.0, False, True, False, False)
-    integrator.step(step, 0.0, False, True, False, True)
+    # the blank and the strobe in chip 63's state, with no swap before it
+    integrator.step(step, 0.0, True, True, False, False)
+    integrator.step(step, 0.0, True, True, False, True)
     assert signs[-1] > 0
     assert integrator.held == pytest.approx(model.period_output(parameters, line, 3), rel=1e-9)
     assert integrator.decision == 0

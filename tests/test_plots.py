@@ -29,8 +29,8 @@ def test_running_held_ends_on_the_period_output():
     held = plots.running_held(PARAMETERS, worst_line(), model_bench.WANTED)
     assert held[-1] == model.period_output(PARAMETERS, worst_line(), model_bench.WANTED)
     with_memory = model.Parameters(64.83e3, 0.9219e-12, alpha=0.99, offset=1e-3, memory=0.05)
-    # channel 3's chip 63 is high, so the swap into the boundary state after its window keeps alpha once more
-    assert with_memory.alpha * plots.running_held(with_memory, worst_line(), 3, previous=0.2)[-1] == \
+    # channel 3's chip 63 is high, and the code holds it to the strobe, so nothing is lost after its window
+    assert plots.running_held(with_memory, worst_line(), 3, previous=0.2)[-1] == \
         pytest.approx(model.period_output(with_memory, worst_line(), 3, previous=0.2), rel=1e-12)
 
 

@@ -26,24 +26,29 @@ def test_blank_is_centred_on_each_line_edge_but_chip_zero():
     assert all(level_at(wave["blank"], time) == 1 for time in (1378.0, 1390.0, 1399.0, 1402.0))
 
 
-def test_code_holds_the_boundary_state_from_the_blank_start_to_chip_one():
+def test_code_holds_chip_63_from_the_blank_start_to_chip_one():
     chips = stimulus.channel_code(3)
     assert chips[63] == 1 and chips[1] == 1
     wave = stimulus.control_points([chips] * 2, 100.0)
     assert level_at(wave["code"], 205.0) == chips[5]
     assert level_at(wave["code"], 196.0) == chips[4]
-    # chip 63 leaves for the low boundary state with the blank, a whole blank before the strobe
-    assert level_at(wave["code"], 1377.0) == 1 and level_at(wave["code"], 1378.0) == 0
-    assert level_at(wave["code"], 1397.0) == 0
-    # chip 1 is taken at its own blank, after the reset has opened
-    assert (1397.5, 1) in edges(wave["code"])
+    # chip 63 is held through the boundary blank, the strobe and the reset
+    assert all(level_at(wave["code"], time) == 1 for time in (1377.0, 1378.0, 1383.0, 1390.0, 1397.0))
+    assert not [time for time, _ in edges(wave["code"]) if 1358.0 < time < 1417.0]
+    # a channel whose chip 1 differs from chip 63 takes it at its own blank, after the reset has opened
+    other = stimulus.channel_code(6)
+    assert other[63] == 1 and other[1] == 0
+    wave = stimulus.control_points([other] * 2, 100.0)
+    assert (1397.5, -1) in edges(wave["code"])
     assert level_at(wave["reset"], 1396.0) == 0
+    # the first period starts in chip 63's state
+    assert wave["code"][0] == (0.0, 1)
 
 
 def test_skew_moves_the_code_ahead_of_the_blank():
     wave = stimulus.control_points([[n % 2 for n in range(64)]], 100.0, skew=0.25)
     code_edges = [time for time, _ in edges(wave["code"])]
-    assert 117.25 in code_edges and 117.5 not in code_edges
+    assert 137.25 in code_edges and 137.5 not in code_edges
 
 
 def test_strobe_and_reset_at_the_period_boundary():
@@ -62,7 +67,7 @@ def test_every_channel_integrates_an_even_count_of_swaps_between_reset_and_strob
         strobe = [time for time, direction in edges(wave["strobe"]) if direction > 0][1]
         swaps = [time for time, _ in edges(wave["code"]) if opened < time < strobe]
         assert len(swaps) % 2 == 0, channel
-        assert level_at(wave["code"], opened) == level_at(wave["code"], strobe) == stimulus.BOUNDARY_STATE
+        assert level_at(wave["code"], opened) == level_at(wave["code"], strobe) == stimulus.channel_code(channel)[63]
 
 
 def test_line_chip_values_carry_data_and_code():

@@ -33,7 +33,7 @@ xanalog vdda 0 vccd 0 inp inn vcm ibias trim0 trim1 trim2 trim3 code_in blank_in
 
 
 def held_times(count):
-    """Just before each period's strobe, after the swap into the boundary state."""
+    """Just before each period's strobe."""
     return [CLOCK0 + (index + 1) * stimulus.PERIOD_NS + stimulus.STROBE_RISE_NS - 0.1 for index in range(count)]
 
 

@@ -14,9 +14,8 @@ from . import code
 CLOCK_S = 5e-9
 CHIP_S = 4 * CLOCK_S
 BLANK_S = CLOCK_S
-# chip 0 carries the period boundary and is blanked whole; the swap goes low before the strobe
+# chip 0 carries the period boundary and is blanked whole; the code holds chip 63's state through it
 WINDOWS_S = (0.0,) + (CHIP_S - BLANK_S,) * (code.CHIPS - 1)
-BOUNDARY_SIGN = -1
 INTEGRATION_S = sum(WINDOWS_S)
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -41,9 +40,8 @@ class Parameters:
 
 
 def transitions_after(signs):
-    """Code transitions that follow each chip up to the strobe, the swap into the boundary state included."""
+    """Code transitions that follow each chip up to the strobe."""
     counts = [0] * len(signs)
-    counts[-1] = int(signs[-1] != BOUNDARY_SIGN)
     for n in range(len(signs) - 2, -1, -1):
         counts[n] = counts[n + 1] + (signs[n + 1] != signs[n])
     return counts
@@ -59,8 +57,6 @@ def period_output(parameters, line, wanted, previous=0.0):
         if n > 0 and sign != signs[n - 1]:
             held *= parameters.alpha
         held += sign * (value - parameters.offset) * window * parameters.rate
-    if signs[-1] != BOUNDARY_SIGN:
-        held *= parameters.alpha
     return held + parameters.leak * parameters.offset * gain(parameters, wanted)
 
 

@@ -87,8 +87,6 @@ def held_output(curves, line, wanted):
         if n > 0 and sign != signs[n - 1]:
             held *= curves["alpha"](level)
         held += sign * value * window * curves["rate"](level)
-    if signs[-1] != model.BOUNDARY_SIGN:
-        held *= curves["alpha"](abs(held))
     return held
 
 
