@@ -5,7 +5,8 @@ from tiscode import code, measure, model_bench
 
 def test_periods_repeat_the_worst_pattern_then_invert_it():
     first, second, third = model_bench.periods()
-    assert first == second == code.worst_pattern(0, 1)
+    assert first == second == code.worst_pattern(model_bench.WANTED, 1)
+    assert model_bench.periods(0)[0] == code.worst_pattern(0, 1) != first
     assert third == [-bit for bit in first]
 
 

@@ -13,7 +13,7 @@ def sixteen():
 
 
 def worst_line():
-    return model.line_chips(model_bench.periods()[0], model_bench.CHANNEL_AMPLITUDE)
+    return model.line_chips(model_bench.periods(0)[0], model_bench.CHANNEL_AMPLITUDE)
 
 
 def test_running_held_climbs_by_each_window_on_a_lone_channel():
@@ -26,8 +26,8 @@ def test_running_held_climbs_by_each_window_on_a_lone_channel():
 
 
 def test_running_held_ends_on_the_period_output():
-    held = plots.running_held(PARAMETERS, worst_line(), model_bench.WANTED)
-    assert held[-1] == model.period_output(PARAMETERS, worst_line(), model_bench.WANTED)
+    held = plots.running_held(PARAMETERS, worst_line(), 0)
+    assert held[-1] == model.period_output(PARAMETERS, worst_line(), 0)
     with_memory = model.Parameters(64.83e3, 0.9219e-12, alpha=0.99, offset=1e-3, memory=0.05)
     # channel 3's chip 63 is high, and the code holds it to the strobe, so nothing is lost after its window
     assert plots.running_held(with_memory, worst_line(), 3, previous=0.2)[-1] == \

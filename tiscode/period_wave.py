@@ -12,11 +12,12 @@ import sys
 from . import decks, measure, model, model_bench, trim
 
 WAVE = "wave.txt"
+CHANNEL = 0
 
 
 def wave_deck(header, netlist, vdd, temp):
-    periods = model_bench.periods()[:2]
-    deck = decks.periods_deck(header, netlist, periods, [decks.DEFAULT_CODE] * 2, vdd, temp, model_bench.WANTED,
+    periods = model_bench.periods(CHANNEL)[:2]
+    deck = decks.periods_deck(header, netlist, periods, [decks.DEFAULT_CODE] * 2, vdd, temp, CHANNEL,
                               model_bench.CHANNEL_AMPLITUDE)
     control = f".control\nrun\nwrdata {WAVE} {decks.HELD[5:-2]}\n.endc\n.end\n"
     return deck.replace("\n.end\n", "\n" + control)
@@ -32,12 +33,12 @@ def main():
     held = decks.held(folder, "wave", wave_deck(header, netlist, vdd, temp), 2)
     if not (folder / WAVE).exists():
         raise measure.MeasureError(f"no {WAVE} written")
-    line = model.line_chips(model_bench.periods()[0], model_bench.CHANNEL_AMPLITUDE)
+    line = model.line_chips(model_bench.periods(CHANNEL)[0], model_bench.CHANNEL_AMPLITUDE)
     print(f"resistance_kohm = {found.resistance / 1e3:.6g}")
     print(f"capacitance_pf = {found.capacitance * 1e12:.6g}")
     print(f"window = {found.window:.6g}")
     print(f"alpha_model = {found.alpha:.6g}")
-    print(f"output_model_mv = {1000 * model.period_output(found, line, model_bench.WANTED):.5g}")
+    print(f"output_model_mv = {1000 * model.period_output(found, line, CHANNEL):.5g}")
     print(f"held_second_mv = {1000 * held[1]:.5g}")
     return 0
 

@@ -10,7 +10,7 @@ import pathlib
 import re
 import sys
 
-from . import code, decks, measure, model, model_bench, record_page, stimulus
+from . import code, decks, measure, model, model_bench, period_wave, record_page, stimulus
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
@@ -164,8 +164,8 @@ def read_period_wave(folder):
     _, (resistance, capacitance, window, alpha, output_mv, held_mv) = read_log(
         log, "resistance_kohm", "capacitance_pf", "window", "alpha_model", "output_model_mv", "held_second_mv")
     parameters = model.Parameters(resistance * 1e3, capacitance * 1e-12, window=window, alpha=alpha)
-    line = model.line_chips(model_bench.periods()[0], model_bench.CHANNEL_AMPLITUDE)
-    held = running_held(parameters, line, model_bench.WANTED)
+    line = model.line_chips(model_bench.periods(period_wave.CHANNEL)[0], model_bench.CHANNEL_AMPLITUDE)
+    held = running_held(parameters, line, period_wave.CHANNEL)
     if not math.isclose(1000 * held[-1], output_mv, rel_tol=LOG_TOLERANCE):
         raise PlotError(f"{log}: the model gives {1000 * held[-1]:.5g} mV from the printed parameters, "
                         f"the log {output_mv:.5g} mV")
