@@ -211,6 +211,18 @@ offset-record:
 	$(PYTHON) -m tiscode.offset_table $(OFFSET_RECORD)/spec --commit "$$(cat $(BUILD)/records/offset.commit)" > $(BUILD)/records/offset.md
 	mv $(BUILD)/records/offset.md doc/offset_channels.md
 
+# gain on every channel, outside CI: the gain bench at tt on each channel over seeds 1 and 2, and the channel whose
+# gain lies farthest from 16, which the gain and model benches run
+GAIN_CHANNELS := $(BUILD)/records/gain_channels
+
+.PHONY: gain-channels
+gain-channels:
+	rm -rf $(GAIN_CHANNELS) && mkdir -p $(BUILD)/records
+	$(RECORD_COMMIT) > $(BUILD)/records/gain_channels.commit
+	signoff sim $(RECORDS) gain_channel --corner $(OFFSET_CHANNELS) --samples 2 -j $(RECORD_JOBS) --out $(GAIN_CHANNELS)
+	$(PYTHON) -m tiscode.gain_channels $(GAIN_CHANNELS)/spec --commit "$$(cat $(BUILD)/records/gain_channels.commit)" > $(BUILD)/records/gain_channels.md
+	mv $(BUILD)/records/gain_channels.md doc/gain_channels.md
+
 # model records, outside CI: linearity, decision margin and the source paper's offset test at each corner, and the
 # trimmed gain of drawn parts at tt, which needs the op-amp's mismatch run first; two cores at most
 MODEL_RECORDS := $(BUILD)/records/model
