@@ -88,11 +88,11 @@ module sequencer (
         end
 
     // period boundary
-    // the code leaves chip 63 for the boundary state (low) with the blank at the falling edge in clock 255, the
-    // strobe rises a whole blank later at the falling edge in clock 0, the reset shorts the capacitors from clock 1 to
-    // clock 3, and the code leaves the boundary state for chip 1 at chip 1's own blank. chip 0 stays blanked. The
-    // strobe and the reset then see the same swap state on every channel, and every period integrates an even count
-    // of swaps.
+    // the blank rises at the falling edge in clock 255, the strobe rises a whole blank later at the falling edge in
+    // clock 0, and the reset shorts the capacitors from clock 1 to clock 3. the code keeps chip 63's state through all
+    // of it, so nothing swaps while the latch reads, and takes chip 1's state at chip 1's own blank. chip 0 stays
+    // blanked. a period on the channel of the one before starts and ends in chip 63's state, so it integrates an
+    // even count of swaps.
     // timing exception: launched from the rising edge in the middle of the boundary blank, so the strobe falls and
     // the capacitors are shorted only after the latch has decided.
     always_ff @(posedge clk or negedge ready)
@@ -106,10 +106,11 @@ module sequencer (
 
     // code for the coming falling edge
     // after the falling edge in clock c the code belongs to the chip that holds clock c + 1, except in clocks 255 to
-    // 2, where it holds the boundary state. the look-up is registered on the rising edge so that no logic sits in
-    // the half-clock path. the look-up starts two clocks ahead, so that last_clock only selects a channel. chip_ahead
-    // holds the chip for the falling edge two clocks on, and chip_codes holds that chip of every channel a clock
-    // later. neither has a reset, because count held at 255 in reset gives chip 0.
+    // 2, where it keeps chip 63's state (low after a reset) because code_next keeps its value while boundary is set.
+    // the look-up is registered on the rising edge so that no logic sits in the half-clock path. the look-up starts
+    // two clocks ahead, so that last_clock only selects a channel. chip_ahead holds the chip for the falling edge two
+    // clocks on, and chip_codes holds that chip of every channel a clock later. neither has a reset, because count
+    // held at 255 in reset gives chip 0.
     assign boundary = count == 8'd254 || last_clock || count == 8'd0 || count == 8'd1;
 
     always_ff @(posedge clk) begin
@@ -121,8 +122,8 @@ module sequencer (
     always_ff @(posedge clk or negedge ready)
         if (!ready)
             code_next <= 1'b0;
-        else
-            code_next <= !boundary && chip_codes[next_channel];
+        else if (!boundary)
+            code_next <= chip_codes[next_channel];
 
     // code, blank and strobe rise
     // timing exception: launched from the falling edge half a clock before each line edge,

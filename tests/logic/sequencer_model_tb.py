@@ -31,11 +31,33 @@ OUTPUTS = ("code", "blank", "reset", "strobe", "clear", "data", "valid")
 RESET_LEVELS = {"code": 0, "blank": 1, "reset": 1, "strobe": 0, "clear": 1, "data": 0, "valid": 0}
 
 # design values of the sizing budget (R at code 7, Cf typical, the 1 - alpha budget); the decisions depend only on
-# the sign of the held output, so the values are not critical here
+# the sign of the held output, so the values are not critical here. With no memory, offset or leak, the held output
+# at a strobe is the period sum below.
 PARAMETERS = model.Parameters(resistance=72e3, capacitance=0.812e-12, alpha=0.998)
 
-# a held output further than this from the model's own period sum means the code, blank, reset or strobe moved
-HELD_TOLERANCE = 1e-3 * model.gain(PARAMETERS) * AMPLITUDE
+# chip 0 is blanked whole, and every other chip integrates from the falling edge after its line edge to the one
+# before the next
+WINDOW_S = 3 * CLOCK_NS * 1e-9
+
+
+def period_sum(line, wanted):
+    """Held output at the strobe of a period on the wanted channel, whose 64 chips carry the line voltages line.
+
+    The reset clears the held output before the code leaves chip 63's state of the period before for chip 1, and the
+    code keeps chip 63's state through the strobe, so alpha is kept only at the swaps between chips 1 and 63.
+    """
+    signs = code.signs(wanted)
+    held = 0.0
+    for n in range(1, code.CHIPS):
+        if n > 1 and signs[n] != signs[n - 1]:
+            held *= PARAMETERS.alpha
+        held += signs[n] * line[n] * WINDOW_S * PARAMETERS.rate
+    return held
+
+
+# a held output further than this from the period sum means the code, blank, reset or strobe moved; the scale is
+# channel 0's held output per volt of its chip amplitude
+HELD_TOLERANCE = 1e-3 * period_sum(code.signs(0), 0) * AMPLITUDE
 
 
 def edge_of(period, clock):
@@ -171,10 +193,17 @@ class Bench:
             self.release_checks[2 * zero] = [("reset", 1, "reset must be high in clock 0"),
                                              ("blank", 1, "blank must be high in clock 0")]
             self.release_checks[2 * zero + 6] = [("reset", 0, "reset must fall at the rising edge of clock 3"),
-                                                 ("code", 0, "code must hold the boundary state until clock 3")]
+                                                 ("code", 0, "code must keep its reset level until clock 3")]
             self.release_checks[2 * zero + 7] = [("code", code.channel_chip(channel, 1),
                                                   "code must take chip 1 at the falling edge in clock 3")]
             self.release_checks[2 * zero + 9] = [("blank", 0, "blank must fall at the falling edge in clock 4")]
+        # half clock -> decided period whose chip 63 the code must keep, from the falling edge in clock 255 to the
+        # rising edge of clock 3 of the next period
+        self.boundary_checks = {}
+        for period in plan.channels:
+            for half in range(2 * edge_of(period, CLOCKS - 1) + 1, 2 * edge_of(period + 1, 3) + 1):
+                self.boundary_checks[half] = period
+        self.boundary_failed = set()
         self.latch = None
         self.latch_value = None
 
@@ -211,8 +240,20 @@ class Bench:
             if levels[name] != wanted:
                 self.fail(f"release rule: {message} ({name} is {levels[name]} at {self.where(half)})")
 
+        self.check_boundary(half, levels)
         self.check_valid(half, edge, second, period, levels)
         self.check_strobe(half, second, clock, period, levels)
+
+    def check_boundary(self, half, levels):
+        decided = self.boundary_checks.get(half)
+        if decided is None or decided in self.boundary_failed:
+            return
+        channel = self.plan.channels[decided]
+        wanted = code.channel_chip(channel, code.CHIPS - 1)
+        if levels["code"] != wanted:
+            self.boundary_failed.add(decided)
+            self.fail(f"code is {levels['code']} at the {self.where(half)}: it must keep chip 63 of channel {channel} "
+                      f"({wanted}) through the strobe and the reset")
 
     def check_reset_levels(self, half, levels):
         for name in OUTPUTS:
@@ -265,11 +306,10 @@ class Bench:
             elif decided in self.plan.channels:
                 self.strobed[decided] = True
                 wanted = self.plan.channels[decided]
-                # the period sum takes in the swap from chip 63 into the boundary state
-                expected = model.period_output(PARAMETERS, self.line.period_chips(decided), wanted)
+                expected = period_sum(self.line.period_chips(decided), wanted)
                 if abs(self.integrator.held - expected) > HELD_TOLERANCE:
                     self.fail(f"held output {self.integrator.held * 1e3:.3f} mV at the strobe of period {decided}, "
-                              f"the model's period sum is {expected * 1e3:.3f} mV")
+                              f"the period sum is {expected * 1e3:.3f} mV")
         self.strobe_before = strobe
 
     def integrate(self, half, start, stop, levels):
