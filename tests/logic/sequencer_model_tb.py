@@ -31,33 +31,11 @@ OUTPUTS = ("code", "blank", "reset", "strobe", "clear", "data", "valid")
 RESET_LEVELS = {"code": 0, "blank": 1, "reset": 1, "strobe": 0, "clear": 1, "data": 0, "valid": 0}
 
 # design values of the sizing budget (R at code 7, Cf typical, the 1 - alpha budget); the decisions depend only on
-# the sign of the held output, so the values are not critical here. With no memory, offset or leak, the held output
-# at a strobe is the period sum below.
+# the sign of the held output, so the values are not critical here
 PARAMETERS = model.Parameters(resistance=72e3, capacitance=0.812e-12, alpha=0.998)
 
-# chip 0 is blanked whole, and every other chip integrates from the falling edge after its line edge to the one
-# before the next
-WINDOW_S = 3 * CLOCK_NS * 1e-9
-
-
-def period_sum(line, wanted):
-    """Held output at the strobe of a period on the wanted channel, whose 64 chips carry the line voltages line.
-
-    The reset clears the held output before the code leaves chip 63's state of the period before for chip 1, and the
-    code keeps chip 63's state through the strobe, so alpha is kept only at the swaps between chips 1 and 63.
-    """
-    signs = code.signs(wanted)
-    held = 0.0
-    for n in range(1, code.CHIPS):
-        if n > 1 and signs[n] != signs[n - 1]:
-            held *= PARAMETERS.alpha
-        held += signs[n] * line[n] * WINDOW_S * PARAMETERS.rate
-    return held
-
-
-# a held output further than this from the period sum means the code, blank, reset or strobe moved; the scale is
-# channel 0's held output per volt of its chip amplitude
-HELD_TOLERANCE = 1e-3 * period_sum(code.signs(0), 0) * AMPLITUDE
+# a held output further than this from the model's own period sum means the code, blank, reset or strobe moved
+HELD_TOLERANCE = 1e-3 * model.gain(PARAMETERS) * AMPLITUDE
 
 
 def edge_of(period, clock):
@@ -306,10 +284,10 @@ class Bench:
             elif decided in self.plan.channels:
                 self.strobed[decided] = True
                 wanted = self.plan.channels[decided]
-                expected = period_sum(self.line.period_chips(decided), wanted)
+                expected = model.period_output(PARAMETERS, self.line.period_chips(decided), wanted)
                 if abs(self.integrator.held - expected) > HELD_TOLERANCE:
                     self.fail(f"held output {self.integrator.held * 1e3:.3f} mV at the strobe of period {decided}, "
-                              f"the period sum is {expected * 1e3:.3f} mV")
+                              f"the model's period sum is {expected * 1e3:.3f} mV")
         self.strobe_before = strobe
 
     def integrate(self, half, start, stop, levels):
