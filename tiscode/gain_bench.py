@@ -3,8 +3,9 @@ supply and temperature.
 
 The trim procedure (tiscode/trim.py) measures the resistance of every code and the MIM capacitance, characterizes the
 integrator, and picks the code whose modelled gain is nearest to 16. The run then takes four periods at that code:
-+1, +1, -1 and -1 at 10 mV chips on channel 1, a channel whose chip 63 is high, or on the channel that the corner's
-channel parameter names. Each held output is read just before the strobe, where the latch reads it. The gain is (H+ - H-) / (2 A) from the second and third, which both
++1, +1, -1 and -1 at 10 mV chips on channel 4, or on the channel that the corner's channel parameter names. Each
+held output is read just before the strobe, where the latch reads it. Channel 4's gain lies farthest from 16 of the
+eight channels in the every-channel record with mismatch (make gain-channels), which covers the others. The gain is (H+ - H-) / (2 A) from the second and third, which both
 follow a +1 period, so that a held offset and the memory of the period before both drop out. The period memory is
 the share of a period's held output carried into the next, from the third period (-1 after +1) against the fourth
 (-1 after -1), and the held offset comes from the fourth. The first period follows the clear and reads low, so it
@@ -31,7 +32,7 @@ TARGET = trim.TARGET
 DEFAULT_CODE = decks.DEFAULT_CODE
 CODES = decks.CODES
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27.0
-WORST_CHANNEL = 1
+WORST_CHANNEL = 4
 
 
 def procedure(folder, header, netlist):

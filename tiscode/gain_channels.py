@@ -32,6 +32,12 @@ def read_runs(folder):
     return runs
 
 
+def words(numbers):
+    """1, 2 and 3."""
+    names = [str(number) for number in numbers]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def worst(means, target=trim.TARGET):
     """The channel whose mean gain lies farthest from target; on a tie the lowest channel."""
     if not means:
@@ -59,7 +65,7 @@ def table(runs, commit):
     chosen = worst({channel: row["mean"] for channel, row in rows.items()})
     lines = ["# Gain on every channel", "",
              f"The gain bench (tiscode/gain_bench.py) ran on each channel at tt with mismatch at seeds "
-             f"{', '.join(str(seed) for seed in seeds)}, at commit {commit}. Each part is trimmed by the procedure at "
+             f"{words(seeds)}, at commit {commit}. Each part is trimmed by the procedure at "
              "27 C and 1.8 V, and the gain is read just before the strobe from the second and third of four periods "
              "(+1, +1, -1, -1) at 10 mV chips.", "",
              "| Channel | Chip 63 | " + " | ".join(f"Seed {seed}" for seed in seeds) + " | Mean | Trim codes |",
