@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, and the benches' time step case 32. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, the benches' time step case 32, and the period boundary's swap case 33. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,8 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - serious
      - Every transient bench that integrates holds its step to 0.1 ns; 0.05 ns gives the same figures. The gear method, a damped trapezoidal rule and fine steps only around the control edges were tried and missed the converged figures.
      - five-period record and gain bench decks at 2, 0.25, 0.1 and 0.05 ns (signoff sim, commit 0913d7b and copies): +0.951%, -0.123%, +0.118% and +0.130% at ss_cold, -40 C, 1.98 V; alpha at ss_cold 0.99742 at 2 ns and 0.99687 at 0.1 ns (signoff sim); ``make period-memory`` at every corner and crossing (doc/period_memory.md)
+   * - 33
+     - The boundary swap flipped the outputs 5 ns before the strobe on channels with chip 63 high; gain read 6 to 8% low.
+     - serious
+     - The code holds chip 63's state through the boundary.
+     - gain and model benches on channel 4

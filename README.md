@@ -1,6 +1,6 @@
 # tiscode-correlator
 
-An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset cancels over the high and low chips. Chip 0 carries the period boundary and is not integrated: the swap goes to one fixed state before the strobe, the latch reads the voltage across each capacitor a whole blank later, the reset shorts both capacitors for 10 ns, and the code returns only for chip 1, so every channel ends a period alike and integrates an even count of swaps. A synthesised sequencer makes the code and the timing and registers the latch's sign as `data`. The op-amp's class-AB output is biased at DC by a floating pair.
+An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset cancels over the high and low chips. Chip 0 carries the period boundary and is not integrated: the code holds chip 63's state through it, the latch reads the voltage across each capacitor with nothing moving, the reset shorts both capacitors for 10 ns, and the code moves only for chip 1, so every period starts and ends in chip 63's state and integrates an even count of swaps. A synthesised sequencer makes the code and the timing and registers the latch's sign as `data`. The op-amp's class-AB output is biased at DC by a floating pair.
 
 ```
  inp --[rtrim]--[blank]--+--[swap X]--+--Cf_a--+--[swap Y]--+-- ota outputs -- cmfb
@@ -98,6 +98,7 @@ While designing, one bench runs at one corner with `make sim BENCH=loop CORNER=s
 | `make period-wave` | one period's held output at tt beside the model, for the datasheet's plot |
 | `make datasheet-plots` | doc/datasheet_*.png from the records above |
 | `make offset-record` | doc/offset_channels.md, the offset bench on every channel at tt over seeds 1 to 10, and zero input in both periods on one channel of each chip-63 and chip-0 group |
+| `make gain-channels` | doc/gain_channels.md, the gain bench on every channel at tt over seeds 1 and 2, and the channel farthest from 16, which the gain and model benches run |
 | `make period-memory` | doc/period_memory.md, five periods (+1, +1, -1, -1, +1) on channel 0: the share of a period carried into the next from the pairs after the opening period, and the opening period's deficit |
 
 ## Layout

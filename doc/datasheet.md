@@ -20,9 +20,9 @@ A swap makes the class-AB outputs flip, and the summing nodes move while the loo
 
 ### Period boundary and readout
 
-Half a clock before clock 0 the blank rises and the swap goes to the boundary state (crossed, as for a low chip) whatever chip 63 was, so every channel strobes and resets in the same state. A whole blank later, at the falling edge in clock 0, the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge of clock 1 the strobe falls and the reset shorts each capacitor plate to plate for two clocks. The code leaves the boundary state for chip 1 at chip 1's own blank, with the capacitors empty and the strings still blanked, so every channel integrates an even count of swaps between the reset and the next strobe. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
+Half a clock before clock 0 the blank rises and the code holds chip 63's state, so the swap networks do not move at the period boundary. A whole blank later, at the falling edge in clock 0, the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge of clock 1 the strobe falls and the reset shorts each capacitor plate to plate for two clocks. The code moves to chip 1's state at chip 1's own blank, with the capacitors empty and the strings still blanked. Every period therefore starts and ends in chip 63's state and integrates an even count of swaps between the reset and the next strobe. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
 
-Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. The swap state at the strobe also differs from chip 63's on channels whose chip 63 is high (channels 1 to 6). On those channels the op-amp outputs flip at that swap and have not settled when the latch reads, so the held output reads lower at the strobe than before the swap and the gain rows fail there. The gain rows are met on channel 0, the channel that the gain bench runs. The offset figure is not moved, because the latch reads across the capacitors.
+Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. A swap at the boundary would flip the op-amp outputs 5 ns before the strobe, and the loop needs longer than that to settle, so the code does not move there. The strobe and the reset take place in chip 63's state, which is high on channels 1 to 6 and low on channels 0 and 7.
 
 While rst_n is low, the latch is cleared and both blank switches of each string hold the summing nodes at vcm.
 
@@ -51,8 +51,8 @@ While rst_n is low, the latch is cleared and both blank switches of each string 
 | Period | 64 chips, 256 clocks, 1.28 us |
 | Blank | 5 ns around each chip edge, from the falling edge before it to the falling edge after it; at the period boundary from the falling edge in clock 255 to the falling edge in clock 4 (25 ns), which covers chip 0 |
 | Integration window | 15 ns a chip for chips 1 to 63, none for chip 0, 945 ns a period |
-| Boundary swap | to the crossed state at the falling edge in clock 255; to chip 1's state at the falling edge in clock 3 |
-| Strobe | from the falling edge in clock 0 to the rising edge of clock 1 (2.5 ns), a whole blank after the boundary swap |
+| Code at the boundary | chip 63's state from the falling edge in clock 255; chip 1's state from the falling edge in clock 3 |
+| Strobe | from the falling edge in clock 0 to the rising edge of clock 1 (2.5 ns), a whole blank after the last integration window closes |
 | Reset | clocks 1 and 2, plate to plate (10 ns) |
 | Code to blank skew | under 0.25 ns at the sequencer's outputs (flow row) |
 | Release | clock 0 of the first period after reset is the second rising edge after E1, the first rising edge that samples rst_n high; rst_n must rise at least 1 ns before E1 and at least 1 ns after the edge before it |
@@ -88,7 +88,7 @@ Every row of the specification, with its worst figure at each corner from the cl
 | alpha_core | at least 0.995 | 0.997 | 0.99687 | 0.99666 | extracted core alone | R13 | met |
 <!-- end rows -->
 
-The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model row compares the model's output of one period, channel 0 among seven interferers at 5 mV, with the extracted core's at code 7.
+The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The gain rows and the model row run channel 4, whose gain lies farthest from 16 in the every-channel record (`make gain-channels`, doc/gain_channels.md, commit 1c9c756: the channels' means at tt span 15.860 to 16.081 over two seeds). The model row compares the model's output of one period, channel 4 among seven interferers at 5 mV, with the extracted core's at code 7.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -126,7 +126,7 @@ The model (tiscode/model.py) is the period's held output as a sum over the 64 ch
 
 H = sum over n of s_n (v_n - vos) t_n w / (R Cf) x alpha^(T_n)
 
-where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, none for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n up to the strobe, the swap into the boundary state included. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain plus a leak L vos: with alpha = 1 and no leak it is vos x 15 / 945 with the sign of chip 0, and alpha weights the late chips more. The leak L is what the swaps and the period boundary leave beside the windows, and the model takes it from a run at the same corner with 10 mV forced in series with the op-amp's input (tiscode/offset_leak.py), so that the model's residual offset equals the transistors' slope on channel 0 there. The model bench prints that slope as offset_slope and its inverse as offset_rejection. The noise over one period is sqrt((8 k T R + en^2) / (2 x 945 ns)) for the two resistors and an op-amp density en. The record `make model-noise` takes R at code 7 from the string measurement and en from a .noise run of the op-amp with its cmfb and bias in unity-gain feedback (the extracted op-amp and cmfb), as the rms density from 1 to 100 MHz:
+where s_n is the wanted code's sign, v_n the line, t_n the window (15 ns, none for chip 0), w the window factor, vos the op-amp offset and T_n the number of code transitions after chip n up to the strobe. The reset leaves a share m of a period's output in the next. Its parameters come from block simulations at the same corner: R of every code from the string measurement, and R Cf, the window factor and alpha from the characterization, which drives the analog part with a steady line, with a line that follows a code swapping at every chip, and with swaps at zero input, each for both signs of the line. The gain of a channel alone follows as (w / (R Cf)) sum of t_n alpha^(T_n), and the residual offset as the output at zero line over the gain plus a leak L vos: with alpha = 1 and no leak it is vos x 15 / 945 with the sign of chip 0, and alpha weights the late chips more. The leak L is what the swaps and the period boundary leave beside the windows, and the model takes it from a run at the same corner with 10 mV forced in series with the op-amp's input (tiscode/offset_leak.py), so that the model's residual offset equals the transistors' slope on channel 0 there. The model bench prints that slope as offset_slope and its inverse as offset_rejection. The noise over one period is sqrt((8 k T R + en^2) / (2 x 945 ns)) for the two resistors and an op-amp density en. The record `make model-noise` takes R at code 7 from the string measurement and en from a .noise run of the op-amp with its cmfb and bias in unity-gain feedback (the extracted op-amp and cmfb), as the rms density from 1 to 100 MHz:
 
 | Corner | en | Resistors alone | Model |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The source design ran at 2.5 V in 0.25 um at 200 Mcps and dissipated 0.6 mW (its
 | Latch reads across each capacitor | The summing nodes differ by the op-amp offset, so ya - yb carries s vos. Comparing (ya - xa) with (yb - xb) with two input pairs gives the held charge alone |
 | Plate-to-plate reset | Shorting each capacitor empties it in a switch time constant whatever the op-amp does; a reset through the op-amp would need about 70 degrees of phase margin to settle in one clock |
 | 4-bit trim string per side | R Cf spreads by +28% and -25% over the kit's corners, against the +/-2% gain row, and res_high_po drifts about 500 ppm/K |
-| 50 Mcps, 64 chips, 1.28 us periods | The rate that the specification sets, four clocks of 200 MHz a chip; chip 0 carries the period boundary (the swap into one fixed state, the strobe and a 10 ns reset) and is not integrated |
+| 50 Mcps, 64 chips, 1.28 us periods | The rate that the specification sets, four clocks of 200 MHz a chip; chip 0 carries the period boundary (the strobe and a 10 ns reset in chip 63's state) and is not integrated |
 | Floating class-AB output | A class-AB control coupled through a capacitor and a pseudo-resistor held its quiescent current only as long as the pseudo-resistor conducted, and at ss, -40 C its gate sat under threshold; the floating pair's stacks set the current at DC |
 
 ## Plots

@@ -148,3 +148,6 @@ The benches let ngspice take steps of up to 2 ns, and inside the reset it took 1
 
 ## sequencer: strobe ahead of the reset
 With the step at 0.1 ns the remaining memory, about 0.12% at ss_cold, -40 C, 1.98 V, scales with the held signal and goes with the strobe held low, so it comes from the latch. The strobe falling 2.5 ns before a shorter reset (7.5 to 15 ns) read -0.68%, because the latch's precharge kick lands on Cf with less reset left to remove it, and a fall 1 ns before the reset read -0.13% and needs an edge the 5 ns clock does not have. The strobe still falls with the reset's rise.
+
+## sequencer: boundary swap unsettled at the strobe
+The code went to a fixed low state with the blank half a clock before clock 0, and the strobe rose 5 ns later. On channels whose chip 63 is high that swap flips the op-amp outputs, and the loop settles with a time constant of about 1.6 to 2.2 ns, so the held output at the strobe read 6.5% under its value before the swap on channel 1 at tt (15.04 against 16.08). The gain bench ran channel 0, whose chip 63 is low, and did not see it. With the gain bench on channel 1 (commit f201188) gain_27c read 14.955, 14.653 and 15.312 at tt, ss_cold and ff_hot, and gain_pvt 13.842 to 16.455 with six of twelve cases under 14.72. A strobe a clock later (10 ns after the swap) with a 5 ns reset still read 0.37% (tt) to 0.85% (ss, 85 C, 1.62 V) low, and the shorter reset raised the period memory to +0.235% at tt and -1.61% at ss, 85 C, 1.62 V on channels 0 and 1 alike, against -0.008% and -0.017% with the 10 ns reset. The code now holds chip 63's state through the boundary, so nothing moves before the strobe, and the reset opens in that state, so the swap count stays even. Channel 1 at code 8 then read 16.110 at the strobe at tt against 16.077 before the blank, as channel 0 does, with a memory of -0.026% (scratch runs of the gain deck at commit 3b79e43). The offset bench on channel 6, whose strobe and reset now fall in the high state, read 0.745 mV at tt and 0.814 mV at ss_cold over seeds 1 to 8 against 0.647 and 0.779 mV before, and 0.584 mV at ff_hot; channels 0 and 7, whose chip 63 is low, run exactly as before.
