@@ -2,15 +2,15 @@
 supply and temperature.
 
 The trim procedure (tiscode/trim.py) measures the resistance of every code and the MIM capacitance, characterizes the
-integrator, and picks the code whose modelled gain is nearest to 16. The run then takes four periods at that code:
-+1, +1, -1 and -1 at 10 mV chips on channel 4, or on the channel that the corner's channel parameter names. Each
-held output is read just before the strobe, where the latch reads it. Channel 4's gain lies farthest from 16 of the
-eight channels in the every-channel record with mismatch (make gain-channels), which covers the others. The gain is (H+ - H-) / (2 A) from the second and third, which both
-follow a +1 period, so that a held offset and the memory of the period before both drop out. The period memory is
-the share of a period's held output carried into the next, from the third period (-1 after +1) against the fourth
-(-1 after -1), and the held offset comes from the fourth. The first period follows the clear and reads low, so it
-enters no figure. At 27 C and 1.8 V a fifth and sixth period (-1, +1) at code 7 give the untrimmed gain, unless the
-trim is code 7.
+integrator, and picks the code whose modelled gain is nearest to 16. The run then takes four periods at that code: +1,
++1, -1 and -1 at 10 mV chips on channel 4, or on the channel that the corner's channel parameter names. Each held output
+is read just before the strobe, where the latch reads it. Channel 4's gain lies farthest from 16 of the eight channels
+in the every-channel record with mismatch (make gain-channels), which covers the others. The gain is (H+ - H-) / (2 A)
+from the second and third, which both follow a +1 period, so that a held offset and the memory of the period before both
+drop out. The period memory is the share of a period's held output carried into the next, from the third period (-1
+after +1) against the fourth (-1 after -1), and the held offset comes from the fourth. The first period follows the
+clear and reads low, so it enters no figure. At 27 C and 1.8 V a fifth and sixth period (-1, +1) at code 7 give the
+untrimmed gain, unless the trim is code 7.
 
 With --search, the bench is the record of the transistor search instead: it measures the procedure's code and both
 neighbours at 27 C and 1.8 V and keeps the gain nearest to 16.
