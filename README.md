@@ -46,6 +46,7 @@ The rows of the specification from the clean-clone CI run R15, the worst figure 
 
 | Run | What was run | Commit |
 |---|---|---|
+| R16 | The same `.ci/run` in a clean clone with an empty HOME after a docstring's rewrap: core and correlator SIGNOFF PASS, every planted fault caught, pytest 260 passed, exit 0 after 2568 s on 8 cores; every figure of spec/values.csv identical to R15 | b655d15 |
 | R15 | `.ci/run` in a clean clone beside ../shared with an empty HOME, after the code was made to hold chip 63's state through the period boundary and the gain and model benches moved to channel 4: the build, the sequencer's timing testbench (30 passed), pytest (260 passed), and `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/correlator.toml (SIGNOFF PASS, spec 17 of 17 in 1516 s, the model, Miller and channel-shift faults caught in 589 s) side by side; exit 0 after 2229 s on 8 cores | 956c368 |
 | R14 | The same `.ci/run` after the decode bench's time-out was raised to 60 minutes: core and correlator SIGNOFF PASS, every planted fault caught, pytest 247 passed, exit 0 after 2777 s on 8 cores; the table of rows is identical to R13 | 4eff512 |
 | R13 | `.ci/run` in a clean clone beside ../shared with an empty HOME, after the longer cmfb tails and the 0.1 ns time step: the build, the sequencer's timing testbench (30 passed), pytest (247 passed), and `signoff run` on signoff/core.toml (SIGNOFF PASS) and signoff/correlator.toml (SIGNOFF PASS, spec 17 of 17, the model, Miller and channel-shift faults caught) side by side; exit 0 after 2714 s on 8 cores | 9902832 |
