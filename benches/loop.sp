@@ -1,9 +1,14 @@
-loop: phase margin of the differential and the common-mode loops, integrating and reset configurations
-* The loop is the core's own wiring with the swap straight and the latch precharged (strobe low), as it is while
-* integrating and through the reset. Both loops are cut at the ota outputs by a voltage and a current injection
-* (Middlebrook's double injection, combined as in Tian's formula), differential for pm_dm and common for pm_cm.
-* A 1 GH choke across each capacitor gives the integrator its operating point. A source in series with each
-* choke and each reset switch holds the outputs at rest or at +/-80 mV per side.
+loop: phase margin of the differential and the common-mode loops in every state the loop is in
+* The loop is the core's own wiring with the latch precharged (strobe low), as it is while integrating and through
+* the reset. Four states, each with the swap straight and crossed, at vcm 0.55, 0.6 and 0.65 V (the line at vcm):
+*   integrating with the strings connected, the outputs at rest and at +/-80 mV per side;
+*   integrating through a chip's blank, the strings steered to vcm, at the same outputs;
+*   the reset, which always lies inside the boundary blank: reset switches on, strings steered to vcm;
+*   the clear state while rst_n is low: reset switches on and both blank switches of each string on.
+* Both loops are cut at the ota outputs by a voltage and a current injection (Middlebrook's double injection,
+* combined as in Tian's formula), differential for pm_dm and common for pm_cm. A 1 GH choke across each capacitor
+* gives the integrator its operating point. A source in series with each choke and each reset switch holds the
+* outputs at rest or at +/-80 mV per side. Every case prints its pm_dm_deg and pm_cm_deg, and each is judged.
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
@@ -19,32 +24,35 @@ loop: phase margin of the differential and the common-mode loops, integrating an
 .param vn=0
 .param ip=0
 .param in=0
+.param conn_on=1
+.param tovcm_on=0
+.param crossed=0
 .param ramp=0
 .param bias_delay=0
 .include ../benches/common.spice
 
 xbias ibias ib_ota ib_cmfb vdda 0 bias
 
-* quiet line through 1 kOhm per side, trim code 7, resistors connected
-vlinep linep 0 0.6
-vlinen linen 0 0.6
+* quiet line at vcm through 1 kOhm per side, trim code 7
+vlinep linep 0 {vcm_dc}
+vlinen linen 0 {vcm_dc}
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
 xdecode trim0 trim1 trim2 trim3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda 0 trimdec
-vconn conn 0 {vdd}
-vconnb conn_b 0 0
-vtovcm tovcm 0 0
-vtovcmb tovcm_b 0 {vdd}
+vconn conn 0 {vdd*conn_on}
+vconnb conn_b 0 {vdd*(1-conn_on)}
+vtovcm tovcm 0 {vdd*tovcm_on}
+vtovcmb tovcm_b 0 {vdd*(1-tovcm_on)}
 xrtrima inp suma vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda 0 rtrim
 xrtrimb inn sumb vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda 0 rtrim
 
-* swap straight
-vstraight straight 0 {vdd}
-vstraightb straight_b 0 0
-vcross cross 0 0
-vcrossb cross_b 0 {vdd}
+* swap straight or crossed
+vstraight straight 0 {vdd*(1-crossed)}
+vstraightb straight_b 0 {vdd*crossed}
+vcross cross 0 {vdd*crossed}
+vcrossb cross_b 0 {vdd*(1-crossed)}
 xswapx xa xb suma sumb straight straight_b cross cross_b vdda 0 swap
 xswapy ya yb probep proben straight straight_b cross cross_b vdda 0 swap
 xcfa xa ya sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
@@ -104,39 +112,70 @@ vclear clear 0 0
 xlatch yb xb ya xa strobe clear decision decision_b vdda 0 latch
 
 .control
-foreach reset 0 1
-  foreach shift 0 0.08 -0.08
-    alterparam reset_on = $reset
-    alterparam offset = $shift
-    foreach mode 1 -1
-      alterparam vp = 1
-      alterparam vn = $mode
-      alterparam ip = 0
-      alterparam in = 0
-      reset
-      ac dec 40 1k 10g
-      let tv = -(v(outp)+$mode*v(outn))/(v(probep)+$mode*v(proben))
-      set voltageplot = $curplot
-      alterparam vp = 0
-      alterparam vn = 0
-      alterparam ip = 1
-      alterparam in = $mode
-      reset
-      ac dec 40 1k 10g
-      let injected = -(i(vinjectp)+$mode*i(vinjectn))/2
-      let ti = -injected/(injected+1)
-      let tv = {$voltageplot}.tv
-      let loop = (tv*ti-1)/(tv+ti+2)
-      let loopdb = db(loop)
-      let loopphase = 180/pi*cph(loop)
-      meas ac ugf when loopdb=0 fall=1
-      meas ac phase find loopphase at=ugf
-      if $mode > 0
-        let pm_cm_deg = 180 + phase
-        print pm_cm_deg
-      else
-        let pm_dm_deg = 180 + phase
-        print pm_dm_deg
+* state: 1 integrating, strings connected; 2 integrating, strings blanked; 3 reset, strings blanked; 4 clear
+foreach vcm 0.55 0.6 0.65
+  alterparam vcm_dc = $vcm
+  foreach cross 0 1
+    alterparam crossed = $cross
+    foreach state 1 2 3 4
+      if $state = 1
+        alterparam reset_on = 0
+        alterparam conn_on = 1
+        alterparam tovcm_on = 0
+        set shifts = ( 0 0.08 -0.08 )
+      end
+      if $state = 2
+        alterparam reset_on = 0
+        alterparam conn_on = 0
+        alterparam tovcm_on = 1
+        set shifts = ( 0 0.08 -0.08 )
+      end
+      if $state = 3
+        alterparam reset_on = 1
+        alterparam conn_on = 0
+        alterparam tovcm_on = 1
+        set shifts = ( 0 )
+      end
+      if $state = 4
+        alterparam reset_on = 1
+        alterparam conn_on = 1
+        alterparam tovcm_on = 1
+        set shifts = ( 0 )
+      end
+      foreach shift $shifts
+        alterparam offset = $shift
+        foreach mode 1 -1
+          alterparam vp = 1
+          alterparam vn = $mode
+          alterparam ip = 0
+          alterparam in = 0
+          reset
+          ac dec 40 1k 10g
+          let tv = -(v(outp)+$mode*v(outn))/(v(probep)+$mode*v(proben))
+          set voltageplot = $curplot
+          alterparam vp = 0
+          alterparam vn = 0
+          alterparam ip = 1
+          alterparam in = $mode
+          reset
+          ac dec 40 1k 10g
+          let injected = -(i(vinjectp)+$mode*i(vinjectn))/2
+          let ti = -injected/(injected+1)
+          let tv = {$voltageplot}.tv
+          let loop = (tv*ti-1)/(tv+ti+2)
+          let loopdb = db(loop)
+          let loopphase = 180/pi*cph(loop)
+          meas ac ugf when loopdb=0 fall=1
+          meas ac phase find loopphase at=ugf
+          echo case vcm $vcm crossed $cross state $state shift $shift mode $mode
+          if $mode > 0
+            let pm_cm_deg = 180 + phase
+            print pm_cm_deg
+          else
+            let pm_dm_deg = 180 + phase
+            print pm_dm_deg
+          end
+        end
       end
     end
   end
