@@ -8,7 +8,8 @@ loop: phase margin of the differential and the common-mode loops in every state 
 * Both loops are cut at the ota outputs by a voltage and a current injection (Middlebrook's double injection,
 * combined as in Tian's formula), differential for pm_dm and common for pm_cm. A 1 GH choke across each capacitor
 * gives the integrator its operating point. A source in series with each choke and each reset switch holds the
-* outputs at rest or at +/-80 mV per side. Every case prints its pm_dm_deg and pm_cm_deg, and each is judged.
+* outputs at rest or at +/-80 mV per side. Every case prints its pm_dm_deg and pm_cm_deg, and each is judged; its
+* plots are destroyed once it has printed, which holds ngspice to a few hundred MB over the 48 cases.
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
@@ -175,6 +176,7 @@ foreach vcm 0.55 0.6 0.65
             let pm_dm_deg = 180 + phase
             print pm_dm_deg
           end
+          destroy all
         end
       end
     end
