@@ -75,24 +75,23 @@ vholdrb holdrb xb {offset*reset_on}
 * extractions of its blocks. Couplings of 2 fF or more between these nets are kept as drawn, because the
 * pairs across the loop see them twice. make merged writes these lines to build/merged/loop_wiring.spice
 * (python3 -m tiscode.couplings --loop-wiring).
-cw_xa xa 0 39.7f
-cw_xb xb 0 37.3f
-cw_ya ya 0 35.2f
-cw_yb yb 0 35.3f
+cw_xa xa 0 41.4f
+cw_xb xb 0 36.4f
+cw_ya ya 0 34.8f
+cw_yb yb 0 37.5f
 cw_outp outp 0 14.1f
 cw_outn outn 0 10.7f
-cw_suma suma 0 30.2f
-cw_sumb sumb 0 42.2f
+cw_suma suma 0 29.7f
+cw_sumb sumb 0 41.7f
 cc_xa_xb xa xb 5.3f
-cc_xa_ya xa ya 41.1f
-cc_xa_yb xa yb 2.8f
-cc_xb_ya xb ya 7.1f
-cc_xb_yb xb yb 41.7f
-cc_ya_yb ya yb 9.6f
-cc_ya_outn ya outn 15.1f
-cc_yb_outp yb outp 14.3f
-cc_outp_outn outp outn 20.4f
-cc_suma_sumb suma sumb 29.1f
+cc_xa_ya xa ya 41.4f
+cc_xb_ya xb ya 7.9f
+cc_xb_yb xb yb 42.2f
+cc_ya_yb ya yb 9.4f
+cc_ya_outn ya outn 14.7f
+cc_yb_outp yb outp 13.8f
+cc_outp_outn outp outn 19.9f
+cc_suma_sumb suma sumb 28.7f
 
 * plate route from the core to the latch, as in the correlator
 cr_xa xa 0 20f

@@ -1,7 +1,7 @@
 # device sizes: w l (um), units drawn per device
 set size {
-  reset_nmos    {6 0.15}
-  reset_pmos    {3 0.35}
+  reset_nmos    {2 0.15}
+  reset_pmos    {1 0.35}
   swap_nmos     {4 0.15}
   swap_pmos     {2 0.35}
   cf_unit       {10 10}
@@ -394,13 +394,13 @@ proc write_cell {name} {
   gds write $out/$name.gds
 }
 
-# plate-to-plate reset
+# plate-to-plate reset; the pmos row is too narrow for four tracks between its devices, so they run below it
 proc reset_switch {x0 dir} {
   global size
   lassign [dict get $size reset_nmos] w l
   stacked nfet_01v8_lvt $l $x0 $dir {{xa rst ya} {xb rst yb}} w $w lines rst body vssa
   lassign [dict get $size reset_pmos] w l
-  stacked pfet_01v8_lvt $l $x0 $dir {{xa rst_b ya} {xb rst_b yb}} w $w lines rst_b body vdda
+  stacked pfet_01v8_lvt $l $x0 $dir {{xa rst_b ya} {xb rst_b yb}} w $w lines rst_b body vdda outer 1
 }
 
 # swap network, straight a-p b-n, crossed a-n b-p
