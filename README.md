@@ -122,7 +122,7 @@ Before the shields (commit 5924a1e) xa coupled to suma and sumb by 4.71 and 15.2
 
 ![core layout](doc/core_layout.png)
 
-signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a capacitance-only extraction, and runs alpha_core on the extracted core. In signoff/correlator.toml the same layouts replace the schematics, so every deck that includes the core simulates its extraction, with the parallel fingers of each device merged into one instance whose m and mult are the finger count (`make merged`); signoff matches that netlist against the schematic before it simulates it. The loop bench cuts the loop inside the core, so it runs on the blocks extracted one by one (ota, cmfb, swap, reset_switch, rtrim), and the core-level wires between them (plates, outputs and summing nodes) are capacitors written in the deck from the core's extraction. The switch drivers, the trim decode, the bias and the latch are not drawn and keep wire-load estimates in their schematics.
+signoff/core.toml (kind analog) holds the core and its blocks to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and a capacitance-only extraction, and runs alpha_core on the extracted core. In signoff/correlator.toml the same layouts replace the schematics, so every deck that includes the core simulates its extraction, with the parallel fingers of each device merged into one instance whose m and mult are the finger count (`make merged`); signoff matches that netlist against the schematic before it simulates it. The loop bench cuts the loop inside the core, so it runs on the blocks extracted one by one (ota, cmfb, swap, reset_switch, rtrim), and the core-level wires between them (plates, outputs and summing nodes) are capacitors written in the deck from the core's extraction. It runs every state the loop is in (integrating with the strings connected and through a chip's blank, the reset with the strings blanked, and the clear state with both blank switches on) with the swap straight and crossed at vcm 0.55, 0.6 and 0.65 V, and each case's margin is judged; the reset is the worst state at every corner. The switch drivers, the trim decode, the bias and the latch are not drawn and keep wire-load estimates in their schematics.
 
 ## Layout of the repository
 
