@@ -1,9 +1,14 @@
-offset: residual input-referred offset, a zero-input period after a full-scale period of either sign
+offset: residual input-referred offset on channel 6 in the periods after the release, a change of channel and full scale
 * channel 6 with the trim at code 7. The every-channel record (make offset-record) at tt over seeds 1 to 10 read
 * channel 6 highest with the 2 ns time step; with the 0.1 ns step channel 0 reads higher, so channel 6 is not the worst.
-* Periods: full scale at 10 mV, +1 on odd seeds and -1 on even ones, then zero. The zero-input period holds what
-* the strobe, the latch's kickback and the reset after a full-scale output of either sign leave behind. The gain is
-* the difference of the two periods over the chip amplitude, so the held offset drops out of it.
+* Five periods with the controls as the sequencer makes them from the release of rst_n, each with zero input but
+* the fourth: channel 6 (the first period after the release, offset_release_mv), channel 0, in which chan moves to
+* 6, channel 6 (the period after the change, offset_change_mv), full scale at 10 mV on channel 6, +1 on odd seeds
+* and -1 on even ones, and channel 6 once more (offset_mv). The last zero-input period holds what the strobe, the
+* latch's kickback and the reset after a full-scale output of either sign leave behind. The gain is the difference
+* of the last two periods over the chip amplitude, so the held offset drops out of it, and every offset is referred
+* to it. Channel 0's chip 63 is low and channel 6's high, so the first two cases start channel 6's period from the
+* other swap state than the one in which it ends.
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice
@@ -44,18 +49,25 @@ if $seed % 2 = 0
 end
 
 * steps of 0.1 ns at most: longer ones leave the reset and swap switches ringing in the trapezoidal rule
-tran 0.5n 2613.4n 0 0.1n
+tran 0.5n 6453.4n 0 0.1n
 
-* held output just before each strobe; a failed measure leaves its vector undefined, so nothing below is printed
+* held output just before the strobe of periods 1, 3, 4 and 5; a failed measure leaves its vector undefined, so
+* nothing below is printed
 let held = v(xanalog.yb) - v(xanalog.xb) - v(xanalog.ya) + v(xanalog.xa)
-meas tran held_full find held at=1332.4n
-meas tran held_after_full find held at=2612.4n
+meas tran held_release find held at=1332.4n
+meas tran held_change find held at=3892.4n
+meas tran held_full find held at=5172.4n
+meas tran held_after_full find held at=6452.4n
 let gain = (held_full - held_after_full) / (10m * data)
 let offset_mv = 1000 * held_after_full / gain
+let offset_release_mv = 1000 * held_release / gain
+let offset_change_mv = 1000 * held_change / gain
 let held_full_mv = 1000 * held_full
 let held_after_full_mv = 1000 * held_after_full
 echo gain = $&gain
 echo offset_mv = $&offset_mv
+echo offset_release_mv = $&offset_release_mv
+echo offset_change_mv = $&offset_change_mv
 echo data = $&data
 echo held_full_mv = $&held_full_mv
 echo held_after_full_mv = $&held_after_full_mv

@@ -145,10 +145,28 @@ def test_hold_blank_refuses_a_span_that_does_not_join_two_pulses():
 
 
 def test_offset_periods_put_a_zero_period_after_full_scale():
-    periods = stimulus.offset_periods(7)
-    assert [bits[7] for bits in periods] == [1, 0]
+    channels, periods = stimulus.offset_periods(7)
+    # channel 7's chip 63 is low, so the period before the change of channel is on channel 1, whose chip 63 is high
+    assert channels == [7, 1, 7, 7, 7]
+    assert [bits[7] for bits in periods] == [0, 0, 0, 1, 0]
     assert all(bits[channel] == 0 for bits in periods for channel in range(7))
     values = stimulus.line_chips(periods, 0.01)
     chips = code.CHIPS
-    assert values[:chips] == [pytest.approx(0.01 * s) for s in code.signs(7)]
-    assert values[chips:] == [0] * chips
+    assert values[:3 * chips] == [0] * (3 * chips)
+    assert values[3 * chips:4 * chips] == [pytest.approx(0.01 * s) for s in code.signs(7)]
+    assert values[4 * chips:] == [0] * chips
+    _, zero = stimulus.offset_periods(7, zero=True)
+    assert all(bit == 0 for bits in zero for bit in bits)
+
+
+def test_other_channel_differs_in_chip_63():
+    assert stimulus.other_channel(6) == 0 and stimulus.other_channel(0) == 1
+    for channel in range(code.CHANNELS):
+        assert code.channel_chip(stimulus.other_channel(channel), 63) != code.channel_chip(channel, 63)
+
+
+def test_released_controls_start_the_code_low():
+    chips = stimulus.channel_code(6)
+    assert chips[63] == 1
+    assert stimulus.control_points([chips], 100.0)["code"][0] == (0.0, 1)
+    assert stimulus.control_points([chips], 100.0, released=True)["code"][0] == (0.0, 0)

@@ -24,9 +24,7 @@ CLOCK0 = 50.0
 
 def stimulus_text(channel, zero):
     out = io.StringIO()
-    periods = stimulus.offset_periods(channel, zero)
-    stimulus.write_differential(out, stimulus.line_points(periods, AMPLITUDE, CLOCK0), "sign")
-    stimulus.write_controls(out, [stimulus.channel_code(channel)] * len(periods), CLOCK0, 0.0)
+    stimulus.write_offset(out, channel, zero, AMPLITUDE, CLOCK0, "sign")
     return out.getvalue()
 
 

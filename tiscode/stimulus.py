@@ -52,15 +52,17 @@ RESET_RISE_NS = 5.0
 RESET_FALL_NS = 15.0
 
 
-def control_points(channel_codes, clock0, skew=0.0):
+def control_points(channel_codes, clock0, skew=0.0, released=False):
     """Sequencer outputs (code, blank, reset, strobe, clear) as 0/1 points, one code list per period.
 
     Code and blank are launched at falling edges, and so is the strobe's rise. The reset and the strobe's fall are
     launched at rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may. The code
-    starts in the first period's chip 63 state, as if a period of the same channel had gone before.
+    starts in the first period's chip 63 state, as if a period of the same channel had gone before, or with released
+    low, its value after rst_n rises.
     """
     half = CLOCK_NS / 2
-    first = {"code": channel_codes[0][-1] if channel_codes else 0, "blank": 1, "reset": 1, "clear": 1}
+    start_code = 0 if released or not channel_codes else channel_codes[0][-1]
+    first = {"code": start_code, "blank": 1, "reset": 1, "clear": 1}
     wave = {name: [(0.0, first.get(name, 0))] for name in ("code", "blank", "reset", "strobe", "clear")}
 
     def set_level(name, time, level):
@@ -106,14 +108,24 @@ def decode_periods(channel, count, seed):
     return periods
 
 
-def offset_periods(channel, zero=False):
-    """Full scale +1 on the wanted channel alone, then zero input; with zero, zero input in both periods.
+def other_channel(channel):
+    """The channel before the offset bench's change of channel: one whose chip 63 differs from the channel's."""
+    return next(other for other in range(code.CHANNELS) if code.channel_chip(other, 63) != code.channel_chip(channel, 63))
 
-    The zero-input period follows a full-scale one, so that the strobe, the latch's kickback and the reset after a
-    large held output are inside its offset; the difference of the two periods gives the gain.
+
+def offset_periods(channel, zero=False):
+    """Channels and line data of the offset bench's five periods from the release of rst_n.
+
+    Zero input in each: the first period after the release on the channel, a period on another channel in which
+    chan moves to the channel, the period after it on the channel, then full scale +1 on the channel alone and zero
+    input once more; with zero, the fourth period has zero input as well. The last zero-input period follows a
+    full-scale one, so that the strobe, the latch's kickback and the reset after a large held output are inside its
+    offset; the difference of the last two periods gives the gain.
     """
     full = [1 if wanted == channel and not zero else 0 for wanted in range(code.CHANNELS)]
-    return [full, [0] * code.CHANNELS]
+    nothing = [0] * code.CHANNELS
+    channels = [channel, other_channel(channel), channel, channel, channel]
+    return channels, [nothing, nothing, nothing, full, nothing]
 
 
 def write_line(out, periods, amplitude, clock0, wanted):
@@ -160,8 +172,15 @@ def write_differential(out, points, sign=""):
     out.write(pwl("vlinen", "linen", "0", points, "-0.5" + scale, str(VCM)) + "\n")
 
 
-def write_controls(out, codes, clock0, skew, blank_held=False):
-    wave = control_points(codes, clock0, skew)
+def write_offset(out, channel, zero, amplitude, clock0, sign):
+    """The offset bench's line and controls, the controls from the release of rst_n."""
+    channels, periods = offset_periods(channel, zero)
+    write_differential(out, line_points(periods, amplitude, clock0), sign)
+    write_controls(out, [channel_code(each) for each in channels], clock0, 0.0, released=True)
+
+
+def write_controls(out, codes, clock0, skew, blank_held=False, released=False):
+    wave = control_points(codes, clock0, skew, released)
     if blank_held:
         wave = alpha_blank_held(wave, clock0)
     for name, points in wave.items():
@@ -178,7 +197,7 @@ def main(argv=None):
     parser.add_argument("--clock0", type=float, required=True, help="rising edge of clock 0 of the first period, ns")
     parser.add_argument("--skew", type=float, default=0.0, help="code ahead of blank, ns")
     parser.add_argument("--blank-held", action="store_true", help="alpha: no resistor connected during the swaps")
-    parser.add_argument("--zero", action="store_true", help="offset: zero input in both periods")
+    parser.add_argument("--zero", action="store_true", help="offset: zero input in every period")
     parser.add_argument("--sign", default="", help="offset: the deck parameter that scales the line")
     parser.add_argument("--out", type=argparse.FileType("w"), default=sys.stdout)
     args = parser.parse_args(argv)
@@ -189,9 +208,7 @@ def main(argv=None):
         periods = decode_periods(args.channel, args.periods, args.seed)
         write_line(out, periods, args.amplitude, args.clock0, args.channel)
     elif args.case == "offset":
-        periods = offset_periods(args.channel, args.zero)
-        write_differential(out, line_points(periods, args.amplitude, args.clock0), args.sign)
-        write_controls(out, [channel_code(args.channel)] * len(periods), args.clock0, args.skew)
+        write_offset(out, args.channel, args.zero, args.amplitude, args.clock0, args.sign)
     elif args.case == "alpha":
         codes, line = alpha_case(args.amplitude)
         write_differential(out, steps(args.clock0 + 0.5, line, CHIP_NS, EDGE_NS))
