@@ -7,8 +7,8 @@ offset: residual input-referred offset on channel 6 in the periods after the rel
 * and -1 on even ones, and channel 6 once more (offset_mv). The last zero-input period holds what the strobe, the
 * latch's kickback and the reset after a full-scale output of either sign leave behind. The gain is the difference
 * of the last two periods over the chip amplitude, so the held offset drops out of it, and every offset is referred
-* to it. Channel 0's chip 63 is low and channel 6's high, so the first two cases start channel 6's period from the
-* other swap state than the one in which it ends.
+* to it. Channel 0's chip 63 and the code after the release are low and channel 6's chip 63 is high, so in the first
+* two cases the code moves to channel 6's state inside the period's reset.
 .include ../spice/correlator.spice
 .include ../spice/core.spice
 .include ../spice/rtrim.spice

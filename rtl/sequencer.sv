@@ -23,6 +23,7 @@ module sequencer (
     logic [7:0] count;
     logic [7:0] ahead;
     logic       last_clock;
+    logic       first_clock;
     logic [2:0] chan_meta;
     logic [2:0] chan_sync;
     logic [2:0] channel;
@@ -54,13 +55,16 @@ module sequencer (
     // period counter
     assign ahead = count + 8'd1;
 
+    // first_clock is count == 0 from a flop, so that the code's load at clock 0 adds no load to the strobe's decode
     always_ff @(posedge clk or negedge ready)
         if (!ready) begin
-            count      <= 8'd255;
-            last_clock <= 1'b1;
+            count       <= 8'd255;
+            last_clock  <= 1'b1;
+            first_clock <= 1'b0;
         end else begin
-            count      <= ahead;
-            last_clock <= ahead == 8'd255;
+            count       <= ahead;
+            last_clock  <= ahead == 8'd255;
+            first_clock <= last_clock;
         end
 
     // channel synchroniser
@@ -89,10 +93,11 @@ module sequencer (
 
     // period boundary
     // the blank rises at the falling edge in clock 255, the strobe rises a whole blank later at the falling edge in
-    // clock 0, and the reset shorts the capacitors from clock 1 to clock 3. the code keeps chip 63's state through all
-    // of it, so nothing swaps while the latch reads, and takes chip 1's state at chip 1's own blank. chip 0 stays
-    // blanked. a period on the channel of the one before starts and ends in chip 63's state, so it integrates an
-    // even count of swaps.
+    // clock 0, and the reset shorts the capacitors from clock 1 to clock 3. the code keeps the ending period's chip
+    // 63 state through the blank and the strobe, so nothing swaps while the latch reads, takes the coming period's
+    // chip 63 state at the falling edge in clock 1, inside the reset, and takes chip 1's state at chip 1's own
+    // blank. chip 0 stays blanked. every period, after a release or a change of channel as well, therefore starts
+    // at the reset's opening and ends at its strobe in its own chip 63 state, and integrates an even count of swaps.
     // timing exception: launched from the rising edge in the middle of the boundary blank, so the strobe falls and
     // the capacitors are shorted only after the latch has decided.
     always_ff @(posedge clk or negedge ready)
@@ -106,12 +111,20 @@ module sequencer (
 
     // code for the coming falling edge
     // after the falling edge in clock c the code belongs to the chip that holds clock c + 1, except in clocks 255 to
-    // 2, where it keeps chip 63's state (low after a reset) because code_next keeps its value while boundary is set.
+    // 2: code_next keeps its value while boundary is set, so the code keeps the ending period's chip 63 state (low
+    // after a reset) in clocks 255 and 0, and code_next is loaded with the coming channel's chip 63 at the rising
+    // edge of clock 1, so the code holds that state in clocks 1 and 2. channel holds the coming channel from the
+    // rising edge of clock 0.
     // the look-up is registered on the rising edge so that no logic sits in the half-clock path. the look-up starts
     // two clocks ahead, so that last_clock only selects a channel. chip_ahead holds the chip for the falling edge two
     // clocks on, and chip_codes holds that chip of every channel a clock later. neither has a reset, because count
     // held at 255 in reset gives chip 0.
     assign boundary = count == 8'd254 || last_clock || count == 8'd0 || count == 8'd1;
+
+    // chip 63 of each channel: chip n of channel k is CHIPS[n + 8 k], modulo 64
+    function automatic logic last_chip(logic [2:0] k);
+        return CHIPS[6'(8 * k + 63)];
+    endfunction
 
     always_ff @(posedge clk) begin
         chip_ahead <= count[7:2] + 6'd1;
@@ -122,6 +135,8 @@ module sequencer (
     always_ff @(posedge clk or negedge ready)
         if (!ready)
             code_next <= 1'b0;
+        else if (first_clock)
+            code_next <= last_chip(channel);
         else if (!boundary)
             code_next <= chip_codes[next_channel];
 

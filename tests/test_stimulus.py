@@ -41,8 +41,10 @@ def test_code_holds_chip_63_from_the_blank_start_to_chip_one():
     wave = stimulus.control_points([other] * 2, 100.0)
     assert (1397.5, -1) in edges(wave["code"])
     assert level_at(wave["reset"], 1396.0) == 0
-    # the first period starts in chip 63's state
-    assert wave["code"][0] == (0.0, 1)
+    # the code starts low, as after the release, and takes the first period's chip 63 inside its reset
+    assert wave["code"][0] == (0.0, 0)
+    assert edges(wave["code"])[0] == (107.5, 1)
+    assert level_at(wave["reset"], 107.5) == 1
 
 
 def test_skew_moves_the_code_ahead_of_the_blank():
@@ -60,14 +62,33 @@ def test_strobe_and_reset_at_the_period_boundary():
     assert edges(wave["reset"])[0] == (115.0, -1)
 
 
-def test_every_channel_integrates_an_even_count_of_swaps_between_reset_and_strobe():
+def test_every_period_integrates_an_even_count_of_swaps_between_reset_and_strobe():
+    # every channel after itself, after the release, and after every other channel
     for channel in range(code.CHANNELS):
-        wave = stimulus.control_points([stimulus.channel_code(channel)] * 2, 100.0)
-        opened = [time for time, direction in edges(wave["reset"]) if direction < 0][1]
-        strobe = [time for time, direction in edges(wave["strobe"]) if direction > 0][1]
-        swaps = [time for time, _ in edges(wave["code"]) if opened < time < strobe]
-        assert len(swaps) % 2 == 0, channel
-        assert level_at(wave["code"], opened) == level_at(wave["code"], strobe) == stimulus.channel_code(channel)[63]
+        for before in range(code.CHANNELS):
+            wave = stimulus.control_points([stimulus.channel_code(before), stimulus.channel_code(channel)], 100.0)
+            opens = [time for time, direction in edges(wave["reset"]) if direction < 0]
+            strobes = [time for time, direction in edges(wave["strobe"]) if direction > 0]
+            for index, wanted in ((0, before), (1, channel)):
+                opened, strobe = opens[index], strobes[index]
+                swaps = [time for time, _ in edges(wave["code"]) if opened < time < strobe]
+                assert len(swaps) % 2 == 0, (before, channel, index)
+                chip63 = stimulus.channel_code(wanted)[63]
+                assert level_at(wave["code"], opened) == level_at(wave["code"], strobe) == chip63
+
+
+def test_code_moves_to_the_coming_channel_inside_the_reset_and_not_before_the_strobe():
+    before, after = stimulus.channel_code(0), stimulus.channel_code(6)
+    assert before[63] == 0 and after[63] == 1
+    wave = stimulus.control_points([before, after], 100.0)
+    # the boundary blank starts at 1377.5 ns, the strobe rises at 1382.5 ns and the reset runs from 1385 to 1395 ns
+    assert not [time for time, _ in edges(wave["code"]) if 1377.0 < time < 1387.0]
+    assert (1387.5, 1) in edges(wave["code"])
+    assert level_at(wave["reset"], 1387.5) == level_at(wave["reset"], 1394.0) == 1
+    assert level_at(wave["code"], 1382.6) == 0 and level_at(wave["code"], 1395.0) == 1
+    # and back: a channel 6 period before a channel 0 one
+    wave = stimulus.control_points([after, before], 100.0)
+    assert (1387.5, -1) in edges(wave["code"])
 
 
 def test_line_chip_values_carry_data_and_code():
@@ -163,10 +184,3 @@ def test_other_channel_differs_in_chip_63():
     assert stimulus.other_channel(6) == 0 and stimulus.other_channel(0) == 1
     for channel in range(code.CHANNELS):
         assert code.channel_chip(stimulus.other_channel(channel), 63) != code.channel_chip(channel, 63)
-
-
-def test_released_controls_start_the_code_low():
-    chips = stimulus.channel_code(6)
-    assert chips[63] == 1
-    assert stimulus.control_points([chips], 100.0)["code"][0] == (0.0, 1)
-    assert stimulus.control_points([chips], 100.0, released=True)["code"][0] == (0.0, 0)

@@ -14,7 +14,8 @@ from . import code
 CLOCK_S = 5e-9
 CHIP_S = 4 * CLOCK_S
 BLANK_S = CLOCK_S
-# chip 0 carries the period boundary and is blanked whole; the code holds chip 63's state through it
+# chip 0 carries the period boundary and is blanked whole; each period's reset opens and its strobe rises in its own
+# chip 63 state
 WINDOWS_S = (0.0,) + (CHIP_S - BLANK_S,) * (code.CHIPS - 1)
 INTEGRATION_S = sum(WINDOWS_S)
 BOLTZMANN = 1.380649e-23

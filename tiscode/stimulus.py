@@ -44,25 +44,26 @@ def line_points(periods, amplitude, clock0, delay=0.5):
 
 
 # period boundary, ns from the rising edge of clock 0
-# the code holds chip 63's state through chip 0's blank, the strobe and the reset, so nothing moves before the latch
-# reads. chip 0 is blanked, and the code moves to chip 1's state only after the reset has opened, so every period
-# starts and ends in chip 63's state and integrates an even count of swaps.
+# the code holds the ending period's chip 63 state through chip 0's blank and the strobe, so nothing moves before the
+# latch reads, and takes the coming period's chip 63 state at the falling edge in clock 1, inside the reset. chip 0
+# is blanked, and the code moves to chip 1's state only after the reset has opened, so every period, the first after
+# the release and the first after a change of channel too, starts at the reset's opening and ends at its strobe in
+# its own chip 63 state and integrates an even count of swaps.
 STROBE_RISE_NS = 2.5
 RESET_RISE_NS = 5.0
+CODE_IN_RESET_NS = 7.5
 RESET_FALL_NS = 15.0
 
 
-def control_points(channel_codes, clock0, skew=0.0, released=False):
+def control_points(channel_codes, clock0, skew=0.0):
     """Sequencer outputs (code, blank, reset, strobe, clear) as 0/1 points, one code list per period.
 
     Code and blank are launched at falling edges, and so is the strobe's rise. The reset and the strobe's fall are
     launched at rising edges. skew moves every code edge earlier than the blank, as a routed sequencer may. The code
-    starts in the first period's chip 63 state, as if a period of the same channel had gone before, or with released
-    low, its value after rst_n rises.
+    starts low, its value after rst_n rises.
     """
     half = CLOCK_NS / 2
-    start_code = 0 if released or not channel_codes else channel_codes[0][-1]
-    first = {"code": start_code, "blank": 1, "reset": 1, "clear": 1}
+    first = {"code": 0, "blank": 1, "reset": 1, "clear": 1}
     wave = {name: [(0.0, first.get(name, 0))] for name in ("code", "blank", "reset", "strobe", "clear")}
 
     def set_level(name, time, level):
@@ -81,6 +82,7 @@ def control_points(channel_codes, clock0, skew=0.0, released=False):
         set_level("reset", start + RESET_FALL_NS, 0)
         if chips is None:
             break
+        set_level("code", start + CODE_IN_RESET_NS - skew, chips[-1])
         for n in range(1, code.CHIPS):
             edge = start + n * CHIP_NS
             set_level("blank", edge - half, 1)
@@ -176,11 +178,11 @@ def write_offset(out, channel, zero, amplitude, clock0, sign):
     """The offset bench's line and controls, the controls from the release of rst_n."""
     channels, periods = offset_periods(channel, zero)
     write_differential(out, line_points(periods, amplitude, clock0), sign)
-    write_controls(out, [channel_code(each) for each in channels], clock0, 0.0, released=True)
+    write_controls(out, [channel_code(each) for each in channels], clock0, 0.0)
 
 
-def write_controls(out, codes, clock0, skew, blank_held=False, released=False):
-    wave = control_points(codes, clock0, skew, released)
+def write_controls(out, codes, clock0, skew, blank_held=False):
+    wave = control_points(codes, clock0, skew)
     if blank_held:
         wave = alpha_blank_held(wave, clock0)
     for name, points in wave.items():

@@ -170,17 +170,21 @@ class Bench:
             zero = first + 2
             self.release_checks[2 * zero] = [("reset", 1, "reset must be high in clock 0"),
                                              ("blank", 1, "blank must be high in clock 0")]
-            self.release_checks[2 * zero + 6] = [("reset", 0, "reset must fall at the rising edge of clock 3"),
-                                                 ("code", 0, "code must keep its reset level until clock 3")]
+            self.release_checks[2 * zero + 2] = [("code", 0, "code must keep its reset level through clock 0")]
+            self.release_checks[2 * zero + 6] = [("reset", 0, "reset must fall at the rising edge of clock 3")]
             self.release_checks[2 * zero + 7] = [("code", code.channel_chip(channel, 1),
                                                   "code must take chip 1 at the falling edge in clock 3")]
             self.release_checks[2 * zero + 9] = [("blank", 0, "blank must fall at the falling edge in clock 4")]
-        # half clock -> decided period whose chip 63 the code must keep, from the falling edge in clock 255 to the
-        # rising edge of clock 3 of the next period
+        # half clock -> (decided period, what) whose chip 63 the code must hold: the period's own from the falling
+        # edge in its clock 255 through the strobe to the rising edge of clock 1 of the next period, and from the
+        # falling edge in its clock 1, inside its reset, to the rising edge of its clock 3
         self.boundary_checks = {}
         for period in plan.channels:
-            for half in range(2 * edge_of(period, CLOCKS - 1) + 1, 2 * edge_of(period + 1, 3) + 1):
-                self.boundary_checks[half] = period
+            for half in range(2 * edge_of(period, CLOCKS - 1) + 1, 2 * edge_of(period + 1, 1) + 1):
+                self.boundary_checks[half] = (period, "through the strobe")
+        for period in plan.channels:
+            for half in range(2 * edge_of(period, 1) + 1, 2 * edge_of(period, 3) + 1):
+                self.boundary_checks[half] = (period, "through its reset")
         self.boundary_failed = set()
         self.latch = None
         self.latch_value = None
@@ -223,15 +227,16 @@ class Bench:
         self.check_strobe(half, second, clock, period, levels)
 
     def check_boundary(self, half, levels):
-        decided = self.boundary_checks.get(half)
-        if decided is None or decided in self.boundary_failed:
+        check = self.boundary_checks.get(half)
+        if check is None or check in self.boundary_failed:
             return
+        decided, what = check
         channel = self.plan.channels[decided]
         wanted = code.channel_chip(channel, code.CHIPS - 1)
         if levels["code"] != wanted:
-            self.boundary_failed.add(decided)
-            self.fail(f"code is {levels['code']} at the {self.where(half)}: it must keep chip 63 of channel {channel} "
-                      f"({wanted}) through the strobe and the reset")
+            self.boundary_failed.add(check)
+            self.fail(f"code is {levels['code']} at the {self.where(half)}: it must hold chip 63 of channel {channel} "
+                      f"({wanted}) {what}")
 
     def check_reset_levels(self, half, levels):
         for name in OUTPUTS:

@@ -154,8 +154,8 @@ module sequencer_tb;
         return (clock % 4 == 3 && clock != CLOCKS - 1) ? clock / 4 + 1 : clock / 4;
     endfunction
 
-    // code from the falling edge in clock 255 of the period before to chip 1's: that period's chip 63, or low after
-    // a release
+    // code from the falling edge in clock 255 of the period before to the falling edge in clock 1: that period's
+    // chip 63, or low after a release; from there to chip 1's, the coming period's chip 63
     function automatic bit boundary_code(int start);
         return start == zero_edge ? 1'b0 : code_bit(channel_of(start - CLOCKS), 63);
     endfunction
@@ -193,15 +193,18 @@ module sequencer_tb;
         clock = rise - start;
         channel = channel_of(start);
         expected.clear = 1'b0;
-        // boundary: the code keeps chip 63's state from the falling edge in clock 255 to chip 1's, the strobe
-        // rises at the falling edge in clock 0, the reset runs from clock 1 to clock 3, chip 0 is blanked
+        // boundary: the code keeps the ending period's chip 63 state from the falling edge in clock 255 through the
+        // strobe, which rises at the falling edge in clock 0, takes the coming period's at the falling edge in clock
+        // 1, inside the reset, which runs from clock 1 to clock 3, and chip 1's at chip 1's blank; chip 0 is blanked
         expected.reset = clock == 1 || clock == 2 || (clock == 0 && start == zero_edge);
         expected.blank = clock <= 3 || (second_half ? clock % 4 == 3 : clock % 4 == 0);
         expected.strobe = second_half && clock == 0 && start > zero_edge;
         if (second_half)
-            expected.code = clock <= 2 ? boundary_code(start) : code_bit(channel, chip_after_fall(clock));
+            expected.code = clock == 0 ? boundary_code(start) : clock <= 2 ? code_bit(channel, 63)
+                            : code_bit(channel, chip_after_fall(clock));
         else
-            expected.code = clock <= 3 ? boundary_code(start) : code_bit(channel, chip_after_fall(clock - 1));
+            expected.code = clock <= 1 ? boundary_code(start) : clock <= 3 ? code_bit(channel, 63)
+                            : code_bit(channel, chip_after_fall(clock - 1));
         expected.valid = clock == 2 && start > zero_edge && !chan_moved(start - CLOCKS);
         expected.data = expected_data;
         return expected;

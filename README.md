@@ -1,6 +1,6 @@
 # tiscode-correlator
 
-An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset cancels over the high and low chips. Chip 0 carries the period boundary and is not integrated: the code holds chip 63's state through it, the latch reads the voltage across each capacitor with nothing moving, the reset shorts both capacitors for 10 ns, and the code moves only for chip 1, so every period starts and ends in chip 63's state and integrates an even count of swaps. A synthesised sequencer makes the code and the timing and registers the latch's sign as `data`. The op-amp's class-AB output is biased at DC by a floating pair.
+An analog code correlator for a SKY130 sensor-interface chip. Up to eight sensor channels share one differential line, each spread by its own cyclic shift of a 64-chip extended M-sequence at 50 Mcps. The correlator recovers one channel: it integrates the line through two trimmed res_high_po strings into a fully differential RC integrator whose two cap_mim_m3_1 capacitors are swapped at every code transition, so the line is integrated with the sign of the code and the op-amp offset cancels over the high and low chips. Chip 0 carries the period boundary and is not integrated: the code holds the ending period's chip 63 state through it, the latch reads the voltage across each capacitor with nothing moving, the reset shorts both capacitors for 10 ns, the code takes the coming period's chip 63 state inside the reset and moves again only for chip 1, so every period, after a release or a change of channel too, starts and ends in its own chip 63 state and integrates an even count of swaps. A synthesised sequencer makes the code and the timing and registers the latch's sign as `data`. The op-amp's class-AB output is biased at DC by a floating pair.
 
 ```
  inp --[rtrim]--[blank]--+--[swap X]--+--Cf_a--+--[swap Y]--+-- ota outputs -- cmfb

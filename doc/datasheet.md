@@ -20,9 +20,9 @@ A swap makes the class-AB outputs flip, and the summing nodes move while the loo
 
 ### Period boundary and readout
 
-Half a clock before clock 0 the blank rises and the code holds chip 63's state, so the swap networks do not move at the period boundary. A whole blank later, at the falling edge in clock 0, the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge of clock 1 the strobe falls and the reset shorts each capacitor plate to plate for two clocks. The code moves to chip 1's state at chip 1's own blank, with the capacitors empty and the strings still blanked. Every period therefore starts and ends in chip 63's state and integrates an even count of swaps between the reset and the next strobe. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
+Half a clock before clock 0 the blank rises and the code holds the ending period's chip 63 state, so the swap networks do not move at the period boundary. A whole blank later, at the falling edge in clock 0, the strobe rises and the latch compares (ya - xa) with (yb - xb), the voltage across each capacitor, which is the held charge over Cf whatever the swap state and the op-amp offset. At the rising edge of clock 1 the strobe falls and the reset shorts each capacitor plate to plate for two clocks. Half a clock later, inside the reset, the code takes the coming period's chip 63 state, which differs from the ending one's after a change between channels 0 or 7 and channels 1 to 6, and after the release of rst_n, which leaves the code low. The code moves to chip 1's state at chip 1's own blank, with the capacitors empty and the strings still blanked. Every period, the first after the release and after a change of channel too, therefore starts at the reset's opening and ends at its strobe in its own chip 63 state, and integrates an even count of swaps between them. The sequencer registers the latch output as `data` with a `valid` pulse in clock 2 of the following period.
 
-Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. A swap at the boundary would flip the op-amp outputs 5 ns before the strobe, and the loop needs longer than that to settle, so the code does not move there. The strobe and the reset take place in chip 63's state, which is high on channels 1 to 6 and low on channels 0 and 7.
+Chip 0 is blanked whole, so the 32 high and 32 low chips are integrated as 31 and 32 and the op-amp offset leaves 15/945 of itself (1.6%) with the sign of chip 0's code. A swap at the boundary would flip the op-amp outputs 5 ns before the strobe, and the loop needs longer than that to settle, so the code does not move between the boundary blank's start and the strobe. A swap inside the reset flips what the capacitors still hold 2.5 ns into it, and the 7.5 ns of reset after it empty that. A period's strobe and reset opening take place in its own chip 63 state, which is high on channels 1 to 6 and low on channels 0 and 7.
 
 While rst_n is low, the latch is cleared and both blank switches of each string hold the summing nodes at vcm.
 
@@ -51,7 +51,7 @@ While rst_n is low, the latch is cleared and both blank switches of each string 
 | Period | 64 chips, 256 clocks, 1.28 us |
 | Blank | 5 ns around each chip edge, from the falling edge before it to the falling edge after it; at the period boundary from the falling edge in clock 255 to the falling edge in clock 4 (25 ns), which covers chip 0 |
 | Integration window | 15 ns a chip for chips 1 to 63, none for chip 0, 945 ns a period |
-| Code at the boundary | chip 63's state from the falling edge in clock 255; chip 1's state from the falling edge in clock 3 |
+| Code at the boundary | the ending period's chip 63 state from the falling edge in clock 255 (low after the release), the coming period's chip 63 state from the falling edge in clock 1, inside the reset; chip 1's state from the falling edge in clock 3 |
 | Strobe | from the falling edge in clock 0 to the rising edge of clock 1 (2.5 ns), a whole blank after the last integration window closes |
 | Reset | clocks 1 and 2, plate to plate (10 ns) |
 | Code to blank skew | under 0.25 ns at the sequencer's outputs (flow row) |
