@@ -153,4 +153,4 @@ With the step at 0.1 ns the remaining memory, about 0.12% at ss_cold, -40 C, 1.9
 The code went to a fixed low state with the blank half a clock before clock 0, and the strobe rose 5 ns later. On channels whose chip 63 is high that swap flips the op-amp outputs, and the loop settles with a time constant of about 1.6 to 2.2 ns, so the held output at the strobe read 6.5% under its value before the swap on channel 1 at tt (15.04 against 16.08). The gain bench ran channel 0, whose chip 63 is low, and did not see it. With the gain bench on channel 1 (commit f201188) gain_27c read 14.955, 14.653 and 15.312 at tt, ss_cold and ff_hot, and gain_pvt 13.842 to 16.455 with six of twelve cases under 14.72. A strobe a clock later (10 ns after the swap) with a 5 ns reset still read 0.37% (tt) to 0.85% (ss, 85 C, 1.62 V) low, and the shorter reset raised the period memory to +0.235% at tt and -1.61% at ss, 85 C, 1.62 V on channels 0 and 1 alike, against -0.008% and -0.017% with the 10 ns reset. The code now holds chip 63's state through the boundary, so nothing moves before the strobe, and the reset opens in that state, so the swap count stays even. Channel 1 at code 8 then read 16.110 at the strobe at tt against 16.077 before the blank, as channel 0 does, with a memory of -0.026% (scratch runs of the gain deck at commit 3b79e43). The offset bench on channel 6, whose strobe and reset now fall in the high state, read 0.745 mV at tt and 0.814 mV at ss_cold over seeds 1 to 8 against 0.647 and 0.779 mV before, and 0.584 mV at ff_hot; channels 0 and 7, whose chip 63 is low, run exactly as before.
 
 ## reset: phase margin with the strings blanked
-The loop bench held the strings connected and the swap straight in its reset case, at vcm 0.6 V alone, a state the sequencer never makes: the reset always lies inside the boundary blank, so its strings are steered to vcm. With every state of the loop at vcm 0.55, 0.6 and 0.65 V (commit 5a0690c) the reset with the strings blanked read pm_dm 53.46 deg at ss_cold, vcm 0.55 V, swap straight, at 240 MHz, against 79 to 85 deg while integrating at 145 to 175 MHz. In the reset the 0.3 kOhm switch shorts the capacitor, so the op-amp sits in unity feedback with only the summing nodes' own capacitance on its inputs, a higher feedback factor than the capacitor divider of the integrating state. The extracted op-amp alone cost 18 deg there against its schematic (72.5 deg), most of it in couplings between the two halves' adjacent spines. Three changes were measured at ss_cold, vcm 0.55 V (signoff sim on copies of 5a0690c): the op-amp's internal spines reordered so that a quiet net runs between the two halves' nets, with a grounded shield between the outn and outp spines, gave 58.35 deg; Rz of l = 2 um gave 64.5 deg in the reset but pm_dm 62.8 and pm_cm 58.9 deg at ff_hot and 54.2 deg at ff_hot_low; Cc of 15 x 15 um gave 63.7 deg, but the op-amp's sizing puts each micrometre of Cc at about a third of alpha's margin at ss_cold, and it was not run further. Reset switches of a third the width (2/0.15 um nmos, 1/0.35 um pmos, 1.1 kOhm at ss_cold) are no lower than the 0.82 pF capacitor at the reset loop's crossover, so the capacitor still carries much of the feedback: pm_dm became 66.6, 65.0 and 62.3 deg at tt, ss_cold and ff_hot, with the reset still the worst state, and at the crossings 56.3 deg at ff_hot_low and 51.6 deg at ss_cold_low against 54.8 and 45.0 deg before; R x Cf of about 1 ns leaves the 10 ns reset ten time constants. Only the switches changed; alpha read 0.99695, 0.99683 and 0.99672 at the three corners, the offset 0.746 mV at tt over 20 seeds and gain_pvt 14.750 at ss_cold (signoff sim of each bench on the change).
+The loop bench held the strings connected and the swap straight in its reset case, at vcm 0.6 V alone, a state the sequencer never makes: the reset always lies inside the boundary blank, so its strings are steered to vcm. With every state of the loop at vcm 0.55, 0.6 and 0.65 V (commit 5a0690c) the reset with the strings blanked read pm_dm 53.46 deg at ss_cold, vcm 0.55 V, swap straight, at 240 MHz, against 79 to 85 deg while integrating at 145 to 175 MHz. In the reset the 0.3 kOhm switch shorts the capacitor, so the op-amp sits in unity feedback with only the summing nodes' own capacitance on its inputs, a higher feedback factor than the capacitor divider of the integrating state. The extracted op-amp alone cost 18 deg there against its schematic (72.5 deg), most of it in couplings between the two halves' adjacent spines. Three changes were measured at ss_cold, vcm 0.55 V (signoff sim on copies of 5a0690c): the op-amp's internal spines reordered so that a quiet net runs between the two halves' nets, with a grounded shield between the outn and outp spines, gave 58.35 deg; Rz of l = 2 um gave 64.5 deg in the reset but pm_dm 62.8 and pm_cm 58.9 deg at ff_hot and 54.2 deg at ff_hot_low; Cc of 15 x 15 um gave 63.7 deg, but the op-amp's sizing puts each micrometre of Cc at about a third of alpha's margin at ss_cold, and it was not run further. Reset switches of a third the width (2/0.15 um nmos, 1/0.35 um pmos, 1.1 kOhm at ss_cold) are no lower than the 0.82 pF capacitor at the reset loop's crossover, so the capacitor still carries much of the feedback: pm_dm became 66.6, 65.0 and 62.3 deg at tt, ss_cold and ff_hot, with the reset still the worst state, and at the crossings 56.3 deg at ff_hot_low and 51.6 deg at ss_cold_low against 54.8 and 45.0 deg before; R x Cf of about 1 ns leaves the 10 ns reset ten time constants. Only the switches changed; alpha read 0.99695, 0.99683 and 0.99672 at the three corners, the offset 0.746 mV at tt over 20 seeds and gain_pvt 14.750 at ss_cold (signoff sim of each bench on the change). In the clean-clone run R17 the offset row read 0.746, 0.672 and 0.851 mV at tt, ss_cold and ff_hot against 0.724, 0.709 and 0.715 mV in R15; at ff_hot its sigma over the 20 seeds is 0.222 mV, and what raised it there has not been traced.
