@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, the benches' time step case 32, the period boundary's swap case 33, and the reset loop's case 34. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, the benches' time step case 32, the period boundary's swap case 33, the reset loop's case 34, and the release and channel change case 35. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - moderate
      - Reset switches a third as wide.
      - loop bench, every state, vcm 0.55 to 0.65 V
+   * - 35
+     - After a release or a change of channel a period reset in one swap state and strobed in the other: offset 1.11 mV at tt on channel 6.
+     - serious
+     - The code takes the coming period's chip 63 state inside the reset.
+     - offset_release and offset_change rows

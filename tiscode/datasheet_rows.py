@@ -17,6 +17,8 @@ NETLISTS = {
     "alpha": "extracted core",
     "alpha_core": "extracted core alone",
     "offset": "extracted core",
+    "offset_release": "extracted core",
+    "offset_change": "extracted core",
     "gain_27c": "extracted core",
     "gain_pvt": "extracted core",
     "gain_untrimmed": "extracted core",
