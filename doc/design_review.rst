@@ -193,7 +193,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - Reset switches a third as wide.
      - loop bench, every state, vcm 0.55 to 0.65 V
    * - 35
-     - After a release or a change of channel a period reset in one swap state and strobed in the other: offset 1.11 mV at tt on channel 6.
+     - After a release or channel change, periods reset and strobed in different swap states: offset 1.11 mV at tt.
      - serious
      - The code takes the coming period's chip 63 state inside the reset.
      - offset_release and offset_change rows
