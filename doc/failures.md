@@ -156,4 +156,4 @@ The code went to a fixed low state with the blank half a clock before clock 0, a
 The loop bench held the strings connected and the swap straight in its reset case, at vcm 0.6 V alone, a state the sequencer never makes: the reset always lies inside the boundary blank, so its strings are steered to vcm. With every state of the loop at vcm 0.55, 0.6 and 0.65 V (commit 5a0690c) the reset with the strings blanked read pm_dm 53.46 deg at ss_cold, vcm 0.55 V, swap straight, at 240 MHz, against 79 to 85 deg while integrating at 145 to 175 MHz. In the reset the 0.3 kOhm switch shorts the capacitor, so the op-amp sits in unity feedback with only the summing nodes' own capacitance on its inputs, a higher feedback factor than the capacitor divider of the integrating state. The extracted op-amp alone cost 18 deg there against its schematic (72.5 deg), most of it in couplings between the two halves' adjacent spines. Three changes were measured at ss_cold, vcm 0.55 V (signoff sim on copies of 5a0690c): the op-amp's internal spines reordered so that a quiet net runs between the two halves' nets, with a grounded shield between the outn and outp spines, gave 58.35 deg; Rz of l = 2 um gave 64.5 deg in the reset but pm_dm 62.8 and pm_cm 58.9 deg at ff_hot and 54.2 deg at ff_hot_low; Cc of 15 x 15 um gave 63.7 deg, but the op-amp's sizing puts each micrometre of Cc at about a third of alpha's margin at ss_cold, and it was not run further. Reset switches of a third the width (2/0.15 um nmos, 1/0.35 um pmos, 1.1 kOhm at ss_cold) are no lower than the 0.82 pF capacitor at the reset loop's crossover, so the capacitor still carries much of the feedback: pm_dm became 66.6, 65.0 and 62.3 deg at tt, ss_cold and ff_hot, with the reset still the worst state, and at the crossings 56.3 deg at ff_hot_low and 51.6 deg at ss_cold_low against 54.8 and 45.0 deg before; R x Cf of about 1 ns leaves the 10 ns reset ten time constants. Only the switches changed; alpha read 0.99695, 0.99683 and 0.99672 at the three corners, the offset 0.746 mV at tt over 20 seeds and gain_pvt 14.750 at ss_cold (signoff sim of each bench on the change). In the clean-clone run R17 the offset row read 0.746, 0.672 and 0.851 mV at tt, ss_cold and ff_hot against 0.724, 0.709 and 0.715 mV in R15; at ff_hot its sigma over the 20 seeds is 0.222 mV, and what raised it there has not been traced.
 
 ## sequencer: odd swap counts after a release or a change of channel
-With the code holding chip 63's state through the period boundary, each period started in the state in which the one before ended: low after rst_n rose (the code's reset value), or the previous channel's chip 63 after a change of chan. A period on channels 1 to 6 after the release or after a period on channel 0 or 7, and a period on channel 0 or 7 after one on channels 1 to 6, then reset in one state and strobed in the other and kept the op-amp offset that an odd count of swaps leaves. The offset bench started the code in its channel's chip 63 state, as if a period of the same channel had gone before, and never changed channel, so it did not see this. With the bench's controls from the release and a channel 0 period before channel 6 (commit 6b1e30e) channel 6 read 1.113 mV at tt over seeds 1 to 20 in both the first period after the release and the period after the change (signoff sim), against 0.746 mV after a channel 6 period. The code now takes the coming period's chip 63 state at the falling edge in clock 1, 2.5 ns into the reset, so every period resets and strobes in its own state; the load comes from a flop that is count == 0 one clock late, because taking it from count's decode slowed the strobe's half-clock path to -0.224 ns at the slow corner.
+With the code holding chip 63's state through the period boundary, each period started in the state in which the one before ended: low after rst_n rose (the code's reset value), or the previous channel's chip 63 after a change of chan. A period on channels 1 to 6 after the release or after a period on channel 0 or 7, and a period on channel 0 or 7 after one on channels 1 to 6, then reset in one state and strobed in the other and kept the op-amp offset that an odd count of swaps leaves. The offset bench started the code in its channel's chip 63 state, as if a period of the same channel had gone before, and never changed channel, so it did not see this. With the bench's controls from the release and a channel 0 period before channel 6 (commit 6b1e30e) channel 6 read 1.113 mV at tt over seeds 1 to 20 in both the first period after the release and the period after the change (signoff sim), against 0.746 mV after a channel 6 period. The code now takes the coming period's chip 63 state at the falling edge in clock 1, 2.5 ns into the reset, so every period resets and strobes in its own state; the load comes from a flop that is count == 0 one clock late, because taking it from count's decode slowed the strobe's half-clock path to -0.224 ns at the slow corner. In the clean-clone run R18 offset_release read 0.747, 0.680 and 0.855 mV and offset_change 0.747, 0.680 and 0.850 mV at tt, ss_cold and ff_hot, beside the offset row's 0.746, 0.672 and 0.851 mV.
