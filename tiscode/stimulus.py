@@ -174,11 +174,11 @@ def write_differential(out, points, sign=""):
     out.write(pwl("vlinen", "linen", "0", points, "-0.5" + scale, str(VCM)) + "\n")
 
 
-def write_offset(out, channel, zero, amplitude, clock0, sign):
+def write_offset(out, channel, zero, amplitude, clock0, sign, skew=0.0):
     """The offset bench's line and controls, the controls from the release of rst_n."""
     channels, periods = offset_periods(channel, zero)
     write_differential(out, line_points(periods, amplitude, clock0), sign)
-    write_controls(out, [channel_code(each) for each in channels], clock0, 0.0)
+    write_controls(out, [channel_code(each) for each in channels], clock0, skew)
 
 
 def write_controls(out, codes, clock0, skew, blank_held=False):
@@ -210,7 +210,7 @@ def main(argv=None):
         periods = decode_periods(args.channel, args.periods, args.seed)
         write_line(out, periods, args.amplitude, args.clock0, args.channel)
     elif args.case == "offset":
-        write_offset(out, args.channel, args.zero, args.amplitude, args.clock0, args.sign)
+        write_offset(out, args.channel, args.zero, args.amplitude, args.clock0, args.sign, args.skew)
     elif args.case == "alpha":
         codes, line = alpha_case(args.amplitude)
         write_differential(out, steps(args.clock0 + 0.5, line, CHIP_NS, EDGE_NS))
