@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from tiscode import decks, measure, stimulus
@@ -46,3 +48,24 @@ def test_gain_deck_holds_the_step_through_the_reset():
 @pytest.mark.parametrize("bench", ["alpha", "alpha_blanked", "decode", "offset", "startup"])
 def test_integrating_benches_hold_the_step(bench):
     assert max_step_ns((decks.ROOT / "benches" / f"{bench}.sp").read_text()) <= 0.1
+
+
+def edge_starts(text, name):
+    """Start times of a control source's edges, both ways, and of its rising edges, from a deck's text."""
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+    points = [(float(time), float(level)) for time, level in re.findall(r"([0-9.]+)n \{0\+\(([-0-9.]+)\)\*vdd\}", line)]
+    starts = [(points[index - 1][0], points[index][1] > points[index - 1][1]) for index in range(1, len(points))
+              if points[index][1] != points[index - 1][1]]
+    return [time for time, _ in starts], [time for time, rising in starts if rising]
+
+
+@pytest.mark.parametrize("skew", [0.0, 0.25])
+def test_gain_deck_moves_the_code_the_skew_ahead_of_the_blank(skew):
+    text = decks.gain_deck(".temp 27\n", "cells.spice", [1, -1], [7, 7], 1.8, 27, wanted=4, skew=skew)
+    codes, _ = edge_starts(text, "code")
+    _, blanks = edge_starts(text, "blank")
+    # each code edge of chips 1 to 63 leads the rise of its chip's blank by skew ns; the edge inside the reset has no
+    # blank rise within a nanosecond
+    leads = [min(blank - time for blank in blanks if blank >= time) for time in codes if any(blank >= time for blank in blanks)]
+    inside = [lead for lead in leads if lead < 1.0]
+    assert len(inside) > 20 and all(lead == pytest.approx(skew, abs=1e-6) for lead in inside)

@@ -16,15 +16,19 @@ def held_outputs(data, trims, gain_of_code, offset, memory, opening=0.0):
     return values
 
 
-def fake_runs(monkeypatch, modelled, gain_of_code, offset, memory):
+def fake_runs(monkeypatch, modelled, gain_of_code, offset, memory, with_blank=1.0):
+    """Runs whose gains follow gain_of_code with the code ahead of the blank, and read with_blank times that with the
+    code moving with the blank."""
     def procedure(folder, header, netlist):
         return measure.nearest(modelled, gain_bench.TARGET), modelled
 
     def held(folder, name, text, count):
         trims = [int(value) for value in re.search(r"trims \[([0-9, ]+)\]", text)[1].split(",")]
+        skew = float(re.search(r"code ([0-9.]+) ns ahead of the blank", text)[1])
+        scale = with_blank if skew == 0 else 1.0
         data = [1] + [1 if index % 4 in (0, 3) else -1 for index in range(count - 1)] if name == "search" \
             else [1, 1, -1, -1, -1, 1][:count]
-        return held_outputs(data, trims, gain_of_code, offset, memory)
+        return held_outputs(data, trims, {code: scale * gain for code, gain in gain_of_code.items()}, offset, memory)
 
     monkeypatch.setattr(gain_bench, "procedure", procedure)
     monkeypatch.setattr(decks, "held", held)
@@ -99,6 +103,43 @@ def test_main_prints_the_procedure_code_and_its_gain(monkeypatch, capsys, tmp_pa
     printed = capsys.readouterr().out
     assert "gain_untrimmed" not in printed
     assert measure.read_values(printed)["gain"] == pytest.approx(gains[10], rel=1e-4)
+
+
+@pytest.mark.parametrize("with_blank", [0.98, 1.03])
+def test_main_judges_the_gain_farther_from_16_of_the_two_code_timings(monkeypatch, capsys, tmp_path, with_blank):
+    gains = {code: 12 * 1.03 ** code for code in range(16)}
+    fake_runs(monkeypatch, [gains[code] for code in range(16)], gains, 1e-3, 0.002, with_blank)
+    environment(monkeypatch, tmp_path, 85)
+    assert gain_bench.main([]) == 0
+    values = measure.read_values(capsys.readouterr().out)
+    assert values["gain"] == pytest.approx(gains[10], rel=1e-4)
+    assert values["gain_code_with_blank"] == pytest.approx(with_blank * gains[10], rel=1e-4)
+    # code 10 reads 16.13, so the 2% low run lies 1.8% from 16 and the 3% high run 3.8% from it
+    assert values["gain_skew_worst"] == pytest.approx(with_blank * gains[10], rel=1e-4)
+
+
+def test_main_runs_the_second_deck_with_the_code_on_the_blank(monkeypatch, tmp_path):
+    gains = {code: 12 * 1.03 ** code for code in range(16)}
+    fake_runs(monkeypatch, [gains[code] for code in range(16)], gains, 0.0, 0.0)
+    decks_run = []
+    held = decks.held
+    monkeypatch.setattr(decks, "held", lambda folder, name, text, count: decks_run.append((name, text)) or held(folder, name, text, count))
+    environment(monkeypatch, tmp_path, 85)
+    assert gain_bench.main([]) == 0
+    assert [name for name, _ in decks_run] == ["gain", "gain_with_blank"]
+    assert f"code {decks.SKEW:g} ns ahead" in decks_run[0][1] and "code 0 ns ahead" in decks_run[1][1]
+    assert decks_run[1][1].count(".meas tran held") == 4
+
+
+@pytest.mark.parametrize("gains, worst", [([15.9, 14.6], 14.6), ([14.6, 15.9], 14.6), ([16.4, 15.7], 16.4),
+                                          ([15.7, 16.4], 16.4), ([16.2, 15.7], 15.7), ([15.7, 16.2], 15.7)])
+def test_farther_takes_the_gain_farther_from_16_in_either_order(gains, worst):
+    assert gain_bench.farther(gains) == worst
+
+
+def test_farther_refuses_no_gain():
+    with pytest.raises(measure.MeasureError):
+        gain_bench.farther([])
 
 
 def test_search_keeps_the_gain_nearest_16_in_either_order(monkeypatch):

@@ -12,6 +12,7 @@ AMPLITUDE = 10e-3
 CODES = 16
 DEFAULT_CODE = 7
 CLOCK0 = 50.0
+# the code-to-blank skew that the flow row allows, the code ahead; design review row R1 takes it as alpha's worst
 SKEW = 0.25
 HELD = "par('v(xanalog.yb)-v(xanalog.xb)-v(xanalog.ya)+v(xanalog.xa)')"
 
@@ -68,20 +69,21 @@ def held_measures(count):
     return [f".meas tran held{index} find {HELD} at={time:.2f}n" for index, time in enumerate(held_times(count))]
 
 
-def periods_deck(header, netlist, periods, trims, vdd, temp, wanted=0, amplitude=AMPLITUDE):
-    """One run of len(periods) periods, each a list of the eight channels' data, with the trim code given for each."""
+def periods_deck(header, netlist, periods, trims, vdd, temp, wanted=0, amplitude=AMPLITUDE, skew=SKEW):
+    """One run of len(periods) periods, each a list of the eight channels' data, with the trim code given for each;
+    the code leads the blank by skew ns."""
     out = io.StringIO()
     stimulus.write_differential(out, stimulus.line_points(periods, amplitude, CLOCK0))
-    stimulus.write_controls(out, [stimulus.channel_code(wanted)] * len(periods), CLOCK0, SKEW)
+    stimulus.write_controls(out, [stimulus.channel_code(wanted)] * len(periods), CLOCK0, skew)
     write_trims(out, trims)
-    title = f"channel {wanted} at trims {trims}, {vdd:g} V, {temp:g} C"
+    title = f"channel {wanted} at trims {trims}, {vdd:g} V, {temp:g} C, code {skew:g} ns ahead of the blank"
     return analog_deck(title, header, netlist, out.getvalue(), vdd, temp, held_times(len(periods))[-1] + 1, held_measures(len(periods)))
 
 
-def gain_deck(header, netlist, data, trims, vdd, temp, wanted=0):
+def gain_deck(header, netlist, data, trims, vdd, temp, wanted=0, skew=SKEW):
     """Periods with data (+1, -1 or 0) on the wanted channel alone."""
     periods = [[bit if channel == wanted else 0 for channel in range(code.CHANNELS)] for bit in data]
-    return periods_deck(header, netlist, periods, trims, vdd, temp, wanted)
+    return periods_deck(header, netlist, periods, trims, vdd, temp, wanted, skew=skew)
 
 
 def run(folder, name, text):

@@ -12,12 +12,16 @@ after +1) against the fourth (-1 after -1), and the held offset comes from the f
 clear and reads low, so it enters no figure. At 27 C and 1.8 V a fifth and sixth period (-1, +1) at code 7 give the
 untrimmed gain, unless the trim is code 7.
 
+The code may lead the blank by anything up to the flow row's skew. The run above has the code that far ahead; a second
+run of the same four periods has the code move with the blank, and gain_skew_worst is whichever of the two gains lies
+farther from 16.
+
 With --search, the bench is the record of the transistor search instead: it measures the procedure's code and both
 neighbours at 27 C and 1.8 V and keeps the gain nearest to 16.
 
 Run by sign-off as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and
-SIGNOFF_CHANNEL where the corner sets it, and prints channel, gain, held_offset_mv, period_memory_pct, trim_code and
-gain_model, and gain_untrimmed at 27 C and 1.8 V.
+SIGNOFF_CHANNEL where the corner sets it, and prints channel, gain, gain_code_with_blank, gain_skew_worst,
+held_offset_mv, period_memory_pct, trim_code and gain_model, and gain_untrimmed at 27 C and 1.8 V.
 """
 
 import argparse
@@ -33,6 +37,7 @@ DEFAULT_CODE = decks.DEFAULT_CODE
 CODES = decks.CODES
 SEARCH_VDD, SEARCH_TEMP = 1.8, 27.0
 WORST_CHANNEL = 4
+WITH_BLANK = 0.0
 
 
 def procedure(folder, header, netlist):
@@ -63,6 +68,13 @@ def figures(values, data, trims):
     if len(data) == 6:
         untrimmed = measure.pair_gain(values[5], values[4], AMPLITUDE)
     return gain, offset, memory, untrimmed
+
+
+def farther(gains):
+    """The gain that lies farther from 16, the first of two equally far."""
+    if not gains:
+        raise measure.MeasureError("no gain to judge")
+    return max(gains, key=lambda gain: abs(gain - TARGET))
 
 
 def search_sequence(window):
@@ -126,8 +138,13 @@ def main(argv=None):
     data, trims = trimmed_sequence(code, untrimmed=vdd == SEARCH_VDD and temp == SEARCH_TEMP)
     values = decks.held(folder, "gain", decks.gain_deck(header, netlist, data, trims, vdd, temp, wanted), len(data))
     gain, offset, memory, untrimmed = figures(values, data, trims)
+    data, trims = data[:4], trims[:4]
+    deck = decks.gain_deck(header, netlist, data, trims, vdd, temp, wanted, skew=WITH_BLANK)
+    with_blank = figures(decks.held(folder, "gain_with_blank", deck, len(data)), data, trims)[0]
     print(f"channel = {wanted}")
     print(f"gain = {gain:.5g}")
+    print(f"gain_code_with_blank = {with_blank:.5g}")
+    print(f"gain_skew_worst = {farther([gain, with_blank]):.5g}")
     print(f"held_offset_mv = {1000 * offset:.4g}")
     print(f"period_memory_pct = {100 * memory:.4g}")
     if vdd == SEARCH_VDD and temp == SEARCH_TEMP:
