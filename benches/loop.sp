@@ -75,23 +75,24 @@ vholdrb holdrb xb {offset*reset_on}
 * extractions of its blocks. Couplings of 2 fF or more between these nets are kept as drawn, because the
 * pairs across the loop see them twice. make merged writes these lines to build/merged/loop_wiring.spice
 * (python3 -m tiscode.couplings --loop-wiring).
-cw_xa xa 0 41.4f
+cw_xa xa 0 39.4f
 cw_xb xb 0 36.4f
-cw_ya ya 0 34.8f
-cw_yb yb 0 37.5f
-cw_outp outp 0 14.1f
+cw_ya ya 0 34.5f
+cw_yb yb 0 36.7f
+cw_outp outp 0 14.0f
 cw_outn outn 0 10.7f
 cw_suma suma 0 29.7f
-cw_sumb sumb 0 41.7f
-cc_xa_xb xa xb 5.3f
+cw_sumb sumb 0 41.6f
+cc_xa_xb xa xb 5.4f
 cc_xa_ya xa ya 41.4f
-cc_xb_ya xb ya 7.9f
-cc_xb_yb xb yb 42.2f
-cc_ya_yb ya yb 9.4f
+cc_xa_yb xa yb 2.0f
+cc_xb_ya xb ya 7.8f
+cc_xb_yb xb yb 42.0f
+cc_ya_yb ya yb 9.7f
 cc_ya_outn ya outn 14.7f
-cc_yb_outp yb outp 13.8f
-cc_outp_outn outp outn 19.9f
-cc_suma_sumb suma sumb 28.7f
+cc_yb_outp yb outp 13.9f
+cc_outp_outn outp outn 19.8f
+cc_suma_sumb suma sumb 28.5f
 
 * plate route from the core to the latch, as in the correlator
 cr_xa xa 0 20f

@@ -1,13 +1,13 @@
 # device sizes: w l (um), units drawn per device
 set size {
-  reset_nmos    {2 0.15}
-  reset_pmos    {1 0.35}
+  reset_nmos    {1.4 0.15}
+  reset_pmos    {0.6 0.35}
   swap_nmos     {4 0.15}
   swap_pmos     {2 0.35}
   cf_unit       {10 10}
   trim_width    0.69
-  trim_base     {23.43 23.43 23.43 23.43}
-  trim_steps    {2.74 2.89 3.04 3.20 3.36 3.53 3.71 3.89 4.08 4.28 4.49 4.70 4.92 5.15 1.88}
+  trim_base     {23.94 23.94 23.94 23.94}
+  trim_steps    {2.82 2.97 3.13 3.29 3.45 3.63 3.81 3.99 4.19 4.39 4.61 4.82 5.04 5.28 1.94}
   trim_switch   {2 0.15}
   blank_nmos    {4 0.15}
   blank_pmos    {2 0.35}
@@ -34,15 +34,15 @@ set size {
   ota_bcn       {2 0.5}
   ota_bfp       {4 0.5}
   ota_bnc       {0.42 2}
-  ota_fix       {8 0.5 2}
-  ota_sink      {14 0.5 4}
+  ota_fix       {12 0.5 2}
+  ota_sink      {12 0.5 4}
   ota_ncasc     {8 0.5 1}
   ota_nout      {45 0.5 5}
   ota_fn        {24 0.5 2}
   ota_fnc       {12 0.5}
   ota_nc        {1.125 0.5}
   ota_cb        {28 28}
-  ota_cc        {14 14}
+  ota_cc        {13 13}
   ota_rz        {0.69 3}
 }
 
@@ -394,11 +394,11 @@ proc write_cell {name} {
   gds write $out/$name.gds
 }
 
-# plate-to-plate reset; the pmos row is too narrow for four tracks between its devices, so they run below it
+# plate-to-plate reset; both rows are too narrow for four tracks between their devices, so they run below them
 proc reset_switch {x0 dir} {
   global size
   lassign [dict get $size reset_nmos] w l
-  stacked nfet_01v8_lvt $l $x0 $dir {{xa rst ya} {xb rst yb}} w $w lines rst body vssa
+  stacked nfet_01v8_lvt $l $x0 $dir {{xa rst ya} {xb rst yb}} w $w lines rst body vssa outer 1
   lassign [dict get $size reset_pmos] w l
   stacked pfet_01v8_lvt $l $x0 $dir {{xa rst_b ya} {xb rst_b yb}} w $w lines rst_b body vdda outer 1
 }

@@ -25,10 +25,10 @@ xinn foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd
 * fold sinks
 * The fixed part stays below the load current, so with cmc at zero the loads lift the first-stage
 * outputs and the output nmos pulls both outputs down even while the input pair is cut off.
-xfixp foldp bn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua fixed, half the load, twice xbn
-xfixn foldn bn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xfixp
-xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua, 3.5 times the cmfb diode
-xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matched to xsinkp
+xfixp foldp bn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 ua fixed, under the 40 ua load, three times xbn; a fixed share lowers the cmfb loop gain
+xfixn foldn bn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xfixp
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 60 ua, 3 times the cmfb diode; a lower cmfb loop gain keeps pm_cm with cc of 13 x 13 um
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsinkp
 
 * cascodes and loads
 xncp ap vbnc foldp vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low fold impedance from 40 to 90 ua
@@ -65,8 +65,8 @@ xfpc vbfp vbfp pc pc sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8
 xpc pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of xpoutp, 40 times narrower
 
 * miller compensation
-xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pf; each 1 um more costs about a third of the alpha margin at ss cold
-xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matched to xccp
+xccp outp zp sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pf; the flip after each swap must settle within the blank at ss, 85 c, 1.62 v, where gm/cc is least
+xccn outn zn sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matched to xccp
 xrzp zp ap vssa sky130_fd_pr__res_high_po w=0.69 l=3 $ about 1.8 kohm, left-half-plane zero near the output pole
 xrzn zn an vssa sky130_fd_pr__res_high_po w=0.69 l=3 $ matched to xrzp
 .ends ota

@@ -1,9 +1,11 @@
 .subckt rtrim in out vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda vssa
 
 * tapped res_high_po string; with the 1 kOhm source and about 0.6 kOhm of switches
-* tap c gives 83.7 kOhm / 1.038^c in all, 16 geometric steps of 3.8% spanning 1.75 : 1
-* the top is set from the gains of the extracted core measured at every code, so that code 15 at ss_cold and
-* code 0 at ff_hot pass 16 by the same 0.5% at 27 C and 1.8 V (doc/gain_codes.md)
+* tap c gives 85.4 kOhm / 1.038^c in all, 16 geometric steps of 3.8% spanning 1.75 : 1
+* the top was set from the gains of the extracted core measured at every code, so that code 15 at ss_cold and
+* code 0 at ff_hot passed 16 by the same 0.5% at 27 C and 1.8 V (doc/gain_codes.md); every piece is now 2.06%
+* longer in resistance, because the op-amp's faster flip settling (Miller capacitors of 13 x 13 um) raised the
+* trimmed gains at 27 C and 1.8 V to 16.40 at ff_hot's code 0 and about 16.49 at ss_cold's code 15
 * The last step is short. Blanking chip 0 lowered every gain by about 1.3%, and ff_hot's code 0 then sat 1% under
 * 16 and code 1 2.6% over it, while ss_cold's code 15 has no room to rise across supply and temperature. Code 0
 * alone is raised by 2%, which moves ff_hot onto it and leaves every other code as it was.
@@ -11,25 +13,25 @@
 * w = 0.69 um keeps the string's capacitance to substrate a quarter of what 1.41 um gives for the same
 * resistance: a slower string carries part of each chip's current into the next one, which costs gain on every
 * sign change of the line and stretches the trim steps
-xrbase0 in s0 vssa sky130_fd_pr__res_high_po w=0.69 l=23.43 $ a quarter of the 46.2 kOhm to tap 15
-xrbase1 s0 s1 vssa sky130_fd_pr__res_high_po w=0.69 l=23.43
-xrbase2 s1 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=23.43
-xrbase3 s2 t15 vssa sky130_fd_pr__res_high_po w=0.69 l=23.43
-xrstep14 t15 t14 vssa sky130_fd_pr__res_high_po w=0.69 l=2.74 $ 1.82 kOhm, tap 15 to tap 14
-xrstep13 t14 t13 vssa sky130_fd_pr__res_high_po w=0.69 l=2.89 $ 1.89 kOhm, tap 14 to tap 13
-xrstep12 t13 t12 vssa sky130_fd_pr__res_high_po w=0.69 l=3.04 $ 1.96 kOhm, tap 13 to tap 12
-xrstep11 t12 t11 vssa sky130_fd_pr__res_high_po w=0.69 l=3.20 $ 2.03 kOhm, tap 12 to tap 11
-xrstep10 t11 t10 vssa sky130_fd_pr__res_high_po w=0.69 l=3.36 $ 2.11 kOhm, tap 11 to tap 10
-xrstep9 t10 t9 vssa sky130_fd_pr__res_high_po w=0.69 l=3.53 $ 2.19 kOhm, tap 10 to tap 9
-xrstep8 t9 t8 vssa sky130_fd_pr__res_high_po w=0.69 l=3.71 $ 2.27 kOhm, tap 9 to tap 8
-xrstep7 t8 t7 vssa sky130_fd_pr__res_high_po w=0.69 l=3.89 $ 2.36 kOhm, tap 8 to tap 7
-xrstep6 t7 t6 vssa sky130_fd_pr__res_high_po w=0.69 l=4.08 $ 2.45 kOhm, tap 7 to tap 6
-xrstep5 t6 t5 vssa sky130_fd_pr__res_high_po w=0.69 l=4.28 $ 2.54 kOhm, tap 6 to tap 5
-xrstep4 t5 t4 vssa sky130_fd_pr__res_high_po w=0.69 l=4.49 $ 2.64 kOhm, tap 5 to tap 4
-xrstep3 t4 t3 vssa sky130_fd_pr__res_high_po w=0.69 l=4.70 $ 2.74 kOhm, tap 4 to tap 3
-xrstep2 t3 t2 vssa sky130_fd_pr__res_high_po w=0.69 l=4.92 $ 2.84 kOhm, tap 3 to tap 2
-xrstep1 t2 t1 vssa sky130_fd_pr__res_high_po w=0.69 l=5.15 $ 2.95 kOhm, tap 2 to tap 1
-xrstep0 t1 t0 vssa sky130_fd_pr__res_high_po w=0.69 l=1.88 $ 1.41 kOhm, tap 1 to tap 0, a step of 1.7%
+xrbase0 in s0 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94 $ a quarter of the 47.2 kOhm to tap 15
+xrbase1 s0 s1 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrbase2 s1 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrbase3 s2 t15 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94
+xrstep14 t15 t14 vssa sky130_fd_pr__res_high_po w=0.69 l=2.82 $ 1.85 kOhm, tap 15 to tap 14
+xrstep13 t14 t13 vssa sky130_fd_pr__res_high_po w=0.69 l=2.97 $ 1.92 kOhm, tap 14 to tap 13
+xrstep12 t13 t12 vssa sky130_fd_pr__res_high_po w=0.69 l=3.13 $ 2.00 kOhm, tap 13 to tap 12
+xrstep11 t12 t11 vssa sky130_fd_pr__res_high_po w=0.69 l=3.29 $ 2.08 kOhm, tap 12 to tap 11
+xrstep10 t11 t10 vssa sky130_fd_pr__res_high_po w=0.69 l=3.45 $ 2.15 kOhm, tap 11 to tap 10
+xrstep9 t10 t9 vssa sky130_fd_pr__res_high_po w=0.69 l=3.63 $ 2.24 kOhm, tap 10 to tap 9
+xrstep8 t9 t8 vssa sky130_fd_pr__res_high_po w=0.69 l=3.81 $ 2.32 kOhm, tap 9 to tap 8
+xrstep7 t8 t7 vssa sky130_fd_pr__res_high_po w=0.69 l=3.99 $ 2.41 kOhm, tap 8 to tap 7
+xrstep6 t7 t6 vssa sky130_fd_pr__res_high_po w=0.69 l=4.19 $ 2.50 kOhm, tap 7 to tap 6
+xrstep5 t6 t5 vssa sky130_fd_pr__res_high_po w=0.69 l=4.39 $ 2.59 kOhm, tap 6 to tap 5
+xrstep4 t5 t4 vssa sky130_fd_pr__res_high_po w=0.69 l=4.61 $ 2.70 kOhm, tap 5 to tap 4
+xrstep3 t4 t3 vssa sky130_fd_pr__res_high_po w=0.69 l=4.82 $ 2.80 kOhm, tap 4 to tap 3
+xrstep2 t3 t2 vssa sky130_fd_pr__res_high_po w=0.69 l=5.04 $ 2.90 kOhm, tap 3 to tap 2
+xrstep1 t2 t1 vssa sky130_fd_pr__res_high_po w=0.69 l=5.28 $ 3.01 kOhm, tap 2 to tap 1
+xrstep0 t1 t0 vssa sky130_fd_pr__res_high_po w=0.69 l=1.94 $ 1.44 kOhm, tap 1 to tap 0, a step of 1.7%
 
 * tap switches, one from each tap to r, gated by the static decode
 * lvt nmos alone, since every tap sits within 40 mV of vcm; the selected tap carries one switch and each other tap one off junction
