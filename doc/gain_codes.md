@@ -111,3 +111,7 @@ The gain bench's search at 27 C and 1.8 V on the extracted core, `signoff sim si
 These are from commit 80b6d90. A first run with the rescaled string and the search as it was, whose first pair followed the clear, read 15.579 at code 7 at tt, kept code 8 at 16.364 and missed the 16.32 limit; the same code 7 read 15.825 in the run's last pair, after a like-sign period. The search now leads with a period of the first pair's data at its code (tiscode/gain_bench.py), so every pair follows a like-sign period, and it keeps code 7.
 
 With the 27 C trim, the same commit gave 16.390, 17.024, 14.837 and 15.182 at ss_cold for -40 C at 1.62 and 1.98 V and 85 C at 1.62 and 1.98 V (`--corner ss_cold --at temp=-40,85 --at vdd=1.62,1.98`), inside the 14.72 to 17.28 of gain_pvt. The README gives the gain rows at every corner from the CI run.
+
+## Rescaled for the faster op-amp
+
+With Miller capacitors of 13 x 13 um (commit 45e2147) the flip after each swap settles further before the blank ends, and the trimmed gains at 27 C and 1.8 V rose: the gain bench on channel 4 read 16.404 at ff_hot's code 0 and 15.900 at ss_cold's code 14, where code 15 would give about 16.49 (signoff sim gain at ss_cold and ff_hot, 27 C, 1.8 V, before the rescale). Every piece of the string was then made 2.06% longer in resistance, to 85.4 kOhm / 1.038^c, and the gain bench read 16.087 at ff_hot's code 0, 16.158 at ss_cold's code 15 and 16.051 at tt's code 8 (signoff sim gain at commit 45e2147). This record has not been run again on that circuit; the tables above are of the earlier string and op-amp.

@@ -1,6 +1,6 @@
 # Trim string
 
-Each side of the integrator takes its input current through one trim string (spice/rtrim.spice), a tapped res_high_po string of w = 0.69 um pieces from the line input to 16 taps. One lvt nmos switch (w = 2 um, l = 0.15 um) runs from each tap to the string's output node r, and a static 4-to-16 decode (spice/trimdec.spice, shared by both strings) turns on exactly one of them. The blank pair then connects r to the summing node, or to vcm for 5 ns around every chip edge. With the 1 kOhm line resistance and about 0.6 kOhm of switches, codes 1 to 15 give 83.7 kOhm / 1.038^c in all, and code 0 sits a step of 1.7% above code 1 (about 82.1 kOhm). The table's top comes from the gains measured at every code (doc/gain_codes.md).
+Each side of the integrator takes its input current through one trim string (spice/rtrim.spice), a tapped res_high_po string of w = 0.69 um pieces from the line input to 16 taps. One lvt nmos switch (w = 2 um, l = 0.15 um) runs from each tap to the string's output node r, and a static 4-to-16 decode (spice/trimdec.spice, shared by both strings) turns on exactly one of them. The blank pair then connects r to the summing node, or to vcm for 5 ns around every chip edge. With the 1 kOhm line resistance and about 0.6 kOhm of switches, codes 1 to 15 give 85.4 kOhm / 1.038^c in all, and code 0 sits a step of 1.7% above code 1 (about 83.8 kOhm). The table's top comes from the gains measured at every code (doc/gain_codes.md).
 
 An unselected tap carries only the drain junction of its off switch, and r carries the 16 source junctions. The string therefore settles within the blank, and the gain is set by R and Cf alone. The earlier binary tap tree hung its intermediate nodes, about 150 fF at code 7, on the taps of the string and did not settle, so part of each chip's charge went into the next chip, where the line had changed sign.
 
