@@ -90,7 +90,7 @@ Every row of the specification, with its worst figure at each corner from the cl
 | alpha_core | at least 0.995 | 0.997 | 0.99686 | 0.99667 | extracted core alone | R18 | met |
 <!-- end rows -->
 
-The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The gain rows and the model row run channel 4, whose gain lies farthest from 16 in the every-channel record (`make gain-channels`, doc/gain_channels.md, commit 1c9c756: the channels' means at tt span 15.860 to 16.081 over two seeds). The model row compares the model's output of one period, channel 4 among seven interferers at 5 mV, with the extracted core's at code 7.
+The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The gain bench runs each point twice, with the code 0.25 ns ahead of the blank (gain_27c, gain_pvt) and with the code moving with the blank, and gain_27c_skew and gain_pvt_skew judge whichever of the two lies farther from 16. The gain rows and the model row run channel 4, whose gain lies farthest from 16 in the every-channel record (`make gain-channels`, doc/gain_channels.md, commit 1c9c756: the channels' means at tt span 15.860 to 16.081 over two seeds). The model row compares the model's output of one period, channel 4 among seven interferers at 5 mV, with the extracted core's at code 7.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -160,4 +160,4 @@ With the code holding chip 63's state through the period boundary, each period s
 
 ## op-amp: flip unsettled when the blank ends at ss, 85 C, 1.62 V
 The gain bench ran with the code 0.25 ns ahead of the blank, which at ss, 85 C, 1.62 V was the gain's best case. With the code moving with the blank (the gain bench's second run, commit b4b604c) channel 4 read 14.575 there against the 14.72 limit, and 14.75 with the code ahead (signoff sim at ss_cold). After each swap the summing nodes took a kick of about 150 mV and the op-amp slewed, then settled with a time constant of about 2.2 ns: 17% of the kick was left when the strings reconnected, 3.6 ns after the line edge, and the string integrated it (probe of the gain deck at that point). The loop bench's blanked state crossed over at 103 MHz there against 170 MHz at ss, -40 C, so the loss grows with temperature on top of the strings' 3.2% of resistance from 27 to 85 C.
-Screens on the extracted core (period 2 of a two-period deck at trim code 15, against the core as it was) and on the loop bench's blocks, one change at a time: a first-stage load of 60 uA moved nothing (the flip is not slew-limited there); a tail of 150 uA gave +6.3% at 85 C and +4.5% at 27 C; Miller capacitors of 12 x 12 um gave +9.3% and +6.7% but cost 13 deg of pm_dm and 20 deg of pm_cm; 13 x 13 um gave +5.3% and +3.8% and took pm_cm to 53.9 deg at ss_cold_low. Fold sinks at three times the cmfb diode with the fixed share raised to 30 uA lift pm_cm by 7 to 9 deg, and reset nmos of 1.4 um lift pm_dm in the reset by 3.7 deg at ss_cold_low; with both, 13 x 13 um keeps pm_cm at 64 deg or more. The gains at 27 C then rose to 16.40 on ff_hot's code 0, over the 16.32 limit, so every trim piece was made 2.06% longer in resistance (commit 45e2147). signoff sim gain at tt, ss_cold and ff_hot: gain_pvt_skew 15.079 at ss_cold, 85 C, 1.62 V, and 15.079 to 16.971 over the twelve points.
+Screens on the extracted core (period 2 of a two-period deck at trim code 15, against the core as it was) and on the loop bench's blocks, one change at a time: a first-stage load of 60 uA moved nothing (the flip is not slew-limited there); a tail of 150 uA gave +6.3% at 85 C and +4.5% at 27 C; Miller capacitors of 12 x 12 um gave +9.3% and +6.7% but cost 13 deg of pm_dm and 20 deg of pm_cm; 13 x 13 um gave +5.3% and +3.8% and took pm_cm to 53.9 deg at ss_cold_low. Fold sinks at three times the cmfb diode with the fixed share raised to 30 uA lift pm_cm by 7 to 9 deg, and reset nmos of 1.4 um lift pm_dm in the reset by 3.7 deg at ss_cold_low; with both, 13 x 13 um keeps pm_cm at 64 deg or more. The gains at 27 C then rose to 16.40 on ff_hot's code 0, over the 16.32 limit, so every trim piece was made 2.06% longer in resistance (commit 45e2147). signoff sim gain at tt, ss_cold and ff_hot: gain_pvt_skew 15.079 at ss_cold, 85 C, 1.62 V, and 15.079 to 16.971 over the twelve points. At that point channels 0, 5 and 6 read 15.262, 15.084 and 15.085 with the code moving with the blank (the gain bench run by hand in the same folder with SIGNOFF_CHANNEL set), and the loop bench at the crossings read pm_dm 48.8 deg at ss_cold_low and 52.0 deg at ff_hot_low (51.6 and 56.3 before), within a tenth of the listed figures.
