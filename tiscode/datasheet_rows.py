@@ -22,6 +22,8 @@ NETLISTS = {
     "gain_27c": "extracted core",
     "gain_pvt": "extracted core",
     "gain_untrimmed": "extracted core",
+    "gain_27c_skew": "extracted core",
+    "gain_pvt_skew": "extracted core",
     "pm_dm": "extracted blocks, core wiring",
     "pm_cm": "extracted blocks, core wiring",
     "startup": "extracted core",
