@@ -117,6 +117,14 @@ crossing-%: all
 crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
 	$(PYTHON) -m tiscode.crossings $(BUILD)/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) > doc/crossings.md
 
+# one bench again at every crossing, the other rows kept from doc/crossings.md with their commits:
+# make crossing-loop crossings-record
+.PHONY: crossings-record
+crossings-record:
+	$(PYTHON) -m tiscode.crossings $(BUILD)/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES) \
+	  --keep doc/crossings.md > $(BUILD)/crossings.md
+	mv $(BUILD)/crossings.md doc/crossings.md
+
 # drawn integrator core, one GDS per block and one for the core
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -16,19 +16,21 @@ def held_outputs(data, trims, gain_of_code, offset, memory, opening=0.0):
     return values
 
 
-def fake_runs(monkeypatch, modelled, gain_of_code, offset, memory, with_blank=1.0):
+def fake_runs(monkeypatch, modelled, gain_of_code, offset, memory, with_blank=1.0, channel_scale=None, channel_offset=None):
     """Runs whose gains follow gain_of_code with the code ahead of the blank, and read with_blank times that with the
-    code moving with the blank."""
+    code moving with the blank; channel_scale and channel_offset give a channel's own gain factor and held offset."""
     def procedure(folder, header, netlist):
         return measure.nearest(modelled, gain_bench.TARGET), modelled
 
     def held(folder, name, text, count):
         trims = [int(value) for value in re.search(r"trims \[([0-9, ]+)\]", text)[1].split(",")]
         skew = float(re.search(r"code ([0-9.]+) ns ahead of the blank", text)[1])
-        scale = with_blank if skew == 0 else 1.0
+        channel = int(re.search(r"^\* channel (\d+) ", text)[1])
+        scale = (with_blank if skew == 0 else 1.0) * (channel_scale or {}).get(channel, 1.0)
+        own_offset = (channel_offset or {}).get(channel, offset)
         data = [1] + [1 if index % 4 in (0, 3) else -1 for index in range(count - 1)] if name == "search" \
             else [1, 1, -1, -1, -1, 1][:count]
-        return held_outputs(data, trims, {code: scale * gain for code, gain in gain_of_code.items()}, offset, memory)
+        return held_outputs(data, trims, {code: scale * gain for code, gain in gain_of_code.items()}, own_offset, memory)
 
     monkeypatch.setattr(gain_bench, "procedure", procedure)
     monkeypatch.setattr(decks, "held", held)
@@ -125,10 +127,46 @@ def test_main_runs_the_second_deck_with_the_code_on_the_blank(monkeypatch, tmp_p
     held = decks.held
     monkeypatch.setattr(decks, "held", lambda folder, name, text, count: decks_run.append((name, text)) or held(folder, name, text, count))
     environment(monkeypatch, tmp_path, 85)
+    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
     assert gain_bench.main([]) == 0
-    assert [name for name, _ in decks_run] == ["gain", "gain_with_blank"]
-    assert f"code {decks.SKEW:g} ns ahead" in decks_run[0][1] and "code 0 ns ahead" in decks_run[1][1]
-    assert decks_run[1][1].count(".meas tran held") == 4
+    assert [name for name, _ in decks_run] == ["gain_channel4", "gain_with_blank_channel4", "gain_channel1",
+                                               "gain_with_blank_channel1"]
+    for index in (0, 2):
+        assert f"code {decks.SKEW:g} ns ahead" in decks_run[index][1] and "code 0 ns ahead" in decks_run[index + 1][1]
+        assert decks_run[index + 1][1].count(".meas tran held") == 4
+
+
+@pytest.mark.parametrize("low, high", [(4, 1), (1, 4)])
+def test_main_judges_the_channel_farther_from_16_in_either_order(monkeypatch, capsys, tmp_path, low, high):
+    gains = {code: 12 * 1.03 ** code for code in range(16)}
+    # code 10 reads 16.13: the low channel 1% under it reads 15.97 and the high one 1.5% over it 16.37
+    fake_runs(monkeypatch, [gains[code] for code in range(16)], gains, 1e-3, 0.002, with_blank=0.995,
+              channel_scale={low: 0.99, high: 1.015}, channel_offset={low: -2e-3, high: 1e-3})
+    environment(monkeypatch, tmp_path, 85)
+    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
+    monkeypatch.setattr(gain_bench, "CHANNELS", (low, high))
+    assert gain_bench.main([]) == 0
+    values = measure.read_values(capsys.readouterr().out)
+    assert values[f"gain_channel{low}"] == pytest.approx(0.99 * gains[10], rel=1e-4)
+    assert values[f"gain_channel{high}"] == pytest.approx(1.015 * gains[10], rel=1e-4)
+    assert values["channel"] == high
+    assert values["gain"] == pytest.approx(1.015 * gains[10], rel=1e-4)
+    assert values["gain_code_with_blank"] == pytest.approx(0.995 * 1.015 * gains[10], rel=1e-4)
+    assert values["gain_skew_worst"] == pytest.approx(1.015 * gains[10], rel=1e-4)
+    assert values["held_offset_mv"] == pytest.approx(-2.0, rel=1e-3)
+    assert values[f"held_offset_mv_channel{high}"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_main_judges_a_low_channel_under_a_high_one(monkeypatch, capsys, tmp_path):
+    gains = {code: 12 * 1.03 ** code for code in range(16)}
+    # 3.5% under code 10 reads 15.56, 1.5% over it 16.37: the low channel lies farther from 16
+    fake_runs(monkeypatch, [gains[code] for code in range(16)], gains, 1e-3, 0.002, channel_scale={4: 0.965, 1: 1.015})
+    environment(monkeypatch, tmp_path, 85)
+    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
+    assert gain_bench.main([]) == 0
+    values = measure.read_values(capsys.readouterr().out)
+    assert values["channel"] == 4 and values["gain"] == pytest.approx(0.965 * gains[10], rel=1e-4)
+    assert values["gain_skew_worst"] == pytest.approx(0.965 * gains[10], rel=1e-4)
 
 
 @pytest.mark.parametrize("gains, worst", [([15.9, 14.6], 14.6), ([14.6, 15.9], 14.6), ([16.4, 15.7], 16.4),
@@ -182,7 +220,7 @@ def test_search_pairs_follow_a_like_sign_period():
         assert data[2 * pair] == data[2 * pair + 1]
 
 
-def test_main_runs_the_worst_channel_unless_the_corner_names_one(monkeypatch, capsys, tmp_path):
+def test_main_runs_the_lowest_and_highest_channels_unless_the_corner_names_one(monkeypatch, capsys, tmp_path):
     gains = {code: 12 * 1.03 ** code for code in range(16)}
     fake_runs(monkeypatch, [gains[code] for code in range(16)], gains, 0.0, 0.0)
     titles = []
@@ -191,12 +229,16 @@ def test_main_runs_the_worst_channel_unless_the_corner_names_one(monkeypatch, ca
     environment(monkeypatch, tmp_path, 27)
     monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
     assert gain_bench.main([]) == 0
-    assert measure.read_values(capsys.readouterr().out)["channel"] == gain_bench.WORST_CHANNEL
-    assert titles[-1].startswith(f"* channel {gain_bench.WORST_CHANNEL} ")
+    assert gain_bench.CHANNELS == (4, 1)
+    assert [title.split()[2] for title in titles] == ["4", "4", "1", "1"]
+    values = measure.read_values(capsys.readouterr().out)
+    assert "gain_channel4" in values and "gain_channel1" in values
+    titles.clear()
     monkeypatch.setenv("SIGNOFF_CHANNEL", "5")
     assert gain_bench.main([]) == 0
-    assert measure.read_values(capsys.readouterr().out)["channel"] == 5
-    assert titles[-1].startswith("* channel 5 ")
+    values = measure.read_values(capsys.readouterr().out)
+    assert values["channel"] == 5 and "gain_channel4" not in values
+    assert [title.split()[2] for title in titles] == ["5", "5"]
 
 
 @pytest.mark.parametrize("channel", ["8", "-1", "one"])

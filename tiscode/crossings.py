@@ -1,6 +1,7 @@
 """Writes doc/crossings.md from the logs of `make crossings`: each bench's printed figures and row lines at each
 crossing corner, with the commit they ran on. A missing log, or a log whose run printed no row, is written as a
-failure, never left out."""
+failure, never left out. With --keep, a corner and bench that has no log takes its row, commit included, from the
+record written before, so that one bench can be run again alone; a row the old record lacks is still a failure."""
 
 import argparse
 import pathlib
@@ -35,12 +36,28 @@ def read_log(path, bench, corner):
     return figures, rows, status, commit
 
 
-def table(folder, corners, benches):
+def kept_rows(text):
+    """{(corner, bench): table line} of a record written before."""
+    rows = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(cells) == 5 and cells[0] not in ("Corner", "---"):
+            if (cells[0], cells[1]) in rows:
+                raise RecordError(f"the kept record has {cells[0]} {cells[1]} twice")
+            rows[cells[0], cells[1]] = line
+    return rows
+
+
+def table(folder, corners, benches, kept=None):
     lines = ["| Corner | Bench | Figures | Rows | Commit |", "|---|---|---|---|---|"]
     for corner in corners:
         for bench in benches:
+            path = folder / f"{corner}.{bench}.log"
+            if kept is not None and not path.exists() and (corner, bench) in kept:
+                lines.append(kept[corner, bench])
+                continue
             try:
-                figures, rows, status, commit = read_log(folder / f"{corner}.{bench}.log", bench, corner)
+                figures, rows, status, commit = read_log(path, bench, corner)
             except RecordError as error:
                 lines.append(f"| {corner} | {bench} | failed: {error} | | |")
                 continue
@@ -55,7 +72,9 @@ def main(argv=None):
     parser.add_argument("folder", type=pathlib.Path)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--keep", type=pathlib.Path, help="the record written before, whose rows stand where no log is")
     args = parser.parse_args(argv)
+    kept = kept_rows(args.keep.read_text()) if args.keep else None
     print("# Crossings\n")
     print("Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and "
           "passives that the specification's ranges allow, from tests/crossings/crossings.toml "
@@ -66,7 +85,7 @@ def main(argv=None):
     print("| Corner | Process | Supply | Temperature | Resistors and capacitors |\n|---|---|---|---|---|")
     print("| ff_hot_low | ff | 1.62 V | 85 C | low |\n| ss_cold_low | ss | 1.62 V | -40 C | low |")
     print("| ff_hot_high | ff | 1.98 V | 85 C | high |\n| ss_hot_high | ss | 1.62 V | 85 C | high |\n")
-    print("\n".join(table(args.folder, args.corners, args.benches)))
+    print("\n".join(table(args.folder, args.corners, args.benches, kept)))
     return 0
 
 

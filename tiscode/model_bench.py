@@ -19,7 +19,7 @@ import sys
 from . import code, decks, gain_bench, measure, model, offset_leak, trim
 
 CHANNEL_AMPLITUDE = 5e-3
-WANTED = gain_bench.WORST_CHANNEL
+WANTED = gain_bench.LOW_CHANNEL
 LEAK_CHANNEL = 0
 
 
