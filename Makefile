@@ -219,8 +219,8 @@ offset-record:
 	$(PYTHON) -m tiscode.offset_table $(OFFSET_RECORD)/spec --commit "$$(cat $(BUILD)/records/offset.commit)" > $(BUILD)/records/offset.md
 	mv $(BUILD)/records/offset.md doc/offset_channels.md
 
-# gain on every channel, outside CI: the gain bench at tt on each channel over seeds 1 and 2, and the channel whose
-# gain lies farthest from 16, which the gain and model benches run
+# gain on every channel, outside CI: the gain bench at tt on each channel over seeds 1 and 2, and the channels whose
+# gains lie lowest and highest, which the gain bench runs (the model bench runs the lowest)
 GAIN_CHANNELS := $(BUILD)/records/gain_channels
 
 .PHONY: gain-channels

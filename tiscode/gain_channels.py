@@ -1,5 +1,6 @@
 """Table of the gain on every channel (make gain-channels): the gain bench at tt on each channel with mismatch, the trim
-by the procedure of each part, and the channel whose gain lies farthest from 16, which the gain bench runs."""
+by the procedure of each part, and the channels whose gains lie lowest and highest, which the gain bench runs under one
+trim code because one static code serves every channel."""
 
 import argparse
 import pathlib
@@ -38,11 +39,12 @@ def words(numbers):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def worst(means, target=trim.TARGET):
-    """The channel whose mean gain lies farthest from target; on a tie the lowest channel."""
-    if not means:
-        raise measure.MeasureError("no channels to compare")
-    return max(sorted(means), key=lambda channel: abs(means[channel] - target))
+def extremes(means):
+    """(lowest, highest): the channels with the lowest and the highest mean gain; on a tie the lower channel."""
+    if len(means) < 2:
+        raise measure.MeasureError("fewer than two channels to compare")
+    ordered = sorted(means)
+    return min(ordered, key=lambda channel: means[channel]), max(ordered, key=lambda channel: (means[channel], -channel))
 
 
 def summarize(runs):
@@ -62,7 +64,7 @@ def summarize(runs):
 
 def table(runs, commit):
     seeds, rows = summarize(runs)
-    chosen = worst({channel: row["mean"] for channel, row in rows.items()})
+    low, high = extremes({channel: row["mean"] for channel, row in rows.items()})
     lines = ["# Gain on every channel", "",
              f"The gain bench (tiscode/gain_bench.py) ran on each channel at tt with mismatch at seeds "
              f"{words(seeds)}, at commit {commit}. Each part is trimmed by the procedure at "
@@ -76,9 +78,10 @@ def table(runs, commit):
                      + f" | {row['mean']:.3f} | {', '.join(str(value) for value in row['codes'])} |")
     means = [row["mean"] for row in rows.values()]
     lines += ["", f"The channels' means span {min(means):.3f} to {max(means):.3f} "
-              f"({100 * (max(means) - min(means)) / statistics.mean(means):.2f}%). Channel {chosen} lies farthest "
-              f"from 16 and is the channel of the gain bench and the model bench."]
-    return "\n".join(lines) + "\n", chosen
+              f"({100 * (max(means) - min(means)) / statistics.mean(means):.2f}%). Channel {low} reads lowest and channel "
+              f"{high} highest; with one static trim code for every channel these two bound the others, and the gain "
+              f"bench runs both. The model bench runs channel {low}."]
+    return "\n".join(lines) + "\n", (low, high)
 
 
 def main(argv=None):
