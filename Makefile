@@ -142,7 +142,7 @@ $(LAYOUT)/core.gds: layout/core.tcl | $(BUILD)
 # benches simulate; signoff checks that it matches the schematic and holds the extraction's capacitance
 # the blocks are extracted too, for the record of the plate and summing couplings and the loop bench's core wiring
 MERGED := $(BUILD)/merged
-CORE_BLOCKS := swap reset_switch ota cmfb rtrim
+CORE_BLOCKS := swap swap_out reset_switch ota cmfb rtrim
 
 merged: $(MERGED)/core.spice
 

@@ -6,6 +6,7 @@ alpha: retention per code transition at zero input, from 160 mV
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice

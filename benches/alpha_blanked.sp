@@ -6,6 +6,7 @@ alpha_blanked: retention per code transition with no resistor connected during t
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice

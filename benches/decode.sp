@@ -6,6 +6,7 @@ decode: channel 0 at 5 mV among seven 5 mV interferers, whole circuit with the s
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice

@@ -13,6 +13,7 @@ loop: phase margin of the differential and the common-mode loops in every state 
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
@@ -55,7 +56,7 @@ vstraightb straight_b 0 {vdd*crossed}
 vcross cross 0 {vdd*crossed}
 vcrossb cross_b 0 {vdd*(1-crossed)}
 xswapx xa xb suma sumb straight straight_b cross cross_b vdda 0 swap
-xswapy ya yb probep proben straight straight_b cross cross_b vdda 0 swap
+xswapy ya yb probep proben straight straight_b cross cross_b vdda 0 swap_out
 xcfa xa ya sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
 xcfb xb yb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=4
 lcfa ya holdla 1g
@@ -77,22 +78,22 @@ vholdrb holdrb xb {offset*reset_on}
 * (python3 -m tiscode.couplings --loop-wiring).
 cw_xa xa 0 39.4f
 cw_xb xb 0 36.4f
-cw_ya ya 0 34.5f
-cw_yb yb 0 36.7f
-cw_outp outp 0 14.0f
-cw_outn outn 0 10.7f
-cw_suma suma 0 29.7f
-cw_sumb sumb 0 41.6f
+cw_ya ya 0 35.2f
+cw_yb yb 0 37.4f
+cw_outp outp 0 14.2f
+cw_outn outn 0 10.0f
+cw_suma suma 0 30.0f
+cw_sumb sumb 0 42.0f
 cc_xa_xb xa xb 5.4f
 cc_xa_ya xa ya 41.4f
 cc_xa_yb xa yb 2.0f
-cc_xb_ya xb ya 7.8f
+cc_xb_ya xb ya 7.9f
 cc_xb_yb xb yb 42.0f
-cc_ya_yb ya yb 9.7f
-cc_ya_outn ya outn 14.7f
-cc_yb_outp yb outp 13.9f
-cc_outp_outn outp outn 19.8f
-cc_suma_sumb suma sumb 28.5f
+cc_ya_yb ya yb 9.2f
+cc_ya_outn ya outn 16.8f
+cc_yb_outp yb outp 15.2f
+cc_outp_outn outp outn 21.1f
+cc_suma_sumb suma sumb 29.2f
 
 * plate route from the core to the latch, as in the correlator
 cr_xa xa 0 20f

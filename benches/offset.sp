@@ -14,6 +14,7 @@ offset: residual input-referred offset on channel 6 in the periods after the rel
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice

@@ -5,6 +5,7 @@ power: supply power of the whole circuit while decoding, the sequencer as kit-ce
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice

@@ -10,6 +10,7 @@ startup: output common mode after the supply ramp and after the outputs are forc
 .include ../spice/rtrim.spice
 .include ../spice/trimdec.spice
 .include ../spice/swap.spice
+.include ../spice/swap_out.spice
 .include ../spice/reset_switch.spice
 .include ../spice/switchdrv.spice
 .include ../spice/ota.spice

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, the benches' time step case 32, the period boundary's swap case 33, the reset loop's case 34, and the release and channel change case 35. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
+The architecture was reviewed before any circuit was designed, by reading and arithmetic, and fixed as the table below records. A second reading of the plan added two cases (R1 and R2), and a review of the first circuit added cases 17 to 21, the extracted core cases 22 and 23, and the model, the trim procedure and the sequencer's flow cases 24 to 27, a review of the drawn core cases 28 to 31, the benches' time step case 32, the period boundary's swap case 33, the reset loop's case 34, the release and channel change case 35, the flip settling case 36, and the two cases it lost, 37. Each row gives the failing case, its severity, the fix, and the test or run of this project that covers it, with the figures of that run. Figures marked "make signoff" come from one whole run of the configuration on the schematics, which ``make check`` repeats in CI; "hand run" marks a single deck run outside sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
    * - 9
      - An offset-storing reset at 55 degrees leaks 2 to 3% of each period into the next.
      - serious
-     - Plate-to-plate reset through 1.5 kOhm switches (ss, -40 C, 1.62 V), read across the capacitors.
+     - Plate-to-plate reset through 2.5 kOhm switches (ss, -40 C, 1.62 V), read across the capacitors.
      - gain bench: held offset and period memory printed beside the gain; memory 0.78 to 0.95% at 27 C, 1.8 V and up to 1.71% at ss_cold, 85 C, 1.62 V on the schematics (README run R4), and 1.73% at tt on the extracted core, against the 0.1% aim (signoff/pending, gain_history)
    * - 10
      - Held in unity gain while rst_n is low, the ota can lock with outputs and inputs at vdda.
@@ -75,7 +75,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
    * - 13
      - The latch pairs on the plates, behind the swap and reset switches, cost 17 to 51 degrees at crossover.
      - serious
-     - Swap 0.5 kOhm and reset 1.5 kOhm at the worst node; latch precharged in both configurations; the loop bench loads the plates with the latch.
+     - Swaps 0.5 kOhm or less (0.2 kOhm on the Y side) and reset 2.5 kOhm at the worst node; latch precharged in both configurations; the loop bench loads the plates with the latch.
      - pm_dm and pm_cm rows at every corner (README results); the loop bench runs on the extracted blocks in doc/crossings.md and at the three corners in doc/failures.md (reset configuration on the core's wiring)
    * - 14
      - Every switch signal from a falling edge cannot place the reset and the strobe's fall in the middle of chip 0's blank.
@@ -202,3 +202,8 @@ The architecture was reviewed before any circuit was designed, by reading and ar
      - moderate
      - Miller capacitors 13 x 13 um; cmfb gain and reset switches lowered; trim string rescaled.
      - gain_27c_skew and gain_pvt_skew rows
+   * - 37
+     - pm_dm 52.0 degrees in reset at ff, 85 C, 1.62 V; channel 1 16.35 at ss, 27 C.
+     - moderate
+     - Wider Y swap nmos, narrower reset switches; tap 14 1.6% under 15.
+     - crossings record; gain rows on channels 4, 1

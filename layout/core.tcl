@@ -1,13 +1,15 @@
 # device sizes: w l (um), units drawn per device
 set size {
-  reset_nmos    {1.4 0.15}
-  reset_pmos    {0.6 0.35}
+  reset_nmos    {1.2 0.15}
+  reset_pmos    {0.5 0.35}
   swap_nmos     {4 0.15}
   swap_pmos     {2 0.35}
+  swap_out_nmos {8 0.15}
+  swap_out_pmos {2 0.35}
   cf_unit       {10 10}
   trim_width    0.69
-  trim_base     {23.94 23.94 23.94 23.94}
-  trim_steps    {2.82 2.97 3.13 3.29 3.45 3.63 3.81 3.99 4.19 4.39 4.61 4.82 5.04 5.28 1.94}
+  trim_base     {23.56 23.56 23.56 23.56}
+  trim_steps    {1.51 3.45 3.65 3.85 4.07 4.28 3.81 3.99 4.19 4.39 4.61 4.82 5.04 5.28 1.94}
   trim_switch   {2 0.15}
   blank_nmos    {4 0.15}
   blank_pmos    {2 0.35}
@@ -406,14 +408,28 @@ proc reset_switch {x0 dir} {
 # swap network, straight a-p b-n, crossed a-n b-p
 # The unit order sets the track order: a and b run on the outer tracks, p and n between them in the opposite
 # order in the two rows, so each of a and b runs beside p in one row and beside n in the other.
-proc swap {x0 dir a b p n} {
+# swap_out, the network on the Y plates with wider nmos, draws the same two rows as swap, so that the mirrored pair
+# of swaps runs its drive lines into the shared spines at the same heights, and adds a third row with the rest of each
+# nmos width, in parallel.
+proc swap_rows {x0 dir a b p n wn ln wp lp} {
+  stacked nfet_01v8_lvt $ln $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
+    w $wn lines {straight cross} body vssa
+  stacked pfet_01v8_lvt $lp $x0 $dir [list [list $a straight_b $p] [list $a cross_b $n] [list $b straight_b $n] [list $b cross_b $p]] \
+    w $wp lines {straight_b cross_b} body vdda
+}
+
+proc swap {x0 dir a b p n {kind swap}} {
   global size
-  lassign [dict get $size swap_nmos] w l
-  stacked nfet_01v8_lvt $l $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
-    w $w lines {straight cross} body vssa
-  lassign [dict get $size swap_pmos] w l
-  stacked pfet_01v8_lvt $l $x0 $dir [list [list $a straight_b $p] [list $a cross_b $n] [list $b straight_b $n] [list $b cross_b $p]] \
-    w $w lines {straight_b cross_b} body vdda
+  lassign [dict get $size swap_nmos] wn ln
+  lassign [dict get $size swap_pmos] wp lp
+  swap_rows $x0 $dir $a $b $p $n $wn $ln $wp $lp
+  if {$kind ne "swap"} {
+    lassign [dict get $size ${kind}_nmos] wn2 ln2
+    lassign [dict get $size ${kind}_pmos] wp2 lp2
+    if {$ln2 != $ln || $lp2 != $lp || $wn2 <= $wn || $wp2 != $wp} { error "$kind must be swap with wider nmos" }
+    stacked nfet_01v8_lvt $ln $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
+      w [expr {$wn2 - $wn}] lines {straight cross} body vssa
+  }
 }
 
 # common-centroid array of the integrating capacitors, top plates on xa and xb
@@ -768,6 +784,12 @@ swap 1.5 1 a b p n
 spines $ports
 write_cell swap
 
+new_cell swap_out
+channel -1 1 $ports
+swap 1.5 1 a b p n swap_out
+spines $ports
+write_cell swap_out
+
 set ports {xa ya xb yb}
 new_cell cfarray
 channel -1 1 $ports
@@ -824,7 +846,7 @@ reset_switch $left -1
 set base $ycursor
 swap $left -1 xa xb suma sumb
 set ycursor $base
-swap $right 1 ya yb outp outn
+swap $right 1 ya yb outp outn swap_out
 
 set base $ycursor
 rtrim $left -1 inp suma ra

@@ -7,7 +7,7 @@ xrtrimb inn sumb vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel
 * swap networks
 * straight: cf_a from suma to outp, cf_b from sumb to outn; crossed exchanges the two capacitors
 xswapx xa xb suma sumb straight straight_b cross cross_b vdda vssa swap
-xswapy ya yb outp outn straight straight_b cross cross_b vdda vssa swap
+xswapy ya yb outp outn straight straight_b cross cross_b vdda vssa swap_out
 
 * integrating capacitors, top plate on the summing side, bottom plate on the driven side
 * four 10 x 10 um units each, drawn as one common-centroid array of eight

@@ -1,7 +1,7 @@
 .subckt rtrim in out vcm conn conn_b tovcm tovcm_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdda vssa
 
 * tapped res_high_po string; with the 1 kOhm source and about 0.6 kOhm of switches
-* tap c gives 85.4 kOhm / 1.038^c in all, 16 geometric steps of 3.8% spanning 1.75 : 1
+* tap c gives 85.4 kOhm / 1.038^c in all, 16 geometric steps of 3.8% spanning 1.75 : 1, but for the top and bottom below
 * the top was set from the gains of the extracted core measured at every code, so that code 15 at ss_cold and
 * code 0 at ff_hot passed 16 by the same 0.5% at 27 C and 1.8 V (doc/gain_codes.md); every piece is now 2.06%
 * longer in resistance, because the op-amp's faster flip settling (Miller capacitors of 13 x 13 um) raised the
@@ -9,20 +9,25 @@
 * The last step is short. Blanking chip 0 lowered every gain by about 1.3%, and ff_hot's code 0 then sat 1% under
 * 16 and code 1 2.6% over it, while ss_cold's code 15 has no room to rise across supply and temperature. Code 0
 * alone is raised by 2%, which moves ff_hot onto it and leaves every other code as it was.
+* The top is uneven too. One static code serves every channel, and at ss_cold channel 1 reads 1.2% over channel 4,
+* so code 15 put channel 1 at 16.35 at 27 C, while for ff transistors with high passives the procedure's model put
+* code 15 2.7% under 16 at 27 C and the gain sat at the gain_pvt limit at 85 C, 1.98 V. Code 14 now gives 1.1% less
+* gain than code 15 gave, so ss_cold takes code 14, and code 15 1.5% more, for the fast corner with high passives;
+* the steps from tap 15 to tap 14 (2.6%) and on to tap 9 (4.4% each) leave tap 9 and every code under it in place.
 * 471.0 ohm/um of body plus 526 ohm of head per piece, read from the kit model at tt
 * w = 0.69 um keeps the string's capacitance to substrate a quarter of what 1.41 um gives for the same
 * resistance: a slower string carries part of each chip's current into the next one, which costs gain on every
 * sign change of the line and stretches the trim steps
-xrbase0 in s0 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94 $ a quarter of the 47.2 kOhm to tap 15
-xrbase1 s0 s1 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94
-xrbase2 s1 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94
-xrbase3 s2 t15 vssa sky130_fd_pr__res_high_po w=0.69 l=23.94
-xrstep14 t15 t14 vssa sky130_fd_pr__res_high_po w=0.69 l=2.82 $ 1.85 kOhm, tap 15 to tap 14
-xrstep13 t14 t13 vssa sky130_fd_pr__res_high_po w=0.69 l=2.97 $ 1.92 kOhm, tap 14 to tap 13
-xrstep12 t13 t12 vssa sky130_fd_pr__res_high_po w=0.69 l=3.13 $ 2.00 kOhm, tap 13 to tap 12
-xrstep11 t12 t11 vssa sky130_fd_pr__res_high_po w=0.69 l=3.29 $ 2.08 kOhm, tap 12 to tap 11
-xrstep10 t11 t10 vssa sky130_fd_pr__res_high_po w=0.69 l=3.45 $ 2.15 kOhm, tap 11 to tap 10
-xrstep9 t10 t9 vssa sky130_fd_pr__res_high_po w=0.69 l=3.63 $ 2.24 kOhm, tap 10 to tap 9
+xrbase0 in s0 vssa sky130_fd_pr__res_high_po w=0.69 l=23.56 $ a quarter of the 46.5 kOhm to tap 15
+xrbase1 s0 s1 vssa sky130_fd_pr__res_high_po w=0.69 l=23.56
+xrbase2 s1 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=23.56
+xrbase3 s2 t15 vssa sky130_fd_pr__res_high_po w=0.69 l=23.56
+xrstep14 t15 t14 vssa sky130_fd_pr__res_high_po w=0.69 l=1.51 $ 1.24 kOhm, tap 15 to tap 14, a step of 2.6%
+xrstep13 t14 t13 vssa sky130_fd_pr__res_high_po w=0.69 l=3.45 $ 2.15 kOhm, tap 14 to tap 13, a step of 4.4%
+xrstep12 t13 t12 vssa sky130_fd_pr__res_high_po w=0.69 l=3.65 $ 2.25 kOhm, tap 13 to tap 12, 4.4%
+xrstep11 t12 t11 vssa sky130_fd_pr__res_high_po w=0.69 l=3.85 $ 2.34 kOhm, tap 12 to tap 11, 4.4%
+xrstep10 t11 t10 vssa sky130_fd_pr__res_high_po w=0.69 l=4.07 $ 2.44 kOhm, tap 11 to tap 10, 4.4%
+xrstep9 t10 t9 vssa sky130_fd_pr__res_high_po w=0.69 l=4.28 $ 2.54 kOhm, tap 10 to tap 9, 4.4%
 xrstep8 t9 t8 vssa sky130_fd_pr__res_high_po w=0.69 l=3.81 $ 2.32 kOhm, tap 9 to tap 8
 xrstep7 t8 t7 vssa sky130_fd_pr__res_high_po w=0.69 l=3.99 $ 2.41 kOhm, tap 8 to tap 7
 xrstep6 t7 t6 vssa sky130_fd_pr__res_high_po w=0.69 l=4.19 $ 2.50 kOhm, tap 7 to tap 6

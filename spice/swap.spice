@@ -1,5 +1,6 @@
 .subckt swap a b p n straight straight_b cross cross_b vdda vssa
 
+* the swap between the X plates (a, b) and the summing nodes (p, n); swap_out is the wider one on the Y plates
 * straight: a to p, b to n
 * the lvt nmos carries the signal at vcm = 0.6 V; 4/0.15 gives about 0.3 kOhm at ss, -40 C, 1.62 V and 0.7 V on the node
 xmsan a straight p vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 0.5 kOhm at the worst node

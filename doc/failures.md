@@ -161,3 +161,8 @@ With the code holding chip 63's state through the period boundary, each period s
 ## op-amp: flip unsettled when the blank ends at ss, 85 C, 1.62 V
 The gain bench ran with the code 0.25 ns ahead of the blank, which at ss, 85 C, 1.62 V was the gain's best case. With the code moving with the blank (the gain bench's second run, commit b4b604c) channel 4 read 14.575 there against the 14.72 limit, and 14.75 with the code ahead (signoff sim at ss_cold). After each swap the summing nodes took a kick of about 150 mV and the op-amp slewed, then settled with a time constant of about 2.2 ns: 17% of the kick was left when the strings reconnected, 3.6 ns after the line edge, and the string integrated it (probe of the gain deck at that point). The loop bench's blanked state crossed over at 103 MHz there against 170 MHz at ss, -40 C, so the loss grows with temperature on top of the strings' 3.2% of resistance from 27 to 85 C.
 Screens on the extracted core (period 2 of a two-period deck at trim code 15, against the core as it was) and on the loop bench's blocks, one change at a time: a first-stage load of 60 uA moved nothing (the flip is not slew-limited there); a tail of 150 uA gave +6.3% at 85 C and +4.5% at 27 C; Miller capacitors of 12 x 12 um gave +9.3% and +6.7% but cost 13 deg of pm_dm and 20 deg of pm_cm; 13 x 13 um gave +5.3% and +3.8% and took pm_cm to 53.9 deg at ss_cold_low. Fold sinks at three times the cmfb diode with the fixed share raised to 30 uA lift pm_cm by 7 to 9 deg, and reset nmos of 1.4 um lift pm_dm in the reset by 3.7 deg at ss_cold_low; with both, 13 x 13 um keeps pm_cm at 64 deg or more. The gains at 27 C then rose to 16.40 on ff_hot's code 0, over the 16.32 limit, so every trim piece was made 2.06% longer in resistance (commit 45e2147). signoff sim gain at tt, ss_cold and ff_hot: gain_pvt_skew 15.079 at ss_cold, 85 C, 1.62 V, and 15.079 to 16.971 over the twelve points. At that point channels 0, 5 and 6 read 15.262, 15.084 and 15.085 with the code moving with the blank (the gain bench run by hand in the same folder with SIGNOFF_CHANNEL set), and the loop bench at the crossings read pm_dm 48.8 deg at ss_cold_low and 52.0 deg at ff_hot_low (51.6 and 56.3 before), within a tenth of the listed figures.
+
+## op-amp and trim: two cases lost with the faster flip
+With the Miller capacitors of 13 x 13 um, the loop bench of every state read pm_dm 52.02 deg at ff_hot_low and 48.81 deg at ss_cold_low, both in the reset with the swap straight at vcm 0.65 V (`make crossing-loop` at commit 5d475fc, the circuit of d73d7de), against 55; and with the gain bench on channel 1 as well as channel 4, ss_cold at 27 C, 1.8 V and its code 15 read 16.351 on channel 1 against the 16.32 limit (16.158 on channel 4; signoff sim gain at 5d475fc). At ff_hot_high, 85 C, 1.98 V the same commit read 14.725 on channel 4 with the code moving with the blank, at the gain_pvt limit of 14.72, and alpha 0.99675.
+Screens on the loop bench's block extractions in the reset state (scratch copies, one change at a time) and on single gain decks of the extracted core: Rz of l = 4 um lifted pm_dm by 2.8 deg at ff_hot_low and 1.6 at ss_cold_low, but l = 4.5 um took channel 4 at ss, 85 C, 1.62 V from 15.08 to 14.50, because the lower zero slows the flip; Miller capacitors of 13.5 um lifted 2.8 deg and cost 0.34 of gain at ss, 85 C, 1.62 V and at ff_hot_high; a larger output-gate tie (34 um) moved nothing; reset switches of 1.0/0.15 um lifted 2.6 deg but the period memory at ss, 85 C, 1.62 V went from -0.43% to +1.08% (0.8/0.15 um: +2.0% at ss, -40 C); both swaps at 6/0.15 um lifted 2.9 deg but ff_hot_high fell to 14.675. The swap on the Y plates carries most of that: the X swap alone gave 0.7 deg and the Y swap alone 2.2.
+The Y swap now has nmos of 8 um (its own cell, swap_out, with swap's two rows and a third row of 4 um) and the reset switches 1.2/0.15 and 0.5/0.35 um: pm_dm 55.91 deg at ff_hot_low and 53.51 at ss_cold_low, 65.31, 64.60 and 58.20 at tt, ss_cold and ff_hot, with the period memory at ss, 85 C, 1.62 V at -0.19% (signoff sim on the change). For the gain, code 14 now gives 1.1% less than code 15 gave, so ss_cold takes code 14, where at 27 C, 1.8 V channel 1 read 16.166 (16.177 with the code moving with the blank) and channel 4 15.967, and at 85 C, 1.62 V channel 4 14.837 with the code moving with the blank; code 15 gives 1.5% more, which ff transistors with high passives need: ff_hot_high read 14.919 on channel 4 (signoff sim gain on the change). Tap 9 and every code under it are where they were, so tt and ff_hot keep their codes; the steps from tap 14 to tap 9 are 4.4% against the 3.8% of the rest of the table.
