@@ -115,3 +115,7 @@ With the 27 C trim, the same commit gave 16.390, 17.024, 14.837 and 15.182 at ss
 ## Rescaled for the faster op-amp
 
 With Miller capacitors of 13 x 13 um (commit 45e2147) the flip after each swap settles further before the blank ends, and the trimmed gains at 27 C and 1.8 V rose: the gain bench on channel 4 read 16.404 at ff_hot's code 0 and 15.900 at ss_cold's code 14, where code 15 would give about 16.49 (signoff sim gain at ss_cold and ff_hot, 27 C, 1.8 V, before the rescale). Every piece of the string was then made 2.06% longer in resistance, to 85.4 kOhm / 1.038^c, and the gain bench read 16.087 at ff_hot's code 0, 16.158 at ss_cold's code 15 and 16.051 at tt's code 8 (signoff sim gain at commit 45e2147). This record has not been run again on that circuit; the tables above are of the earlier string and op-amp.
+
+## Top of the table moved
+
+At commit 05d20f8 the top of the string moved (spice/rtrim.spice): code 14 gives 1.1% less gain than code 15 gave and code 15 1.5% more, the steps from code 14 down to code 9 are 4.4%, and code 9 and every code under it are unchanged. ss_cold now takes code 14. This record has not been run since, so its codes 10 to 15 are those of the earlier table (signoff/pending, trim_steps).
