@@ -165,4 +165,4 @@ Screens on the extracted core (period 2 of a two-period deck at trim code 15, ag
 ## op-amp and trim: two cases lost with the faster flip
 With the Miller capacitors of 13 x 13 um, the loop bench of every state read pm_dm 52.02 deg at ff_hot_low and 48.81 deg at ss_cold_low, both in the reset with the swap straight at vcm 0.65 V (`make crossing-loop` at commit 5d475fc, the circuit of d73d7de), against 55; and with the gain bench on channel 1 as well as channel 4, ss_cold at 27 C, 1.8 V and its code 15 read 16.351 on channel 1 against the 16.32 limit (16.158 on channel 4; signoff sim gain at 5d475fc). At ff_hot_high, 85 C, 1.98 V the same commit read 14.725 on channel 4 with the code moving with the blank, at the gain_pvt limit of 14.72, and alpha 0.99675.
 Screens on the loop bench's block extractions in the reset state (scratch copies, one change at a time) and on single gain decks of the extracted core: Rz of l = 4 um lifted pm_dm by 2.8 deg at ff_hot_low and 1.6 at ss_cold_low, but l = 4.5 um took channel 4 at ss, 85 C, 1.62 V from 15.08 to 14.50, because the lower zero slows the flip; Miller capacitors of 13.5 um lifted 2.8 deg and cost 0.34 of gain at ss, 85 C, 1.62 V and at ff_hot_high; a larger output-gate tie (34 um) moved nothing; reset switches of 1.0/0.15 um lifted 2.6 deg but the period memory at ss, 85 C, 1.62 V went from -0.43% to +1.08% (0.8/0.15 um: +2.0% at ss, -40 C); both swaps at 6/0.15 um lifted 2.9 deg but ff_hot_high fell to 14.675. The swap on the Y plates carries most of that: the X swap alone gave 0.7 deg and the Y swap alone 2.2.
-The Y swap now has nmos of 8 um (its own cell, swap_out, with swap's two rows and a third row of 4 um) and the reset switches 1.2/0.15 and 0.5/0.35 um: pm_dm 55.91 deg at ff_hot_low and 53.51 at ss_cold_low, 65.31, 64.60 and 58.20 at tt, ss_cold and ff_hot, with the period memory at ss, 85 C, 1.62 V at -0.19% (signoff sim on the change). For the gain, code 14 now gives 1.1% less than code 15 gave, so ss_cold takes code 14, where at 27 C, 1.8 V channel 1 read 16.166 (16.177 with the code moving with the blank) and channel 4 15.967, and at 85 C, 1.62 V channel 4 14.837 with the code moving with the blank; code 15 gives 1.5% more, which ff transistors with high passives need: ff_hot_high read 14.919 on channel 4 (signoff sim gain on the change). Tap 9 and every code under it are where they were, so tt and ff_hot keep their codes; the steps from tap 14 to tap 9 are 4.4% against the 3.8% of the rest of the table.
+The Y swap now has nmos of 8 um (its own cell, swap_out, with swap's two rows and a third row of 4 um) and the reset switches 1.2/0.15 and 0.5/0.35 um: pm_dm 55.91 deg at ff_hot_low and 53.51 at ss_cold_low, 65.31, 64.60 and 58.20 at tt, ss_cold and ff_hot, with the period memory at ss, 85 C, 1.62 V at -0.19% (signoff sim on the change). For the gain, code 14 now gives 1.1% less than code 15 gave, so ss_cold takes code 14, where at 27 C, 1.8 V channel 1 read 16.166 (16.177 with the code moving with the blank) and channel 4 15.967, and at 85 C, 1.62 V channel 4 14.837 with the code moving with the blank; code 15 gives 1.5% more, which ff transistors with high passives need: ff_hot_high read 14.919 on channel 4 (signoff sim gain on the change). Tap 9 and every code under it are where they were, so tt and ff_hot keep their codes; the steps from tap 14 to tap 9 are 4.4% against the 3.8% of the rest of the table. The crossings record at commit d845780 (doc/crossings.md) reads gain_pvt met at every crossing (14.919 at ff_hot_high) and alpha 0.99666 or more, and pm_dm 53.51 deg at ss_cold_low, still under 55 and listed in signoff/pending; the clean-clone run R21 met every row at tt, ss_cold and ff_hot.
