@@ -55,7 +55,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
    * - 9
      - An offset-storing reset at 55 degrees leaks 2 to 3% of each period into the next.
      - serious
-     - Plate-to-plate reset through 2.5 kOhm switches (ss, -40 C, 1.62 V), read across the capacitors.
+     - Plate-to-plate reset through 2.5 kOhm switches (ss, 85 C, 1.62 V), read across the capacitors.
      - gain bench: held offset and period memory printed beside the gain; memory 0.78 to 0.95% at 27 C, 1.8 V and up to 1.71% at ss_cold, 85 C, 1.62 V on the schematics (README run R4), and 1.73% at tt on the extracted core, against the 0.1% aim (signoff/pending, gain_history)
    * - 10
      - Held in unity gain while rst_n is low, the ota can lock with outputs and inputs at vdda.
@@ -75,7 +75,7 @@ The architecture was reviewed before any circuit was designed, by reading and ar
    * - 13
      - The latch pairs on the plates, behind the swap and reset switches, cost 17 to 51 degrees at crossover.
      - serious
-     - Swaps 0.5 kOhm or less (0.2 kOhm on the Y side) and reset 2.5 kOhm at the worst node; latch precharged in both configurations; the loop bench loads the plates with the latch.
+     - Swaps 0.5 kOhm or less (about 0.3 kOhm on the Y side) and reset 2.5 kOhm at the worst node; latch precharged in both configurations; the loop bench loads the plates with the latch.
      - pm_dm and pm_cm rows at every corner (README results); the loop bench runs on the extracted blocks in doc/crossings.md and at the three corners in doc/failures.md (reset configuration on the core's wiring)
    * - 14
      - Every switch signal from a falling edge cannot place the reset and the strobe's fall in the middle of chip 0's blank.

@@ -5,7 +5,7 @@
 * Its on resistance sits in the op-amp's feedback path with the plate and latch capacitance behind it, and its lag at
 * crossover counts most in the reset, where the op-amp has its highest feedback factor: 8/0.15 in place of 4/0.15 lifts
 * pm_dm there by about 3 degrees at ff, 85 C, 1.62 V with low passives. The Y plates are driven by the outputs, so
-* the wider devices' charge does not reach the summing nodes, and the gain moves by under 0.5%.
+* the wider devices' charge does not reach the summing nodes, and the gain moves by about 0.5% or less.
 xmsan a straight p vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.3 kOhm at ss, 85 C, 1.62 V with 0.6 V on both sides, two rows of 4 um
 xmsbn b straight n vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmsan
 * the pmos is nearly off at 0.6 V but lowers the on resistance at the fast corner with 1.62 V; its drive turns it

@@ -151,7 +151,7 @@ The source design ran at 2.5 V in 0.25 um at 200 Mcps and dissipated 0.6 mW (its
 | Common mode of the line and outputs at 0.6 V | At 1.62 V, ss, -40 C a transmission gate at mid-rail has both devices near or below threshold, even in LVT. At 0.6 V the LVT nmos of every gate keeps about 0.25 V of overdrive at the summing nodes and 0.15 V at the top of the output swing, and the op-amp and the latch take pmos input pairs |
 | Blank of 5 ns around every chip edge | The class-AB output drags the summing nodes after a swap, and a resistor connected through that recovery integrates the excursion and loses about 2 / (wu R Cf) of the charge at each swap (4% at 100 MHz). The source design keeps its resistors connected and bounds the loss by the op-amp's gm (its equation 10) |
 | Latch reads across each capacitor | The summing nodes differ by the op-amp offset, so ya - yb carries s vos. Comparing (ya - xa) with (yb - xb) with two input pairs gives the held charge alone |
-| Plate-to-plate reset | Shorting each capacitor empties it in a switch time constant whatever the op-amp does (about 2.3 ns through the 2.5 kOhm switches at ss, -40 C, 1.62 V, four time constants of the 10 ns reset); a reset through the op-amp would need about 70 degrees of phase margin to settle in one clock. The switches are higher than the capacitor at the reset loop's crossover, and the Y swap, in the op-amp's feedback path, has nmos of 6 um against the X swap's 4 um, so the reset, in which the op-amp has its highest feedback factor, keeps its phase margin |
+| Plate-to-plate reset | Shorting each capacitor empties it in a switch time constant whatever the op-amp does (about 2.3 ns through the 2.5 kOhm switches at ss, 85 C, 1.62 V, four time constants of the 10 ns reset); a reset through the op-amp would need about 70 degrees of phase margin to settle in one clock. The switches are higher than the capacitor at the reset loop's crossover, and the Y swap, in the op-amp's feedback path, has nmos of 8 um against the X swap's 4 um, so the reset, in which the op-amp has its highest feedback factor, keeps its phase margin |
 | 4-bit trim string per side | R Cf spreads by +28% and -25% over the kit's corners, against the +/-2% gain row, and res_high_po drifts about 500 ppm/K |
 | 50 Mcps, 64 chips, 1.28 us periods | The rate that the specification sets, four clocks of 200 MHz a chip; chip 0 carries the period boundary (the strobe and a 10 ns reset in chip 63's state) and is not integrated |
 | Floating class-AB output | A class-AB control coupled through a capacitor and a pseudo-resistor held its quiescent current only as long as the pseudo-resistor conducted, and at ss, -40 C its gate sat under threshold; the floating pair's stacks set the current at DC |
