@@ -92,7 +92,7 @@ Every row of the specification, with its worst figure at each corner from the cl
 | alpha_core | at least 0.995 | 0.99833 | 0.9981 | 0.99822 | extracted core alone | R21 | met |
 <!-- end rows -->
 
-The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The gain bench runs each point twice, with the code 0.25 ns ahead of the blank (gain_27c, gain_pvt) and with the code moving with the blank, and gain_27c_skew and gain_pvt_skew judge whichever of the two lies farther from 16. One static trim code serves every channel, so the gain rows run channel 4 and channel 1 at each corner's trim and judge the gain farther from 16; channel 4 reads lowest and channel 1 highest in the every-channel record (`make gain-channels`, doc/gain_channels.md, commit 1c9c756: the channels' means at tt span 15.860 to 16.081 over two seeds). The model row compares the model's output of one period, channel 4 among seven interferers at 5 mV, with the extracted core's at code 7.
+The extracted core is the integrator core (strings, swaps, capacitors, reset switches, op-amp and common-mode feedback) extracted from its layout with capacitance only, its parallel fingers merged. The switch drivers, the trim decode, the bias and the latch are not drawn and run from their schematics with estimated wire loads. Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The gain bench runs each point twice, with the code 0.25 ns ahead of the blank (gain_27c, gain_pvt) and with the code moving with the blank, and gain_27c_skew and gain_pvt_skew judge whichever of the two lies farther from 16. One static trim code serves every channel, so the gain rows run channel 4 and channel 1 at each corner's trim and judge the gain farther from 16; channel 4 reads lowest and channel 1 highest in the every-channel record (`make gain-channels`, doc/gain_channels.md, commit 2710f74: the channels' means at tt span 16.034 to 16.163 over two seeds, channel 5 reading as channel 4 to three decimals). The model row compares the model's output of one period, channel 4 among seven interferers at 5 mV, with the extracted core's at code 7.
 
 | Figure | Value | Run |
 |---|---|---|
