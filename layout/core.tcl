@@ -411,24 +411,23 @@ proc reset_switch {x0 dir} {
 # swap_out, the network on the Y plates with wider nmos, draws the same two rows as swap, so that the mirrored pair
 # of swaps runs its drive lines into the shared spines at the same heights, and adds a third row with the rest of each
 # nmos width, in parallel.
-proc swap_rows {x0 dir a b p n wn ln wp lp} {
-  stacked nfet_01v8_lvt $ln $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
-    w $wn lines {straight cross} body vssa
-  stacked pfet_01v8_lvt $lp $x0 $dir [list [list $a straight_b $p] [list $a cross_b $n] [list $b straight_b $n] [list $b cross_b $p]] \
-    w $wp lines {straight_b cross_b} body vdda
+proc swap_nmos_row {x0 dir a b p n w l} {
+  stacked nfet_01v8_lvt $l $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
+    w $w lines {straight cross} body vssa
 }
 
 proc swap {x0 dir a b p n {kind swap}} {
   global size
   lassign [dict get $size swap_nmos] wn ln
   lassign [dict get $size swap_pmos] wp lp
-  swap_rows $x0 $dir $a $b $p $n $wn $ln $wp $lp
+  swap_nmos_row $x0 $dir $a $b $p $n $wn $ln
+  stacked pfet_01v8_lvt $lp $x0 $dir [list [list $a straight_b $p] [list $a cross_b $n] [list $b straight_b $n] [list $b cross_b $p]] \
+    w $wp lines {straight_b cross_b} body vdda
   if {$kind ne "swap"} {
     lassign [dict get $size ${kind}_nmos] wn2 ln2
     lassign [dict get $size ${kind}_pmos] wp2 lp2
     if {$ln2 != $ln || $lp2 != $lp || $wn2 <= $wn || $wp2 != $wp} { error "$kind must be swap with wider nmos" }
-    stacked nfet_01v8_lvt $ln $x0 $dir [list [list $a cross $n] [list $a straight $p] [list $b cross $p] [list $b straight $n]] \
-      w [expr {$wn2 - $wn}] lines {straight cross} body vssa
+    swap_nmos_row $x0 $dir $a $b $p $n [expr {$wn2 - $wn}] $ln
   }
 }
 
